@@ -1,0 +1,1 @@
+package ifneeded rainlight::sizing 0.1 [list source [file join $dir sizing.tcl]]

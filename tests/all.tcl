@@ -1,0 +1,17 @@
+# Runs every tcltest suite under tests/ and fails when any case fails
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+
+# tcltest counts failures per file; runAllTests only prints them, so read its summary
+set ::failed 0
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    incr ::failed $numTests(Failed)
+}
+runAllTests
+if {$::failed > 0} {
+    puts stderr "tests: $::failed case(s) failed"
+    exit 1
+}
