@@ -15,16 +15,33 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 .PHONY: all netlists layout test unit signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists layout
+all: netlists layout build/views/xschem/rl_tile.sym
+
+# Schematic views, made from the sizing record
+SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
+
+.PHONY: schematic
+schematic: $(SCHEMATICS)
+
+$(SCHEMATICS) &: $(SIZING) bin/rainlight lib/rainlight/schematic.tcl lib/rainlight/sizing.tcl
+	bin/rainlight schematic $(SIZING) xschem
+
+# A fresh copy of the views, which signoff holds equal to the committed ones
+build/views/xschem/rl_tile.sym: $(SIZING) bin/rainlight lib/rainlight/schematic.tcl lib/rainlight/sizing.tcl
+	@mkdir -p build/views/xschem
+	bin/rainlight schematic $(SIZING) build/views/xschem
 
 # Schematic netlists for LVS and the benches
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+# xschem finds the cells' own symbols through XSCHEM_USER_LIBRARY_PATH, which the kit's xschemrc
+# appends to its library path; without it the tile's pixels are left out as missing.
+build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
 	@mkdir -p build/xschem build/home/.xschem
-	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set lvs_netlist 1; set undo_type memory' \
-	    -o $(CURDIR)/build/xschem -N $*.spice $<
+	HOME=$(CURDIR)/build/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+	    xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice $< < /dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
 
 # Layout
@@ -47,7 +64,10 @@ pending:
 	@echo "Open rows in signoff/pending:"
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
-test: unit signoff pending
+# The open rows are printed whether or not sign-off passed
+test: unit netlists layout build/views/xschem/rl_tile.sym
+	@status=0; signoff run signoff/logpixel.toml || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build

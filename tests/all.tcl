@@ -10,8 +10,9 @@ proc ::tcltest::cleanupTestsHook {} {
     variable numTests
     incr ::failed $numTests(Failed)
 }
-runAllTests
-if {$::failed > 0} {
-    puts stderr "tests: $::failed case(s) failed"
+# runAllTests also reports a test file that failed to load
+set broken [runAllTests]
+if {$::failed > 0 || $broken} {
+    puts stderr "tests: $::failed case(s) failed, or a test file did not load"
     exit 1
 }

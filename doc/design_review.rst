@@ -1,0 +1,227 @@
+Design review
+=============
+
+The pixel is Mead's receptor on SKY130 at 1.2 V. The photodiode D1 pulls the
+node PD down against the subthreshold load M1 (nfet_01v8_lvt, drain and gate at
+VDD), and the native follower M2 copies PD onto the column line through the row
+switch M3. One current source M4 biases each column. The first tile is drawn
+with hand-set sizes, which are M1 W 16 L 0.35 in two fingers with PD as the
+inner source stripe, M2 W 4 L 0.9, M3 W 1 L 0.5, D1 1.2 by 1.2 um (1.44 um2,
+4.8 um of perimeter), M4 W 4 L 8 and 300 nA per column, with 1 pF on each
+column in the benches.
+
+This page keeps our answer to each review finding and says what covers it.
+Where the check does not exist yet, the open row in signoff/pending stands for
+it, and the row's key is given.
+
+First review
+------------
+
+The first review ("Design review of the plan") read the plan and ran a few
+hand op points. Its figures, repeated in the second column below, are planning
+estimates from those hand sweeps and from the section "What the kit's models
+say before any sizing" of rainlight-sizer architecture. None of them is a
+result of this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - 1
+     - M1's source is an n+ junction on PD and leaks into it like D1 does.
+       With one source stripe it adds about 6.9 pA at 85 C, and the dark-end
+       deviation at ff, 85 C grows from -7.9 % to -16.0 % (planning estimate).
+     - serious
+     - We budget 3 pA for every junction on PD together. M1 is drawn drain,
+       source, drain so that PD is only the inner stripe, and D1 takes what is
+       left of the budget as a square. Signoff runs with gmin 1e-15, set in
+       signoff/logpixel.toml. A covered p+ junction that cancels the leakage
+       is the next attempt if this is not enough.
+     - The dc bench (benches/dc.sp) at ff_85 and sf_85, row log_range, stays
+       open as logpixel:spec:log_range* until it runs on the extracted tile
+       (logpixel:pex). The sizer's budget test is brief:sizer. Our own run in
+       the second review below puts D1 and an estimated inner stripe at
+       4.6 pA, which is over the budget.
+   * - 2
+     - The kit widens the native device's threshold spread at small W
+       (0.26/W + 0.974), so a table taken at one width predicts M2 at W 8
+       about 23 % high (planning estimate).
+     - serious
+     - The native mismatch table carries a width axis of 0.42, 1, 4 and
+       8 um for each L, interpolated in 1/W.
+     - check-prediction with untabulated widths of 0.42 and 8 um. Open as
+       brief:tables and brief:prediction.
+   * - 3
+     - The output sigma counted M3's full threshold spread, although M3 sits
+       in triode and passes about a thousandth of it. It also left out the
+       follower gain and M4, so it could not be met.
+     - serious
+     - Each device's spread is weighted by its sensitivity at the operating
+       point, and M4 with its reference is added and sized to a third of the
+       total.
+     - check-prediction against the tool's 200-pixel Monte Carlo at three
+       photocurrents. Open as brief:prediction and
+       brief:slope_sigma_agreement.
+   * - 4
+     - check-prediction compared only single devices, so the slope_factor
+       fault could not change anything it ran.
+     - serious
+     - check-prediction also compares the pixel slope with a schematic dc
+       sweep at tt 27 C, ss -20 C and ff 85 C. The fault takes gmb out of the
+       follower gain.
+     - The slope_factor fault under make check-prediction. Open as
+       brief:fault:slope_factor and brief:slope_sigma_agreement.
+   * - 5
+     - The quarter-area load fault cannot be caught with margin, because M2
+       sets the offset. Signoff also refuses a fault against a goal.
+     - serious
+     - The design is not weakened to catch it. Row 3 is held as its
+       reciprocal (sor_1n, at most 0.125 decade), so the fault can target
+       spec:sor_1n, and the sizing record keeps the predicted ratio with the
+       fault.
+     - The quarter_load fault against spec:sor_1n. Open as
+       brief:fault:quarter_load and logpixel:spec:sor_1n*, and as
+       logpixel:faults:quarter_load once it is planted and survives.
+   * - 6
+     - With little column current M2 runs out of drain-source voltage at
+       50 pA and 85 C (127 mV at 200 nA, planning estimate), and its gain
+       drops at the dark end.
+     - serious
+     - 300 nA per column, and the sizer keeps VDD - V(FS) at 4.5 UT or more at
+       50 pA, ff and sf, 85 C.
+     - The dc bench at ff_85 and sf_85, open as logpixel:spec:log_range*
+       until the extracted tile runs. The sizer's headroom test is
+       brief:sizer. The second review below finds 300 nA short of 4.5 UT at
+       sf, 85 C in a schematic deck.
+   * - 7
+     - The first dc grid missed 50 pA, 500 nA and the ends of slope_mid, so
+       the end secants ran outside the range.
+     - moderate
+     - benches/dc.sp uses 50 pA x 10^(k/4) for k = -2 to 18. slope_mid is
+       the secant from k = 6 to 10, and slope_dev takes the neighbour secants
+       from k = 0 to 16.
+     - tests/dc_bench.test runs the grid and secant code against a made-up
+       log law. The bench on the extracted tile is
+       logpixel:spec:log_range*.
+   * - 8
+     - A 40-sample sigma is only good to about 22 %, so a 25 % agreement
+       test would fail now and then with nothing wrong.
+     - moderate
+     - The agreement uses our own 200-pixel Monte Carlo in one netlist.
+       Signoff's 40 samples serve row 3 only.
+     - check-prediction, open as brief:slope_sigma_agreement. The mc
+       benches are logpixel:spec:sor_1n*.
+   * - 9
+     - Row 1 at ss and fs, -20 C has about 2 % margin (46 against
+       45 mV/dec, planning estimate), and settling a margin of about 20
+       rather than 100.
+     - minor
+     - The plan is corrected, and the sizer holds row 1 as a constraint with
+       margin.
+     - The dc bench at ss_m20 and fs_m20, open as logpixel:spec:slope_mid*
+       until the extracted tile runs. The sizer is brief:sizer.
+   * - 10
+     - The kit's xschem diode symbol defaults to area=1e12, which the scaled
+       models take as 1e12 um2, so D1 held PD near ground.
+     - minor
+     - The schematic writer (rainlight schematic) gives D1's area in um2 and
+       its perimeter in um, passed as perim. The kit's diode subcircuit drops
+       a pj= without a warning and keeps its default perimeter of 1 um, which
+       we saw while writing the second review's decks.
+     - LVS compares D1's size (logpixel:lvs until the tile is clean), and
+       the dc bench reads the leakage.
+
+Second review, case 1: drain headroom at the dark end
+-----------------------------------------------------
+
+A reviewer argued, without simulating, that row 2 is tightest at 50 pA, ff and
+sf, 85 C. There M1 would have about 0.11 V of VDS and 1.09 V of VSB, and M2
+0.127 V of VDS at 300 nA. gds/ID of M1 would follow exp(-VDS/UT), about 3 % of
+1/UT at 0.11 V and 0.15 % at 0.2 V, which two tabulated VDS values could not
+track. Tables that stop at VSB 0.8 V would not reach the point either, and a
+wider M1 would lower its VDS and make the dark end worse.
+
+We ran schematic decks at ff and sf, 85 C, 1.2 V (UT = 30.86 mV), with one
+thread and gmin 1e-15. The decks are in tests/cases/review5 and run.tcl runs
+them into build/runs/review5. m1_op.sp holds M1 alone with 50 pA drawn from
+its source. m1_gds.sp fixes VGS and VSB at that point and sweeps VDS from 0.05
+to 0.5 V. follower.sp adds M2 with an ideal 300 nA sink on FS (no M3) and
+steps the photocurrent over the dc grid. It is run with M1 at W 16 and W 32,
+once bare and once with D1 and M1's inner source stripe on PD. We took the
+stripe as W/2 by 0.29 um with its gate edges in ps, which is our estimate
+until the tile is extracted.
+
+M1 at 50 pA (m1_op.sp), with gds/ID and gms/ID given as shares of 1/UT:
+
+======  ========  ========  ============  ============
+Corner  VDS1 (V)  VSB1 (V)  gds1/ID x UT  gms1/ID x UT
+======  ========  ========  ============  ============
+ff      0.109     1.091     0.043         0.937
+sf      0.100     1.100     0.050         0.947
+======  ========  ========  ============  ============
+
+gds/ID x UT of M1 against VDS at fixed VGS and VSB (m1_gds.sp). The last
+column is the subthreshold law exp(-x)/(1 - x) with x = VDS/UT.
+
+======  =======  =======  =======  =======  =======  =======  ==========
+Corner  0.08 V   0.11 V   0.15 V   0.2 V    0.3 V    0.5 V    Law at 0.11 / 0.2 V
+======  =======  =======  =======  =======  =======  =======  ==========
+ff      0.081    0.043    0.028    0.022    0.017    0.014    0.029 / 0.0015
+sf      0.081    0.042    0.028    0.022    0.017    0.014    0.029 / 0.0015
+======  =======  =======  =======  =======  =======  =======  ==========
+
+Load and follower on the dc grid (follower.sp). A is M2's gain
+gm/(gm + gmb + gds). The deviations compare the output's quarter-decade
+secants with slope_mid, except the PD column, which compares PD's first secant
+with PD's own secant from k = 6 to 10. k 0-1 is the first secant above 50 pA.
+
+======  ====  =========  =========  =========  =====  =====  ========  ==========  =========  =============  ========
+Corner  M1 W  Junctions  VDS1 (V)   VDS2 (V)   A at   A at   Dev k     slope_mid   Dev k 0-1  slope_dev (%)  Dark
+                         at 50 pA   at 50 pA   50 pA  5 nA   0-1 at    (mV/dec)    (%)        and where      current
+                                                             PD (%)                                          (pA)
+======  ====  =========  =========  =========  =====  =====  ========  ==========  =========  =============  ========
+ff      16    none       0.109      0.137      0.814  0.827  -3.4      65.3        -4.7       +8.3 (15-16)   0.0
+ff      16    on PD      0.112      0.139      0.815  0.827  -9.4      65.2        -10.6      -10.6 (0-1)    4.6
+ff      32    none       0.087      0.119      0.808  0.826  -4.8      64.8        -6.5       +6.7 (15-16)   0.0
+ff      32    on PD      0.091      0.122      0.809  0.826  -12.8     64.7        -14.3      -14.3 (0-1)    6.6
+sf      16    none       0.100      0.104      0.798  0.825  -4.0      65.0        -6.5       +8.6 (15-16)   0.0
+sf      16    on PD      0.103      0.106      0.800  0.825  -9.9      64.9        -12.1      -12.1 (0-1)    4.6
+sf      32    none       0.078      0.086      0.773  0.824  -6.0      64.5        -10.4      -10.4 (0-1)    0.0
+sf      32    on PD      0.082      0.089      0.779  0.824  -13.8     64.5        -17.5      -17.5 (0-1)    6.6
+======  ====  =========  =========  =========  =====  =====  ========  ==========  =========  =============  ========
+
+The case holds in part. M1's operating point is as stated at ff, and 9 mV
+lower in VDS at sf. M2 has 0.137 V at ff and only 0.104 V at sf, which is
+3.4 UT, so 300 nA does not give the 4.5 UT of headroom asked for in the
+Budgets section of rainlight-sizer architecture, at least in this deck without
+M3. The exponential law describes only the part of gds/ID that falls off near
+0.11 V. Above 0.15 V M1 keeps a short-channel drain conductance that the law
+leaves out, 2.2 % of 1/UT at 0.2 V instead of 0.15 %, and still 1.4 % at
+0.5 V. The curve bends sharply between 0.08 and 0.15 V, so two VDS points
+cannot follow it. A straight line between 0.11 and 0.5 V gives 3.6 % at 0.2 V
+against the simulated 2.2 %. VSB at the dark end is 1.09 to 1.10 V, beyond the
+0.8 V the planned tables reach.
+
+A wider M1 does lower both drain voltages, by about 22 mV for M1 and 18 mV for
+M2, and moves the first quarter decade down by 1.8 points at ff and 3.9 at sf
+without junctions. With the junctions the W 32 load reaches -17.5 % at sf,
+85 C and breaks row 2, although part of that comes from its stripe leaking
+twice as much.
+
+In these decks the drain headroom alone does not make the dark end the worst
+quarter decade at W 16. Without junctions the top end (+8.3 % and +8.6 %) is
+larger. The dark current on PD is what pushes the dark end to -10.6 % and
+-12.1 %, and with our stripe estimate it is 4.6 pA, above the 3 pA budget. We
+ran only ff and sf at 85 C, so whether this is the tightest of the 15 corners
+is not settled here.
+
+Until the tables exist this case is carried by brief:tables and
+brief:prediction, which would need VDS and VSB axes that reach the dark-end
+point, by brief:sizer for the headroom rule at sf, 85 C, and by
+logpixel:spec:log_range* for the dc bench on the extracted tile with M1's real
+stripe.

@@ -1,0 +1,28 @@
+# rainlight-sizer
+
+rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on SKY130 for a 1.2 V supply, draws the pixel and a 4x4 tile in Magic, and proves the tile with the kit's models over corners and mismatch. The pixel is Mead's receptor: a photodiode whose current is supplied by a subthreshold nfet load, so the photodiode node sits a logarithmic function of the light below the supply. A native source follower and a row switch copy that node onto the column line, and each column is biased by a current source of the column bias. The tile is meant for high-dynamic-range machine-vision sensors.
+
+## Use
+
+    make         # schematics, netlists and the layout of rl_pixel, rl_colbias and rl_tile from design/pixel.sizing
+    make test    # the Tcl test suites, then signoff run signoff/logpixel.toml, then the open rows
+
+The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The layout is drawn by layout/tile.tcl from those sizes into build/gds and build/mag, and the schematics in xschem/ are written from them by `bin/rainlight schematic`.
+
+## Tools
+
+The project needs Tcl 8.6 with tcllib, GNU Make, ngspice 45, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| design/pixel.sizing | the sizes of every device |
+| lib/rainlight/ | the Tcl package: sizing reader, schematic writer |
+| bin/rainlight | the command-line front end |
+| xschem/ | schematics and symbols, written by `rainlight schematic` |
+| layout/ | Magic Tcl for the pixel, the column bias and the tile |
+| benches/ | ngspice decks that signoff runs on the extracted tile |
+| signoff/ | the sign-off configuration, the locked limits and the open rows |
+| tests/ | tcltest suites, own cases in tests/cases, planted faults in tests/faults |
+| doc/ | the design review and reports |
