@@ -52,6 +52,7 @@ $(LAYOUTS) &: layout/pixel.tcl layout/colbias.tcl layout/tile.tcl layout/common.
 	cd build/runs/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(CURDIR)/layout/tile.tcl < /dev/null > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell" >&2; exit 1; }; done
+	@test -s build/lef/rl_tile.lef || { echo "no LEF for rl_tile" >&2; exit 1; }
 
 # Tests
 unit:

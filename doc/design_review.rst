@@ -42,11 +42,13 @@ result of this project.
        left of the budget as a square. Signoff runs with gmin 1e-15, set in
        signoff/logpixel.toml. A covered p+ junction that cancels the leakage
        is the next attempt if this is not enough.
-     - The dc bench (benches/dc.sp) at ff_85 and sf_85, row log_range, stays
-       open as logpixel:spec:log_range* until it runs on the extracted tile
-       (logpixel:pex). The sizer's budget test is brief:sizer. Our own run in
-       the second review below puts D1 and an estimated inner stripe at
-       4.6 pA, which is over the budget.
+     - The dc bench (benches/dc.sp) on the extracted tile, row log_range,
+       which holds at all 15 corners (12.45 % at sf_85 is the worst, see the
+       first tile report). The extracted inner stripe is 2.24 um2 with
+       0.56 um of edge away from the gates. The sizer's budget test is
+       brief:sizer. Our own run in the second review below puts D1 and the
+       stripe at about 4.6 pA at 85 C, which is over the 3 pA budget although
+       row 2 holds.
    * - 2
      - The kit widens the native device's threshold spread at small W
        (0.26/W + 0.974), so a table taken at one width predicts M2 at W 8
@@ -94,10 +96,10 @@ result of this project.
      - serious
      - 300 nA per column, and the sizer keeps VDD - V(FS) at 4.5 UT or more at
        50 pA, ff and sf, 85 C.
-     - The dc bench at ff_85 and sf_85, open as logpixel:spec:log_range*
-       until the extracted tile runs. The sizer's headroom test is
-       brief:sizer. The second review below finds 300 nA short of 4.5 UT at
-       sf, 85 C in a schematic deck.
+     - The dc bench on the extracted tile at ff_85 and sf_85 (row 2 holds,
+       10.87 % and 12.45 %). The sizer's headroom test is brief:sizer. The
+       second review below finds 300 nA short of 4.5 UT at sf, 85 C in a
+       schematic deck, so the headroom rule itself is still open there.
    * - 7
      - The first dc grid missed 50 pA, 500 nA and the ends of slope_mid, so
        the end secants ran outside the range.
@@ -106,8 +108,8 @@ result of this project.
        the secant from k = 6 to 10, and slope_dev takes the neighbour secants
        from k = 0 to 16.
      - tests/dc_bench.test runs the grid and secant code against a made-up
-       log law. The bench on the extracted tile is
-       logpixel:spec:log_range*.
+       log law with known slopes and knees, and the bench runs on the
+       extracted tile in signoff.
    * - 8
      - A 40-sample sigma is only good to about 22 %, so a 25 % agreement
        test would fail now and then with nothing wrong.
@@ -123,8 +125,10 @@ result of this project.
      - minor
      - The plan is corrected, and the sizer holds row 1 as a constraint with
        margin.
-     - The dc bench at ss_m20 and fs_m20, open as logpixel:spec:slope_mid*
-       until the extracted tile runs. The sizer is brief:sizer.
+     - The dc bench on the extracted tile. slope_mid is 47.48 mV/dec at
+       ss_m20, 47.55 at fs_m20 and 47.46 at sf_m20, the worst corner, so the
+       margin is 5.5 %. The sizer is brief:sizer. Settling waits for the step
+       bench (logpixel:spec:settle*).
    * - 10
      - The kit's xschem diode symbol defaults to area=1e12, which the scaled
        models take as 1e12 um2, so D1 held PD near ground.
@@ -133,8 +137,8 @@ result of this project.
        its perimeter in um, passed as perim. The kit's diode subcircuit drops
        a pj= without a warning and keeps its default perimeter of 1 um, which
        we saw while writing the second review's decks.
-     - LVS compares D1's size (logpixel:lvs until the tile is clean), and
-       the dc bench reads the leakage.
+     - LVS compares D1's size, and passes for the pixel and the tile. The
+       dc bench on the extracted tile carries D1's real leakage.
 
 Second review, case 1: drain headroom at the dark end
 -----------------------------------------------------
@@ -223,5 +227,6 @@ is not settled here.
 Until the tables exist this case is carried by brief:tables and
 brief:prediction, which would need VDS and VSB axes that reach the dark-end
 point, by brief:sizer for the headroom rule at sf, 85 C, and by
-logpixel:spec:log_range* for the dc bench on the extracted tile with M1's real
-stripe.
+the sizer's headroom test. The dc bench on the extracted tile, with M1's real
+stripe, meets row 2 at every corner (worst 12.45 % at sf_85), so at these
+sizes the case costs margin but does not break the row.

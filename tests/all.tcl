@@ -2,7 +2,9 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests]
+configure -testdir [file join $root tests] -tmpdir [file join $root build tests] -singleproc 1 {*}$argv
 
 # tcltest counts failures per file; runAllTests only prints them, so read its summary
 set ::failed 0
