@@ -22,7 +22,8 @@ The project needs Tcl 8.6 with tcllib, GNU Make, ngspice 45, xschem, Magic, netg
 | bin/rainlight | the command-line front end |
 | xschem/ | schematics and symbols, written by `rainlight schematic` |
 | layout/ | Magic Tcl for the pixel, the column bias and the tile |
+| lef/ | the tile's LEF abstract, written by layout/tile.tcl |
 | benches/ | ngspice decks that signoff runs on the extracted tile |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
 | tests/ | tcltest suites, own cases in tests/cases, planted faults in tests/faults |
-| doc/ | the design review and reports |
+| doc/ | the design review and the first tile's report |
