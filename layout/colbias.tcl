@@ -56,12 +56,7 @@ proc rl::colbias::draw {} {
     rl::new_cell rl_colbias
 
     # Rails and tap
-    rl::rect metal1 0 0.07 $width 0.55
-    rl::rect psd 0.3 0.15 [expr {$width - 0.3}] 0.47
-    rl::rect psc 0.45 0.225 [expr {$width - 0.45}] 0.395
-    rl::rect li 0.35 0.225 [expr {$width - 0.35}] 0.395
-    rl::rect mcon 0.5 0.225 [expr {$width - 0.5}] 0.395
-    rl::rect metal1 0 [expr {$height - 0.62}] $width [expr {$height - 0.07}]
+    rl::supply_rails $width $height
     rl::rect metal1 0 [expr {$nb_y - 0.15}] $width [expr {$nb_y + 0.15}]
 
     # Reference, diode connected, in the first column's left half

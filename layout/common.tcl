@@ -68,6 +68,16 @@ proc rl::save_cell {name} {
     gds write [file join $root build gds $name.gds]
 }
 
+# VSS rail over a substrate tap along the bottom, VDD rail along the top
+proc rl::supply_rails {width height} {
+    rect metal1 0 0.07 $width 0.55
+    rect psd 0.3 0.15 [expr {$width - 0.3}] 0.47
+    rect psc 0.45 0.225 [expr {$width - 0.45}] 0.395
+    rect li 0.35 0.225 [expr {$width - 0.35}] 0.395
+    rect mcon 0.5 0.225 [expr {$width - 0.5}] 0.395
+    rect metal1 0 [expr {$height - 0.62}] $width [expr {$height - 0.07}]
+}
+
 # Magic's DRC errors in the whole cell, as {rule boxes-in-um ...}
 proc rl::drc_errors {} {
     drc style drc(full)

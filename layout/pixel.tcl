@@ -55,13 +55,8 @@ proc rl::pixel::draw {} {
     rl::new_cell rl_pixel
 
     # Rails: VSS and tap at the bottom, SEL above it, VDD at the top
-    rl::rect metal1 0 0.07 $px 0.55
-    rl::rect psd 0.3 0.15 [expr {$px - 0.3}] 0.47
-    rl::rect psc 0.45 0.225 [expr {$px - 0.45}] 0.395
-    rl::rect li 0.35 0.225 [expr {$px - 0.35}] 0.395
-    rl::rect mcon 0.5 0.225 [expr {$px - 0.5}] 0.395
+    rl::supply_rails $px $py
     rl::rect metal1 0 $sel_y1 $px $sel_y2
-    rl::rect metal1 0 [expr {$py - 0.62}] $px [expr {$py - 0.07}]
 
     # M1: drain, PD, drain stripes across the top, gates tied to VDD on the right
     set xl $m1_x1

@@ -132,11 +132,17 @@ proc ::rainlight::schematic::cell_ports {cell} {
     }
 }
 
-proc ::rainlight::schematic::pixel {record source} {
+# Header, empty global records and the port pins of one schematic
+proc ::rainlight::schematic::begin {cell source} {
     variable labels 0
     set text [header $source]
     append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
-    append text [ports [cell_ports rl_pixel]]
+    append text [ports [cell_ports $cell]]
+    return $text
+}
+
+proc ::rainlight::schematic::pixel {record source} {
+    set text [begin rl_pixel $source]
 
     set d1 [dict get $record d1]
     append text [place sky130_fd_pr/diode.sym 0 0 0 [list name D1 model diode_pw2nd_05v5 \
@@ -151,10 +157,7 @@ proc ::rainlight::schematic::pixel {record source} {
 }
 
 proc ::rainlight::schematic::colbias {record source} {
-    variable labels 0
-    set text [header $source]
-    append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
-    append text [ports [cell_ports rl_colbias]]
+    set text [begin rl_colbias $source]
 
     append text [transistor 0 0 MREF $record m4 {IBIAS IBIAS VSS VSS}]
     foreach column {0 1 2 3} {
@@ -185,10 +188,7 @@ proc ::rainlight::schematic::instance {cell name x y nets} {
 }
 
 proc ::rainlight::schematic::tile {record source} {
-    variable labels 0
-    set text [header $source]
-    append text "G {}\nK {}\nV {}\nS {}\nE {}\n"
-    append text [ports [cell_ports rl_tile]]
+    set text [begin rl_tile $source]
 
     foreach row {0 1 2 3} {
         foreach column {0 1 2 3} {
