@@ -23,11 +23,13 @@ SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 .PHONY: schematic
 schematic: $(SCHEMATICS)
 
-$(SCHEMATICS) &: $(SIZING) bin/rainlight lib/rainlight/schematic.tcl lib/rainlight/sizing.tcl
+SCHEMATIC_SOURCES := $(SIZING) bin/rainlight lib/rainlight/schematic.tcl lib/rainlight/sizing.tcl
+
+$(SCHEMATICS) &: $(SCHEMATIC_SOURCES)
 	bin/rainlight schematic $(SIZING) xschem
 
 # A fresh copy of the views, which signoff holds equal to the committed ones
-build/views/xschem/rl_tile.sym: $(SIZING) bin/rainlight lib/rainlight/schematic.tcl lib/rainlight/sizing.tcl
+build/views/xschem/rl_tile.sym: $(SCHEMATIC_SOURCES)
 	@mkdir -p build/views/xschem
 	bin/rainlight schematic $(SIZING) build/views/xschem
 

@@ -6,7 +6,12 @@ namespace eval rl::colbias {
     variable columns 4
 }
 
-# One device, gate vertical (L along y) with its contact on the right; returns its nets' x
+# Height of the bias line that joins the gates, above the sources' bottom edge y0 = 0.9
+proc rl::colbias::bias_line_y {} {
+    return [expr {0.9 + 0.36 + [rl::size m4 l] / 2.0}]
+}
+
+# One device, gate vertical (L along y) with its contact on the right; returns its x span and drain pad's y span
 proc rl::colbias::device {xd y0 nb_y} {
     set w [rl::size m4 w]
     set l [rl::size m4 l]
@@ -38,15 +43,14 @@ proc rl::colbias::device {xd y0 nb_y} {
 
 proc rl::colbias::draw {} {
     variable columns
-    set px [dict get [rl::pixel::geometry] px]
+    set geometry [rl::pixel::geometry]
+    dict with geometry {}
     set width [expr {$columns * $px}]
     set w [rl::size m4 w]
     set l [rl::size m4 l]
     set y0 0.9
     set height [expr {ceil(($y0 + 0.72 + $l + 0.3 + 0.62) * 10.0) / 10.0}]
-    set nb_y [expr {$y0 + 0.36 + $l / 2.0}]
-    set geometry [rl::pixel::geometry]
-    dict with geometry {}
+    set nb_y [bias_line_y]
 
     # The reference sits left of the first column's source, whose poly ends short of the next column
     if {0.5 + $w + 0.55 + 0.075 > $col_x1 - 0.3 || $col_x1 - 0.3 + $w + 0.55 > $px - 0.1} {

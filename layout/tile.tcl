@@ -78,14 +78,14 @@ proc rl::tile::draw {} {
     set top_rail [expr {$height - 0.62}]
     tile_pin VDD metal1 1 [expr {$width - 1.0}] $top_rail [expr {$width - 0.2}] [expr {$height - 0.07}]
     tile_pin VSS metal1 2 [expr {$outer_x1}] [expr {$outer_y1}] [expr {$outer_x1 + $ring_width}] [expr {$outer_y1 + 1.0}]
-    set nb_y [expr {0.9 + 0.36 + [rl::size m4 l] / 2.0}]
+    set nb_y [rl::colbias::bias_line_y]
     tile_pin IBIAS metal1 3 0.2 [expr {$nb_y - 0.15}] 1.0 [expr {$nb_y + 0.15}]
     set geometry [rl::pixel::geometry]
     dict with geometry {}
     lassign $pd_pad pd_x1 pd_y1 pd_x2 pd_y2
     for {set row 0} {$row < $rows} {incr row} {
         set y0 [expr {$bias_height + $row * $py}]
-        tile_pin SEL$row metal1 [expr {4 + $row}] 0.1 [expr {$y0 + 0.85}] 0.9 [expr {$y0 + 1.15}]
+        tile_pin SEL$row metal1 [expr {4 + $row}] 0.1 [expr {$y0 + $sel_y1}] 0.9 [expr {$y0 + $sel_y2}]
     }
     for {set column 0} {$column < $columns} {incr column} {
         set x0 [expr {$column * $px}]
