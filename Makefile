@@ -12,10 +12,43 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout test unit signoff pending clean
+.PHONY: all netlists layout tables check-prediction test unit signoff pending clean
 .DELETE_ON_ERROR:
 
-all: netlists layout build/views/xschem/rl_tile.sym
+JOBS ?= $(shell nproc 2>/dev/null || echo 1)
+
+all: tables netlists layout build/views/xschem/rl_tile.sym
+
+# Characterisation tables, one ngspice run each, side by side
+TRANSISTORS := nfet_03v3_nvt nfet_01v8_lvt pfet_01v8_lvt nfet_01v8
+JUNCTIONS := diode_pw2nd_05v5
+CORNER_NAMES := $(foreach process,tt ss ff sf fs,$(foreach temperature,m20 27 85,$(process)_$(temperature)))
+TABLES := $(foreach device,$(TRANSISTORS) $(JUNCTIONS),$(CORNER_NAMES:%=build/tables/$(device)/%.csv))
+MISMATCH_TABLES := $(foreach device,$(TRANSISTORS),$(CORNER_NAMES:%=build/tables/$(device)/%.mismatch.csv))
+TABLE_SOURCES := bin/rainlight lib/rainlight/tables.tcl lib/rainlight/ngspice.tcl
+
+# DEVICE/PROCESS_TEMPERATURE as the command's arguments, m20 being -20 C
+table_arguments = $(patsubst %/,%,$(dir $(1))) $(subst _, ,$(subst _m,_-,$(notdir $(1))))
+
+tables:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(MISMATCH_TABLES) $(TABLES)
+
+# The shorter stem wins, so mismatch tables take this rule
+build/tables/%.mismatch.csv: $(TABLE_SOURCES)
+	bin/rainlight mismatch $(call table_arguments,$*) > /dev/null
+
+build/tables/%.csv: $(TABLE_SOURCES)
+	bin/rainlight characterise $(call table_arguments,$*) > /dev/null
+
+check-prediction: tables
+	bin/rainlight check-prediction -j $(JOBS)
+
+# Plots for doc/, drawn by gnuplot from the tables
+.PHONY: plots
+plots: doc/gmid_tt_27.png
+
+doc/gmid_tt_27.png: lib/rainlight/plot.tcl | tables
+	bin/rainlight plot-gmid tt 27 $@
 
 # Schematic views, made from the sizing record
 SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
@@ -57,7 +90,7 @@ $(LAYOUTS) &: layout/pixel.tcl layout/colbias.tcl layout/tile.tcl layout/common.
 	@test -s build/lef/rl_tile.lef || { echo "no LEF for rl_tile" >&2; exit 1; }
 
 # Tests
-unit:
+unit: tables
 	tclsh tests/all.tcl
 
 signoff: netlists layout
@@ -68,7 +101,7 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
 # The open rows are printed whether or not sign-off passed
-test: unit netlists layout build/views/xschem/rl_tile.sym
+test: unit check-prediction netlists layout build/views/xschem/rl_tile.sym
 	@status=0; signoff run signoff/logpixel.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -56,8 +56,10 @@ result of this project.
      - serious
      - The native mismatch table carries a width axis of 0.42, 1, 4 and
        8 um for each L, interpolated in 1/W.
-     - check-prediction with untabulated widths of 0.42 and 8 um. Open as
-       brief:tables and brief:prediction.
+     - check-prediction, cases nvt_w042 and nvt_w8 (sigma +10.5 % and
+       +6.8 % against 200 instances, bound 25 %). The native DC table has the
+       same width axis, because the native threshold also moves with width
+       (see the characterisation report).
    * - 3
      - The output sigma counted M3's full threshold spread, although M3 sits
        in triode and passes about a thousandth of it. It also left out the
@@ -116,8 +118,10 @@ result of this project.
      - moderate
      - The agreement uses our own 200-pixel Monte Carlo in one netlist.
        Signoff's 40 samples serve row 3 only.
-     - check-prediction, open as brief:slope_sigma_agreement. The mc
-       benches are logpixel:spec:sor_1n*.
+     - For single devices, check-prediction takes every direct sigma from
+       200 instances in one netlist with its own seed. The pixel's agreement
+       is open as brief:slope_sigma_agreement, and the mc benches are
+       logpixel:spec:sor_1n*.
    * - 9
      - Row 1 at ss and fs, -20 C has about 2 % margin (46 against
        45 mV/dec, planning estimate), and settling a margin of about 20
@@ -224,9 +228,38 @@ larger. The dark current on PD is what pushes the dark end to -10.6 % and
 ran only ff and sf at 85 C, so whether this is the tightest of the 15 corners
 is not settled here.
 
-Until the tables exist this case is carried by brief:tables and
-brief:prediction, which would need VDS and VSB axes that reach the dark-end
-point, by brief:sizer for the headroom rule at sf, 85 C, and by
-the sizer's headroom test. The dc bench on the extracted tile, with M1's real
+The tables now reach this point. VDS runs from 0.05 V in 10 mV steps up to
+0.15 V and VSB up to 1.2 V, and check-prediction's case m1_dark (W 16, L 0.35,
+sf, 85 C, 50 pA, VDS 0.10 V, VSB 1.10 V) predicts gm, gds and sigma within
+3.2 % of a direct run. The headroom rule at sf, 85 C is still carried by
+brief:sizer and the sizer's headroom test. The dc bench on the extracted tile, with M1's real
 stripe, meets row 2 at every corner (worst 12.45 % at sf_85), so at these
 sizes the case costs margin but does not break the row.
+
+Review of the amended plan
+--------------------------
+
+Only the finding that the characterisation answers is entered here. The others
+follow with the parts they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - 13
+     - The selected row switch M3 sits at about 1.3 mV of VDS, below a VDS
+       axis that starts at 0.05 V, so its gm/gds would be read 46 to 910
+       times too large.
+     - serious
+     - The native table's VDS axis also runs from 0.5 mV to 50 mV at four
+       points a decade, and a point off any axis stops the predictor.
+     - check-prediction, case m3_triode: gm/gds 0.00221 predicted against
+       0.00222 direct. Its sigma(VGS) misses (-27.6 %) because the spread
+       grows with overdrive in deep triode, and is listed as
+       brief:prediction:m3_triode.sigma. tests/predict.test refuses a point
+       just past each end of every axis.

@@ -1,2 +1,7 @@
 package ifneeded rainlight::sizing 0.1 [list source [file join $dir sizing.tcl]]
 package ifneeded rainlight::schematic 0.1 [list source [file join $dir schematic.tcl]]
+package ifneeded rainlight::ngspice 0.1 [list source [file join $dir ngspice.tcl]]
+package ifneeded rainlight::tables 0.1 [list source [file join $dir tables.tcl]]
+package ifneeded rainlight::predict 0.1 [list source [file join $dir predict.tcl]]
+package ifneeded rainlight::check 0.1 [list source [file join $dir check.tcl]]
+package ifneeded rainlight::plot 0.1 [list source [file join $dir plot.tcl]]

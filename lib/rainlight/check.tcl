@@ -1,0 +1,359 @@
+# check-prediction: predicted device figures against direct ngspice runs of sizes no table holds
+
+package require rainlight::ngspice
+package require rainlight::tables
+package require rainlight::predict
+
+namespace eval ::rainlight::check {
+    namespace export read_cases read_listed verdict main
+
+    # Largest relative error of each checked figure
+    variable limits {gm 0.10 sigma 0.25 gds 0.25 gm_gds 0.25 leak 0.10 cap 0.10 g 0.25}
+
+    # Keys of a case: required ones, optional ones with their defaults, and those that must be
+    # positive numbers or numbers of at least 0
+    variable kinds {
+        transistor {required {device w l id corner temp vds vsb} optional {nf 1 checks {gm sigma}}
+                    positive {w l id vds} nonnegative {vsb}}
+        junction   {required {device area perim vr corner temp} optional {checks {leak cap}}
+                    positive {area vr} nonnegative {perim}}
+    }
+    variable seed_base 5000
+}
+
+# The cases file is Tcl, read in a safe interpreter where only `case NAME {key value ...}` exists
+proc ::rainlight::check::read_cases {path} {
+    variable cases
+    if {![file readable $path]} {
+        error "$path: case file not found"
+    }
+    set cases {}
+    set interp [interp create -safe]
+    interp alias $interp case {} ::rainlight::check::collect $path
+    try {
+        $interp invokehidden source $path
+    } on error {message} {
+        error "$path: $message"
+    } finally {
+        interp delete $interp
+    }
+    if {![dict size $cases]} {
+        error "$path: no cases"
+    }
+    return $cases
+}
+
+proc ::rainlight::check::kind {device} {
+    if {$device in $::rainlight::tables::junctions} {
+        return junction
+    }
+    if {$device in [dict keys $::rainlight::tables::devices]} {
+        return transistor
+    }
+    error "'$device' is no tabulated device"
+}
+
+proc ::rainlight::check::collect {path name body} {
+    variable cases
+    variable kinds
+    variable limits
+    if {[dict exists $cases $name]} {
+        error "case $name is given twice"
+    }
+    if {[catch {dict size $body}]} {
+        error "case $name is not a list of keys and values"
+    }
+    if {![dict exists $body device]} {
+        error "case $name: missing key 'device'"
+    }
+    if {[catch {kind [dict get $body device]} kind]} {
+        error "case $name: key device: $kind"
+    }
+    set rules [dict get $kinds $kind]
+    dict for {key value} $body {
+        if {$key ni [dict get $rules required] && ![dict exists $rules optional $key]} {
+            error "case $name: unknown key '$key'"
+        }
+    }
+    foreach key [dict get $rules required] {
+        if {![dict exists $body $key]} {
+            error "case $name: missing key '$key'"
+        }
+    }
+    set case [dict merge [dict get $rules optional] $body]
+    dict set case kind $kind
+
+    if {[dict get $case corner] ni $::rainlight::tables::processes} {
+        error "case $name: key corner: '[dict get $case corner]' is no corner of the kit"
+    }
+    if {[dict get $case temp] ni $::rainlight::tables::temperatures} {
+        error "case $name: key temp: '[dict get $case temp]' is no tabulated temperature"
+    }
+    foreach key [dict get $rules positive] {
+        set value [dict get $case $key]
+        if {![rainlight::ngspice::number? $value] || !($value > 0)} {
+            error "case $name: key $key: '$value' is not a positive number"
+        }
+    }
+    foreach key [dict get $rules nonnegative] {
+        set value [dict get $case $key]
+        if {![rainlight::ngspice::number? $value] || $value < 0} {
+            error "case $name: key $key: '$value' is not a number of at least 0"
+        }
+    }
+    if {[dict exists $case nf] && (![string is integer -strict [dict get $case nf]] || [dict get $case nf] < 1)} {
+        error "case $name: key nf: '[dict get $case nf]' is not a whole number of fingers"
+    }
+    foreach figure [dict get $case checks] {
+        if {![dict exists $limits $figure]} {
+            error "case $name: key checks: unknown figure '$figure'"
+        }
+    }
+    dict set cases $name $case
+    return
+}
+
+# Misses that signoff/pending lists as brief:prediction:CASE.FIGURE, with their reasons
+proc ::rainlight::check::read_listed {path} {
+    if {![file readable $path]} {
+        error "$path: pending list not found"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set listed {}
+    foreach line $lines {
+        if {[regexp {^\s*(#|$)} $line]} continue
+        set key [lindex [split [string trim $line]] 0]
+        if {[regexp {^brief:prediction:(.+)$} $key -> item]} {
+            if {![regexp {^[A-Za-z0-9_]+\.[a-z_]+$} $item]} {
+                error "$path: row $key does not name CASE.FIGURE"
+            }
+            dict set listed $item [string trim [string range [string trim $line] [string length $key] end]]
+        }
+    }
+    return $listed
+}
+
+proc ::rainlight::check::polarity {name} {
+    expr {[dict get [rainlight::tables::device $name] polarity] eq "p" ? -1 : 1}
+}
+
+# Source at VSB over the body, drain supply VDS above the source, and the gate solved so that
+# the drain current equals id: the gate node's only other path is F, which returns ID.
+proc ::rainlight::check::op_deck {name case} {
+    set device [dict get $case device]
+    set sign [polarity $device]
+    set process [dict get $case corner]
+    set temperature [dict get $case temp]
+    set deck [rainlight::tables::header "rainlight check-prediction $name" $process $temperature]
+    append deck "vs s 0 [expr {$sign * [dict get $case vsb]}]\nvd dd s [expr {$sign * [dict get $case vds]}]\n"
+    if {$sign > 0} {
+        append deck "vm dd d 0\niset 0 g [dict get $case id]\nffb g 0 vm 1\n"
+    } else {
+        append deck "vm d dd 0\niset g 0 [dict get $case id]\nffb 0 g vm 1\n"
+    }
+    append deck "x1 d g s 0 sky130_fd_pr__$device w=[dict get $case w] l=[dict get $case l] nf=[dict get $case nf]\n"
+    append deck "[rainlight::tables::control]op\nlet vgs = $sign * (v(g) - v(s))\n"
+    append deck "let id = abs([rainlight::tables::vector x1 $device id])\n"
+    foreach {figure quantity} {gm gm gds gds gmb gmbs} {
+        append deck "let $figure = [rainlight::tables::vector x1 $device $quantity]\n"
+    }
+    foreach figure {vgs id gm gds gmb} {
+        append deck "echo \"$figure = \$&$figure\"\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+proc ::rainlight::check::mismatch_deck {name case seed} {
+    set device [dict get $case device]
+    set sign [polarity $device]
+    set process [dict get $case corner]
+    set temperature [dict get $case temp]
+    set w [dict get $case w]
+    set l [dict get $case l]
+    set deck [rainlight::tables::header "rainlight check-prediction $name, mismatch" $process $temperature _mm]
+    append deck ".option seed=$seed\n"
+    append deck "iref 0 ref [expr {[dict get $case id] * $l / $w}]\nvref ref 0 0\n"
+    append deck "vs s 0 [expr {$sign * [dict get $case vsb]}]\nvd dd s [expr {$sign * [dict get $case vds]}]\n"
+    append deck [rainlight::tables::servo_group c $device $sign $w $l dd s vref [dict get $case nf]]
+    append deck "[rainlight::tables::control]set filetype=ascii\nop\nwrite mismatch.raw\n"
+    append deck "echo \"instances = $::rainlight::tables::samples\"\n.endc\n.end\n"
+    return $deck
+}
+
+# One junction at its reverse bias, less the gmin that ngspice puts across it
+proc ::rainlight::check::junction_deck {name case} {
+    set device [dict get $case device]
+    set vr [dict get $case vr]
+    set gmin $::rainlight::tables::gmin
+    set deck [rainlight::tables::header "rainlight check-prediction $name" [dict get $case corner] [dict get $case temp]]
+    append deck "vr c 0 $vr\nx1 0 c sky130_fd_pr__$device area=[dict get $case area] perim=[dict get $case perim]\n"
+    append deck "[rainlight::tables::control]op\nlet leak = -i(vr) - $gmin * $vr\n"
+    append deck "let g = @d.x1.dsky130_fd_pr__$device\[gd\] - $gmin\nlet cap = @d.x1.dsky130_fd_pr__$device\[cd\]\n"
+    foreach figure {leak g cap} {
+        append deck "echo \"$figure = \$&$figure\"\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# The servo must have reached the case's current, or the figures belong to another point
+proc ::rainlight::check::servo {id folder figures} {
+    set reached [dict get $figures id]
+    if {abs($reached / $id - 1.0) > 1e-3} {
+        error "$folder: the drain carries $reached A, not $id A"
+    }
+    return $figures
+}
+
+# The spread of the gate voltages of the mismatch run
+proc ::rainlight::check::spread {folder figures} {
+    set path [file join $folder mismatch.raw]
+    set raw [rainlight::ngspice::read_raw $path]
+    set gates [rainlight::tables::gate_voltages $raw c $path]
+    lassign [rainlight::tables::statistics $gates] mean sigma
+    dict set figures sigma $sigma
+    return $figures
+}
+
+# The relative error of a prediction and whether it holds: {error verdict}. A figure that the
+# case does not check is printed only; a miss that pending lists does not fail.
+proc ::rainlight::check::verdict {predicted simulated limit listed} {
+    if {!($simulated != 0)} {
+        error "the simulated value is zero, so no relative error can be taken"
+    }
+    set error [expr {$predicted / $simulated - 1.0}]
+    if {$limit eq ""} {
+        return [list $error printed]
+    }
+    set miss [expr {abs($error) > $limit}]
+    if {$miss} {
+        return [list $error [expr {$listed ? "MISS listed" : "MISS"}]]
+    }
+    return [list $error [expr {$listed ? "STALE" : "ok"}]]
+}
+
+# Keeps, for each figure, the error of largest size and its case
+proc ::rainlight::check::larger {worst figure error name} {
+    if {![dict exists $worst $figure] || abs($error) > abs([lindex [dict get $worst $figure] 0])} {
+        dict set worst $figure [list $error $name]
+    }
+    return $worst
+}
+
+proc ::rainlight::check::figures {case predicted simulated} {
+    set result {}
+    if {[dict get $case kind] eq "junction"} {
+        foreach figure {leak g cap} unit {A S F} {
+            dict set result $figure [list [dict get $predicted $figure] [dict get $simulated $figure] $unit]
+        }
+        return $result
+    }
+    dict set result vgs [list [dict get $predicted vgs] [dict get $simulated vgs] V]
+    dict set result gm [list [dict get $predicted gm] [dict get $simulated gm] S]
+    dict set result gds [list [dict get $predicted gds] [dict get $simulated gds] S]
+    dict set result gm_gds [list [expr {[dict get $predicted gm] / [dict get $predicted gds]}] \
+        [expr {[dict get $simulated gm] / [dict get $simulated gds]}] ""]
+    dict set result sigma [list [dict get $predicted sigma_vgs] [dict get $simulated sigma] V]
+    return $result
+}
+
+proc ::rainlight::check::main {path runs pending parallel} {
+    variable limits
+    variable seed_base
+    set cases [read_cases $path]
+    set listed [read_listed $pending]
+    dict for {item reason} $listed {
+        lassign [split $item .] name figure
+        if {![dict exists $cases $name] || $figure ni [dict get $cases $name checks]} {
+            error "$pending: brief:prediction:$item names no checked figure of $path"
+        }
+    }
+    if {$parallel eq ""} {
+        set parallel [expr {[catch {exec nproc} count] ? 1 : $count}]
+    }
+
+    # Predictions first, so that a case off the tables stops before any run
+    set predictions {}
+    dict for {name case} $cases {
+        if {[catch {
+            if {[dict get $case kind] eq "junction"} {
+                rainlight::predict::junction [dict get $case device] [dict get $case area] [dict get $case perim] \
+                    [dict get $case vr] [dict get $case corner] [dict get $case temp]
+            } else {
+                rainlight::predict::device [dict get $case device] [dict get $case w] [dict get $case l] \
+                    [dict get $case id] [dict get $case corner] [dict get $case temp] \
+                    [dict get $case vds] [dict get $case vsb]
+            }
+        } result]} {
+            error "case $name: $result"
+        }
+        dict set predictions $name $result
+    }
+
+    # The seed follows the case's place in the file
+    set jobs {}
+    set owners {}
+    set index 0
+    dict for {name case} $cases {
+        if {[dict get $case kind] eq "junction"} {
+            lappend jobs [dict create folder [file join $runs $name] deck [junction_deck $name $case] \
+                expected {leak g cap}]
+            lappend owners $name
+        } else {
+            lappend jobs [dict create folder [file join $runs $name] deck [op_deck $name $case] \
+                expected {vgs id gm gds gmb} after [list ::rainlight::check::servo [dict get $case id]]]
+            lappend jobs [dict create folder [file join $runs $name.mismatch] \
+                deck [mismatch_deck $name $case [expr {$seed_base + $index}]] expected {instances} \
+                after ::rainlight::check::spread]
+            lappend owners $name $name
+        }
+        incr index
+    }
+    set simulations {}
+    foreach owner $owners result [rainlight::ngspice::run_all $jobs $parallel] {
+        dict set simulations $owner [dict merge [expr {[dict exists $simulations $owner] ? [dict get $simulations $owner] : {}}] $result]
+    }
+
+    puts [format "%-14s %-14s %-7s %-12s %-12s %-9s %-6s %s" case device figure predicted simulated error bound verdict]
+    set failed 0
+    set worst {}
+    dict for {name case} $cases {
+        set simulated [dict get $simulations $name]
+        dict for {figure values} [figures $case [dict get $predictions $name] $simulated] {
+            lassign $values predicted measured unit
+            set limit [expr {$figure in [dict get $case checks] ? [dict get $limits $figure] : ""}]
+            lassign [verdict $predicted $measured $limit [dict exists $listed $name.$figure]] error result
+            if {$figure eq "vgs"} {
+                set shown [format "%+.1f mV" [expr {1000 * ($predicted - $measured)}]]
+            } else {
+                set shown [format "%+.1f %%" [expr {100 * $error}]]
+            }
+            puts [format "%-14s %-14s %-7s %-12.5g %-12.5g %-9s %-6s %s" $name [dict get $case device] \
+                $figure $predicted $measured $shown [expr {$limit eq "" ? "-" : "[expr {round(100 * $limit)}] %"}] $result]
+            if {$result in {MISS STALE}} {
+                set failed 1
+            }
+            if {$limit ne ""} {
+                set worst [larger $worst $figure $error $name]
+            }
+        }
+    }
+    puts ""
+    dict for {figure entry} $worst {
+        lassign $entry error name
+        puts [format "largest %s error: %+.1f %% (%s)" $figure [expr {100 * $error}] $name]
+    }
+    dict for {item reason} $listed {
+        puts "listed miss brief:prediction:$item: $reason"
+    }
+    if {$failed} {
+        puts "check-prediction: MISS or STALE rows above"
+        return 1
+    }
+    return 0
+}
+
+package provide rainlight::check 0.1

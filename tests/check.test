@@ -1,0 +1,150 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib rainlight]
+package require rainlight::check
+
+set work [file join $root build runs tests check]
+file delete -force $work
+file mkdir $work
+
+proc cases_file {name text} {
+    set path [file join $::work $name.tcl]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+
+set transistor {device nfet_03v3_nvt w 1 l 0.5 id 300e-9 corner tt temp 27 vds 0.0013 vsb 0.82}
+
+# Case reader
+
+test cases-1 {cases are read with their defaults and kind} -body {
+    set cases [rainlight::check::read_cases [cases_file good "case m3 {$transistor checks {gm gm_gds}}
+case d1 {device diode_pw2nd_05v5 area 1.44 perim 4.8 vr 1.1 corner sf temp 85}"]]
+    list [dict keys $cases] [dict get $cases m3 nf] [dict get $cases m3 checks] [dict get $cases m3 kind] \
+        [dict get $cases d1 checks] [dict get $cases d1 kind]
+} -result {{m3 d1} 1 {gm gm_gds} transistor {leak cap} junction}
+
+test cases-2 {the committed cases are all readable and hold at least twelve sizes} -body {
+    set cases [rainlight::check::read_cases [file join $root tests cases untabulated.tcl]]
+    set devices {}
+    set corners {}
+    set transistors 0
+    dict for {name case} $cases {
+        dict set devices [dict get $case device] 1
+        dict set corners [dict get $case corner] 1
+        if {[dict get $case kind] eq "transistor"} {
+            incr transistors
+        }
+    }
+    list [expr {$transistors >= 12}] [expr {[dict size $corners] >= 4}] \
+        [expr {[llength [lsearch -all -inline [dict keys $devices] *fet*]] >= 3}]
+} -result {1 1 1}
+
+test cases-3 {a missing case file is refused} -body {
+    rainlight::check::read_cases [file join $work none.tcl]
+} -returnCodes error -match glob -result "*none.tcl: case file not found"
+
+test cases-4 {an unknown key is refused with the case and key} -body {
+    rainlight::check::read_cases [cases_file unknown "case m3 {$transistor vgs 0.3}"]
+} -returnCodes error -match glob -result "*unknown.tcl: case m3: unknown key 'vgs'"
+
+test cases-5 {a missing key is refused} -body {
+    rainlight::check::read_cases [cases_file missing "case m3 {[dict remove $transistor vsb]}"]
+} -returnCodes error -match glob -result "*missing.tcl: case m3: missing key 'vsb'"
+
+test cases-6 {a garbled number is refused} -body {
+    rainlight::check::read_cases [cases_file garbled "case m3 {[dict replace $transistor id 300n]}"]
+} -returnCodes error -match glob -result "*garbled.tcl: case m3: key id: '300n' is not a positive number"
+
+test cases-7 {a negative VSB is refused} -body {
+    rainlight::check::read_cases [cases_file negative "case m3 {[dict replace $transistor vsb -0.1]}"]
+} -returnCodes error -match glob -result "*negative.tcl: case m3: key vsb: '-0.1' is not a number of at least 0"
+
+test cases-8 {a device of another kit is refused} -body {
+    rainlight::check::read_cases [cases_file kit "case m3 {[dict replace $transistor device nokit]}"]
+} -returnCodes error -match glob -result "*kit.tcl: case m3: key device: 'nokit' is no tabulated device"
+
+test cases-9 {a case given twice is refused} -body {
+    rainlight::check::read_cases [cases_file twice "case m3 {$transistor}\ncase m3 {$transistor}"]
+} -returnCodes error -match glob -result "*twice.tcl: case m3 is given twice"
+
+test cases-10 {an unknown figure to check is refused} -body {
+    rainlight::check::read_cases [cases_file figure "case m3 {$transistor checks {gm vth}}"]
+} -returnCodes error -match glob -result "*figure.tcl: case m3: key checks: unknown figure 'vth'"
+
+test cases-11 {the file is data: other commands are not there} -body {
+    rainlight::check::read_cases [cases_file script "exec touch [file join $work touched]"]
+} -returnCodes error -match glob -result "*script.tcl: invalid command name \"exec\""
+
+test cases-12 {a finger count that is not whole is refused} -body {
+    rainlight::check::read_cases [cases_file fingers "case m3 {$transistor nf 1.5}"]
+} -returnCodes error -match glob -result "*fingers.tcl: case m3: key nf: '1.5' is not a whole number of fingers"
+
+# Listed misses in the pending list
+
+test listed-1 {rows brief:prediction:CASE.FIGURE are read with their reasons} -body {
+    set path [cases_file pending "# open rows\n\nbrief:prediction:m3.sigma   triode spread\nbrief:tables   other row"]
+    rainlight::check::read_listed $path
+} -result {m3.sigma {triode spread}}
+
+test listed-2 {a prediction row that names no figure is refused} -body {
+    rainlight::check::read_listed [cases_file pending-bad "brief:prediction:m3   no figure"]
+} -returnCodes error -match glob -result "*pending-bad.tcl: row brief:prediction:m3 does not name CASE.FIGURE"
+
+test listed-3 {a missing pending list is refused} -body {
+    rainlight::check::read_listed [file join $work none]
+} -returnCodes error -match glob -result "*none: pending list not found"
+
+# Verdicts at 10 %, just inside and just past on both sides
+
+test verdict-1 {9.99 % high holds} -body {
+    lindex [rainlight::check::verdict 1.0999 1.0 0.10 0] 1
+} -result ok
+
+test verdict-2 {10.01 % high is a miss} -body {
+    lindex [rainlight::check::verdict 1.1001 1.0 0.10 0] 1
+} -result MISS
+
+test verdict-3 {10.01 % low is a miss} -body {
+    lindex [rainlight::check::verdict 0.8999 1.0 0.10 0] 1
+} -result MISS
+
+test verdict-4 {9.99 % low holds} -body {
+    lindex [rainlight::check::verdict 0.9001 1.0 0.10 0] 1
+} -result ok
+
+test verdict-5 {a listed miss is marked and does not fail} -body {
+    lindex [rainlight::check::verdict 1.3 1.0 0.25 1] 1
+} -result {MISS listed}
+
+test verdict-6 {a listed row that now holds is stale} -body {
+    lindex [rainlight::check::verdict 1.2 1.0 0.25 1] 1
+} -result STALE
+
+test verdict-7 {a figure without a bound is printed only} -body {
+    rainlight::check::verdict 2.0 1.0 "" 0
+} -result {1.0 printed}
+
+test verdict-8 {a simulated zero is refused} -body {
+    rainlight::check::verdict 1.0 0 0.10 0
+} -returnCodes error -match glob -result "*zero*"
+
+test larger-1 {the larger error is kept, given in either order} -body {
+    set first [rainlight::check::larger [rainlight::check::larger {} gm 0.05 a] gm -0.08 b]
+    set second [rainlight::check::larger [rainlight::check::larger {} gm -0.08 b] gm 0.05 a]
+    list $first $second
+} -result {{gm {-0.08 b}} {gm {-0.08 b}}}
+
+test servo-1 {a drain current a part in 10^3 off is taken} -body {
+    rainlight::check::servo 1e-9 run {id 1.000999e-9}
+} -result {id 1.000999e-9}
+
+test servo-2 {a drain current just past a part in 10^3 off is refused} -body {
+    rainlight::check::servo 1e-9 run {id 1.0011e-9}
+} -returnCodes error -result {run: the drain carries 1.0011e-9 A, not 1e-9 A}
+
+cleanupTests

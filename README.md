@@ -4,26 +4,28 @@ rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on
 
 ## Use
 
-    make         # schematics, netlists and the layout of rl_pixel, rl_colbias and rl_tile from design/pixel.sizing
-    make test    # the Tcl test suites, then signoff run signoff/logpixel.toml, then the open rows
+    make         # device tables, then schematics, netlists and the layout of rl_pixel, rl_colbias and rl_tile from design/pixel.sizing
+    make test    # the Tcl test suites, the prediction check, then signoff run signoff/logpixel.toml, then the open rows
+
+`make tables` characterises the kit's transistors and the photodiode junction at the 15 corners into build/tables (about 3 minutes on 8 cores), and `make check-prediction` compares the predictor with direct ngspice runs of sizes that no table holds. `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the tables. doc/characterisation.md describes the tables and the check.
 
 The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The layout is drawn by layout/tile.tcl from those sizes into build/gds and build/mag, and the schematics in xschem/ are written from them by `bin/rainlight schematic`.
 
 ## Tools
 
-The project needs Tcl 8.6 with tcllib, GNU Make, ngspice 45, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
+The project needs Tcl 8.6 with tcllib, GNU Make, ngspice 45, gnuplot for the plots in doc/, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | design/pixel.sizing | the sizes of every device |
-| lib/rainlight/ | the Tcl package: sizing reader, schematic writer |
+| lib/rainlight/ | the Tcl package: sizing reader, schematic writer, ngspice driver, characterisation tables, device predictor and its check, plots |
 | bin/rainlight | the command-line front end |
 | xschem/ | schematics and symbols, written by `rainlight schematic` |
 | layout/ | Magic Tcl for the pixel, the column bias and the tile |
 | lef/ | the tile's LEF abstract, written by layout/tile.tcl |
 | benches/ | ngspice decks that signoff runs on the extracted tile |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
-| tests/ | tcltest suites, own cases in tests/cases, planted faults in tests/faults |
-| doc/ | the design review and the first tile's report |
+| tests/ | tcltest suites, own cases in tests/cases (the untabulated devices of the prediction check among them), planted faults in tests/faults |
+| doc/ | the design review, the first tile's report and the characterisation report |
