@@ -117,6 +117,18 @@ test verdict-4 {9.99 % low holds} -body {
     lindex [rainlight::check::verdict 0.9001 1.0 0.10 0] 1
 } -result ok
 
+test verdict-9 {24.99 % low holds at the 25 % bound} -body {
+    lindex [rainlight::check::verdict 0.7501 1.0 0.25 0] 1
+} -result ok
+
+test verdict-10 {25.01 % low is a miss at the 25 % bound} -body {
+    lindex [rainlight::check::verdict 0.7499 1.0 0.25 0] 1
+} -result MISS
+
+test verdict-11 {25.01 % high is a miss at the 25 % bound} -body {
+    lindex [rainlight::check::verdict 1.2501 1.0 0.25 0] 1
+} -result MISS
+
 test verdict-5 {a listed miss is marked and does not fail} -body {
     lindex [rainlight::check::verdict 1.3 1.0 0.25 1] 1
 } -result {MISS listed}

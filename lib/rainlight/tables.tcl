@@ -581,14 +581,7 @@ proc ::rainlight::tables::read_table {path} {
     foreach row $rows {
         dict lappend nodes [lrange $row 0 3] $row
     }
-    set table [dict create path $path]
-    foreach name {w l vds vsb} column {0 1 2 3} {
-        set values {}
-        foreach row $rows {
-            dict set values [lindex $row $column] 1
-        }
-        dict set table $name [lsort -real [dict keys $values]]
-    }
+    set table [dict merge [dict create path $path] [axes $rows {w l vds vsb}]]
     set expected 1
     foreach name {w l vds vsb} {
         set expected [expr {$expected * [llength [dict get $table $name]]}]
@@ -626,6 +619,21 @@ proc ::rainlight::tables::read_table {path} {
     return $table
 }
 
+# The distinct values of the leading columns of rows, each sorted, as a dict by name
+proc ::rainlight::tables::axes {rows names} {
+    set result {}
+    set column 0
+    foreach name $names {
+        set values {}
+        foreach row $rows {
+            dict set values [lindex $row $column] 1
+        }
+        dict set result $name [lsort -real [dict keys $values]]
+        incr column
+    }
+    return $result
+}
+
 proc ::rainlight::tables::range {list} {
     set result {}
     for {set i 0} {$i < [llength $list]} {incr i} {
@@ -638,22 +646,15 @@ proc ::rainlight::tables::range {list} {
 proc ::rainlight::tables::read_mismatch {path} {
     variable mismatch_columns
     set rows [read_csv $path $mismatch_columns]
-    set axes {}
     set values {}
     foreach row $rows {
         lassign $row w l density vgs sigma sigma_area
         if {!($sigma_area > 0)} {
             error "$path: sigma at W $w L $l and $density A is '$sigma_area', not positive"
         }
-        dict set axes w $w 1
-        dict set axes l $l 1
-        dict set axes density $density 1
         dict set values [list $w $l $density] $sigma_area
     }
-    set table [dict create path $path]
-    foreach name {w l density} {
-        dict set table $name [lsort -real [dict keys [dict get $axes $name]]]
-    }
+    set table [dict merge [dict create path $path] [axes $rows {w l density}]]
     foreach i [range [dict get $table w]] {
         foreach j [range [dict get $table l]] {
             foreach k [range [dict get $table density]] {

@@ -21,7 +21,7 @@ Each transistor table holds one DC sweep of VGS for every combination of W, L, V
 
 M1 sits at VDS 0.10 V and VSB 1.10 V at the dark, hot end, where gds/ID bends sharply, so the VDS axis is fine below 0.15 V and VSB reaches 1.2 V. The selected row switch M3 sits near 1.3 mV of VDS, hence the native device's log-spaced low end.
 
-The native device is the only one with a width axis. The kit's native model adds 0.26/W and 0.0058/W terms to its threshold, and in triode VGS at a fixed current density moves by 84 mV between W 1 and W 8 (tt, 27 C, VDS 1.3 mV, VSB 0.82 V). A table taken at W 4 alone predicted M3's gm 12 % high. The other devices change far less with width and are tabulated at one finger width, with W scaling the current.
+The native device is the only one with a width axis. The kit's native model adds 0.26/W and 0.0058/W terms to its threshold. In one-off runs of check-prediction's op deck at M3's bias (tt, 27 C, 150 nA a square, VDS 1.3 mV, VSB 0.82 V), VGS moved by 84 mV between W 1 and W 8. A table taken at W 4 alone predicted M3's gm 12 % high. The other devices change far less with width and are tabulated at one finger width, with W scaling the current.
 
 The junction is tabulated on two diodes of equal area, a 100 um square (10000 um2, 400 um) and a 1 um by 10000 um strip (20002 um), so that the difference between them is edge alone. Leakage and conductance are taken less gmin, which ngspice puts across every junction.
 
@@ -37,7 +37,7 @@ CORNER_TEMP follows signoff's corner names, for example tt_27 or sf_m20. gms is 
 
 The mismatch tables come from 200 instances of each size in one netlist, because the kit draws an independent threshold for every instance. Each instance carries a fixed share of one master current (W/L times a current density) at VDS 0.6 V and VSB 0. Its gate has no other path than a current-controlled source that returns the drain current, so the operating point sets VGS exactly where the drain carries that share. One op at each of 1 pA, 1 nA and 1 uA a square gives 200 gate voltages a size. The seed is fixed in the deck (`.option seed`), 3000 plus the index of the device, corner and temperature.
 
-The native device's spread follows the kit's width factor. At tt, 27 C and 1 nA a square, sigma x sqrt(WL) at L 0.5 um is 14.3 mV um at W 0.42 and 9.1 at W 8, so the predictor interpolates it in 1/W.
+The native device's spread follows the kit's width factor. At tt, 27 C and 1 nA a square, sigma x sqrt(WL) at L 0.5 um is 14.3 mV um at W 0.42 and 9.1 at W 8 (build/tables/nfet_03v3_nvt/tt_27.mismatch.csv), so the predictor interpolates it in 1/W.
 
 One run of 200 instances is much faster than 200 runs of one (`rainlight mismatch-speed nfet_03v3_nvt tt 27 20`, W 0.42, L 0.5, one op at 1 nA a square, runs one after another on one core):
 
@@ -61,7 +61,7 @@ Most of a single run is spent loading the kit's library.
 
 The plan asked for the three pixel transistors and the junction (60 tables and 45 mismatch sets). We added nfet_01v8 for the column source M4, whose current spread enters the pixel's offset.
 
-On this machine (8 cores) a clean `make tables` took 180 s and wrote 469 MB under build/tables (run of 2026-12-23). One run alone takes 4.6 s for a junction table, 6.2 s for the lvt table, 16.1 s for the native table (20 sizes), 13.3 s for the lvt mismatch set and 27.4 s for the native one (4000 instances). The native mismatch deck writes its gate voltages with `write` to an ASCII raw file, because looking up thousands of vectors by name in ngspice (`wrdata`, `let`) took longer than the simulation itself (103 s against 27 s).
+On this machine (8 cores) a clean `make tables` took 180 s and wrote 469 MB under build/tables (run of 2026-12-23). One run alone takes 4.6 s for a junction table, 6.2 s for the lvt table, 16.1 s for the native table (20 sizes), 13.3 s for the lvt mismatch set and 27.4 s for the native one (4000 instances). The native mismatch deck writes its gate voltages with `write` to an ASCII raw file, because looking up thousands of vectors by name in ngspice (`wrdata`, `let`) took longer than the simulation itself (103 s against 27 s for the whole run, in a one-off timing of the two decks).
 
 ## Prediction
 
@@ -96,12 +96,12 @@ Results of `bin/rainlight check-prediction -j 8` on 2026-12-23 (checked figures 
 
 The largest gm error is +3.1 % (pfet_mid) and the largest sigma error that holds is +10.5 % (nvt_w042). The unchecked gds of the pfet and of the short lvt devices is off by up to 28 % (pfet_option, +28 %), which the sizer must keep in mind for the pfet option's output conductance.
 
-One case misses and is listed in signoff/pending as brief:prediction:m3_triode.sigma. The mismatch tables are taken in saturation, and M3 in deep triode carries 300 nA at about 0.5 V of overdrive, where the spread of VGS grows with overdrive. Direct runs of M3 at VDS 1.3 mV gave 15.7, 15.9, 16.8 and 22.1 mV at 10, 30, 100 and 300 nA, and 15.9 mV at VDS 0.6 V. M3's threshold reaches the output only through gm3/gds3, 0.0022 here, so the miss moves the pixel's predicted offset by about 0.05 mV. M3's VGS is also 42 mV off in deep triode, because VGS there changes as 1/VDS between the log-spaced VDS points. It is printed and not bounded.
+One case misses and is listed in signoff/pending as brief:prediction:m3_triode.sigma. The mismatch tables are taken in saturation, and M3 in deep triode carries 300 nA at about 0.5 V of overdrive, where the spread of VGS grows with overdrive. One-off runs of the check's mismatch deck for M3 at VDS 1.3 mV and VSB 0.82 V gave 15.7, 15.9, 16.8 and 22.1 mV at 10, 30, 100 and 300 nA, and 15.9 mV at VDS 0.6 V and VSB 0. M3's threshold reaches the output only through gm3/gds3, 0.0022 here, so the miss moves the pixel's predicted offset by about 0.05 mV. M3's VGS is also 42 mV off in deep triode, because VGS there changes as 1/VDS between the log-spaced VDS points. It is printed and not bounded.
 
 ## Findings for the sizer
 
 - The native model's short bin (L from 0.5 to 0.6 um) is a different device. At tt, 27 C and 1 pA a square its VGS is about 0.29 V more negative than at L 0.6, and its weak-inversion gm/ID is 25 per volt against 34 (see the plot). M3 at L 0.5 sits in that bin.
-- The lvt nfet's source junction in its BSIM4 card leaks less than the diode table says. With as 2.32 um2 and ps 8.58 um at tt, 85 C and 1 V the card gives 2.06 pA, while the diode table's 0.42 pA/um2 and 0.40 pA/um give 4.4 pA. The dark current of M1's inner stripe should be taken from the MOS card, not from the junction table.
+- The lvt nfet's source junction in its BSIM4 card leaks less than the diode table says. In a one-off op deck (W 8, L 0.35, as 2.32 um2, ps 8.58 um, ad and pd 0, gate off, source and drain 1 V above the body, tt, 85 C) the card's source junction gives 2.06 pA, while the diode table's 0.42 pA/um2 and 0.40 pA/um give 4.4 pA. The dark current of M1's inner stripe should be taken from the MOS card, not from the junction table.
 - The junction table agrees with the kit's diode parameters by hand. js 2.75e-15 with xti 2, eg 1.05 and n 1.2928 scales from 30 C to 4.217e-13 A/um2 at 85 C, and the table gives 4.215e-13 at 1 V (tt_85).
 
 ![gm/ID against current density of the four transistors at tt, 27 C](gmid_tt_27.png)
