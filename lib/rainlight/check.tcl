@@ -135,15 +135,11 @@ proc ::rainlight::check::read_listed {path} {
     return $listed
 }
 
-proc ::rainlight::check::polarity {name} {
-    expr {[dict get [rainlight::tables::device $name] polarity] eq "p" ? -1 : 1}
-}
-
 # Source at VSB over the body, drain supply VDS above the source, and the gate solved so that
 # the drain current equals id: the gate node's only other path is F, which returns ID.
 proc ::rainlight::check::op_deck {name case} {
     set device [dict get $case device]
-    set sign [polarity $device]
+    set sign [rainlight::tables::sign $device]
     set process [dict get $case corner]
     set temperature [dict get $case temp]
     set deck [rainlight::tables::header "rainlight check-prediction $name" $process $temperature]
@@ -168,15 +164,15 @@ proc ::rainlight::check::op_deck {name case} {
 
 proc ::rainlight::check::mismatch_deck {name case seed} {
     set device [dict get $case device]
-    set sign [polarity $device]
+    set sign [rainlight::tables::sign $device]
     set process [dict get $case corner]
     set temperature [dict get $case temp]
     set w [dict get $case w]
     set l [dict get $case l]
     set deck [rainlight::tables::header "rainlight check-prediction $name, mismatch" $process $temperature _mm]
     append deck ".option seed=$seed\n"
-    append deck "iref 0 ref [expr {[dict get $case id] * $l / $w}]\nvref ref 0 0\n"
-    append deck "vs s 0 [expr {$sign * [dict get $case vsb]}]\nvd dd s [expr {$sign * [dict get $case vds]}]\n"
+    append deck [rainlight::tables::servo_supplies $sign [expr {[dict get $case id] * $l / $w}] \
+        [dict get $case vds] [dict get $case vsb]]
     append deck [rainlight::tables::servo_group c $device $sign $w $l dd s vref [dict get $case nf]]
     append deck "[rainlight::tables::control]set filetype=ascii\nop\nwrite mismatch.raw\n"
     append deck "echo \"instances = $::rainlight::tables::samples\"\n.endc\n.end\n"

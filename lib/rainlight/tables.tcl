@@ -4,7 +4,7 @@ package require csv
 package require rainlight::ngspice
 
 namespace eval ::rainlight::tables {
-    namespace export devices corners corner_name table_path characterise mismatch read_table read_mismatch read_junction
+    namespace export devices corner_name table_path characterise mismatch read_table read_mismatch read_junction
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -69,19 +69,6 @@ proc ::rainlight::tables::corner_name {process temperature} {
     return ${process}_[string map {- m} $temperature]
 }
 
-# Each process and temperature of the specification's 15 corners
-proc ::rainlight::tables::corners {} {
-    variable processes
-    variable temperatures
-    set result {}
-    foreach process $processes {
-        foreach temperature $temperatures {
-            lappend result $process $temperature
-        }
-    }
-    return $result
-}
-
 proc ::rainlight::tables::check_corner {process temperature} {
     variable processes
     variable temperatures
@@ -126,12 +113,23 @@ proc ::rainlight::tables::vgs_axis {name} {
     return $axis
 }
 
-proc ::rainlight::tables::seed {kind name process temperature} {
+# The seed of a mismatch run: 3000 plus the index of the device, corner and temperature
+proc ::rainlight::tables::seed {name process temperature} {
     variable processes
     variable temperatures
-    set index [expr {[lsearch [devices] $name] * 100 + [lsearch $processes $process] * 10
-                     + [lsearch $temperatures $temperature]}]
-    return [expr {($kind eq "mismatch" ? 3000 : 1000) + $index}]
+    return [expr {3000 + [lsearch [devices] $name] * 100 + [lsearch $processes $process] * 10
+                  + [lsearch $temperatures $temperature]}]
+}
+
+# +1 for an nfet, -1 for a pfet, whose table voltages are magnitudes
+proc ::rainlight::tables::sign {name} {
+    expr {[dict get [device $name] polarity] eq "p" ? -1 : 1}
+}
+
+# The master current of the servoed instances (sensed by vref), the source at VSB and the
+# drain supply dd at VDS above it, as magnitudes turned by sign
+proc ::rainlight::tables::servo_supplies {sign density vds vsb} {
+    return "iref 0 ref $density\nvref ref 0 0\nvs s 0 [expr {$sign * $vsb}]\nvd dd s [expr {$sign * $vds}]\n"
 }
 
 proc ::rainlight::tables::header {title process temperature {section ""}} {
@@ -153,8 +151,7 @@ proc ::rainlight::tables::vector {instance model quantity} {
 # One dc sweep of VGS for every (VSB, VDS), with one instance for each length in parallel.
 # Every terminal is stacked on the source, so the sweep keeps VDS and VSB fixed.
 proc ::rainlight::tables::table_deck {name process temperature} {
-    set spec [device $name]
-    set sign [expr {[dict get $spec polarity] eq "p" ? -1 : 1}]
+    set sign [sign $name]
     set vgs [vgs_axis $name]
 
     set deck [header "rainlight characterise $name $process $temperature" $process $temperature]
@@ -220,11 +217,10 @@ proc ::rainlight::tables::write_csv {path columns rows} {
 
 # Turns the sweeps of one run into table rows: ID/(W/L) and the four conductances over ID
 proc ::rainlight::tables::table_rows {name folder} {
-    set spec [device $name]
     set sizes [sizes $name]
     set vgs [vgs_axis $name]
     set vds [vds_axis $name]
-    set sign [expr {[dict get $spec polarity] eq "p" ? -1 : 1}]
+    set sign [sign $name]
     set columns [expr {1 + 2 * [llength $sizes]}]
     set expected [expr {[llength [vsb_axis]] * [llength $vds] * [llength $vgs]}]
 
@@ -304,21 +300,18 @@ proc ::rainlight::tables::characterise {name process temperature folder runs} {
 # drain current equals the group's share of one master current. The master is set to a
 # current density and each instance draws density x W/L, at VDS 0.6 V and VSB 0.
 proc ::rainlight::tables::mismatch_deck {name process temperature seed} {
-    variable samples
     variable densities
     variable mismatch_vds
-    variable gmin
-    set spec [device $name]
-    set sign [expr {[dict get $spec polarity] eq "p" ? -1 : 1}]
+    set sign [sign $name]
 
     set deck [header "rainlight mismatch $name $process $temperature" $process $temperature _mm]
     append deck ".option seed=$seed\n"
-    append deck "iref 0 ref 1e-12\nvref ref 0 0\nvd dd 0 [expr {$sign * $mismatch_vds}]\n"
+    append deck [servo_supplies $sign [lindex $densities 0] $mismatch_vds 0]
     set groups {}
     set group 0
     foreach {width length} [sizes $name] {
         lappend groups $width $length
-        append deck [servo_group g$group $name $sign $width $length dd 0 vref]
+        append deck [servo_group g$group $name $sign $width $length dd s vref]
         incr group
     }
 
@@ -392,14 +385,12 @@ proc ::rainlight::tables::statistics {values} {
 }
 
 proc ::rainlight::tables::mismatch {name process temperature folder runs} {
-    variable samples
     variable densities
     variable mismatch_columns
     check_corner $process $temperature
-    device $name
-    set sign [expr {[dict get [device $name] polarity] eq "p" ? -1 : 1}]
+    set sign [sign $name]
     set run [file join $runs [corner_name $process $temperature].mismatch]
-    set seed [seed mismatch $name $process $temperature]
+    set seed [seed $name $process $temperature]
     lassign [mismatch_deck $name $process $temperature $seed] deck groups
 
     set figures [rainlight::ngspice::run $run $deck {groups}]
@@ -435,10 +426,9 @@ proc ::rainlight::tables::speed {name process temperature runs count} {
     variable samples
     variable mismatch_vds
     check_corner $process $temperature
-    set spec [device $name]
-    set sign [expr {[dict get $spec polarity] eq "p" ? -1 : 1}]
+    set sign [sign $name]
     lassign [sizes $name] width length
-    set seed [seed mismatch $name $process $temperature]
+    set seed [seed $name $process $temperature]
 
     set times {}
     foreach {kind instances runs_of_kind} [list many $samples 1 one 1 $count] {
@@ -446,8 +436,8 @@ proc ::rainlight::tables::speed {name process temperature runs count} {
         for {set run 0} {$run < $runs_of_kind} {incr run} {
             set deck [header "rainlight mismatch-speed $name, $instances instance(s)" $process $temperature _mm]
             append deck ".option seed=[expr {$seed + $run}]\n"
-            append deck "iref 0 ref 1e-9\nvref ref 0 0\nvd dd 0 [expr {$sign * $mismatch_vds}]\n"
-            append deck [servo_group g $name $sign $width $length dd 0 vref 1 $instances]
+            append deck [servo_supplies $sign 1e-9 $mismatch_vds 0]
+            append deck [servo_group g $name $sign $width $length dd s vref 1 $instances]
             append deck "[control]set filetype=ascii\nop\nwrite gates.raw\necho \"instances = $instances\"\n.endc\n.end\n"
             rainlight::ngspice::run [file join $runs speed-$kind-$run] $deck {instances}
         }
