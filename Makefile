@@ -12,12 +12,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout tables check-prediction test unit signoff pending clean
+.PHONY: all netlists layout tables check-prediction benches test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-all: tables netlists layout build/views/xschem/rl_tile.sym
+all: tables netlists layout build/views/xschem/rl_tile.sym benches
 
 # Characterisation tables, one ngspice run each, side by side
 TRANSISTORS := nfet_03v3_nvt nfet_01v8_lvt pfet_01v8_lvt nfet_01v8
@@ -40,7 +40,7 @@ build/tables/%.mismatch.csv: $(TABLE_SOURCES)
 build/tables/%.csv: $(TABLE_SOURCES)
 	bin/rainlight characterise $(call table_arguments,$*) > /dev/null
 
-check-prediction: tables
+check-prediction: tables build/xschem/rl_pixel.spice
 	bin/rainlight check-prediction -j $(JOBS)
 
 # Plots for doc/, drawn by gnuplot from the tables
@@ -65,6 +65,19 @@ $(SCHEMATICS) &: $(SCHEMATIC_SOURCES)
 build/views/xschem/rl_tile.sym: $(SCHEMATIC_SOURCES)
 	@mkdir -p build/views/xschem
 	bin/rainlight schematic $(SIZING) build/views/xschem
+
+# Testbenches and the quarter-load fault patch, written from the sizing record and the limits
+BENCHES := benches/dc.sp benches/step.sp benches/mc.sp benches/mc_low.sp tests/faults/quarter_load.patch
+BENCH_SOURCES := $(SIZING) signoff/logpixel.limits.toml bin/rainlight lib/rainlight/benches.tcl \
+    lib/rainlight/spec.tcl lib/rainlight/sizing.tcl
+
+benches: $(BENCHES)
+
+$(BENCHES) &: $(BENCH_SOURCES)
+	bin/rainlight benches $(SIZING) benches
+
+build/views/benches/dc.sp: $(BENCH_SOURCES)
+	bin/rainlight benches $(SIZING) build/views/benches build/views/faults
 
 # Schematic netlists for LVS and the benches
 netlists: $(NETLISTS)
@@ -101,7 +114,7 @@ pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
 
 # The open rows are printed whether or not sign-off passed
-test: unit check-prediction netlists layout build/views/xschem/rl_tile.sym
+test: unit check-prediction netlists layout build/views/xschem/rl_tile.sym build/views/benches/dc.sp
 	@status=0; signoff run signoff/logpixel.toml || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -1,12 +1,16 @@
-rl_tile dc: row 0 output against photocurrent
+* rl_tile dc bench, row 0 output against photocurrent. Written by bin/rainlight benches from design/pixel.sizing
 
+.param column_cap=1p
 Vdd vdd 0 {vdd}
 Vsel0 sel0 0 {vdd}
-Ibias vdd ibias 300n
-Ccol0 col0 0 1p
-Ccol1 col1 0 1p
-Ccol2 col2 0 1p
-Ccol3 col3 0 1p
+Vsel1 sel1 0 0
+Vsel2 sel2 0 0
+Vsel3 sel3 0 0
+Ibias vdd ibias 1300n
+Ccol0 col0 0 {column_cap}
+Ccol1 col1 0 {column_cap}
+Ccol2 col2 0 {column_cap}
+Ccol3 col3 0 {column_cap}
 
 * One master photocurrent, copied into every photodiode
 Iphoto 0 photo 50p
@@ -28,23 +32,18 @@ Fr3c1 pd_r3c1 0 vphoto 1
 Fr3c2 pd_r3c2 0 vphoto 1
 Fr3c3 pd_r3c3 0 vphoto 1
 
-xtile vdd 0 ibias sel0 0 0 0 col0 col1 col2 col3
+xtile vdd 0 ibias sel0 sel1 sel2 sel3 col0 col1 col2 col3
 + pd_r0c0 pd_r0c1 pd_r0c2 pd_r0c3 pd_r1c0 pd_r1c1 pd_r1c2 pd_r1c3
-+ pd_r2c0 pd_r2c1 pd_r2c2 pd_r2c3 pd_r3c0 pd_r3c1 pd_r3c2 pd_r3c3 rl_tile
++ pd_r2c0 pd_r2c1 pd_r2c2 pd_r2c3 pd_r3c0 pd_r3c1 pd_r3c2 pd_r3c3
++ rl_tile
 
 .control
 set num_threads=1
-
-* When gmin and source stepping fail, ngspice 45 runs a short transient from
-* zero and reports its last point as the operating point: an open COL0 reads
-* 0 V. A zero step turns that off, so the op fails instead; the three ones
-* keep the usual iteration, gmin stepping and source stepping.
 optran 1 1 1 0 1u 0
 
 setplot new
 set figures = $curplot
 
-* Grid 50 pA x 10^(k/4), k = -2 to 18, at index k + 2, then 100 pA, 1 nA, 100 nA
 let currents = vector(24)
 let index = 0
 while index < 21
@@ -55,7 +54,6 @@ let currents[21] = 100p
 let currents[22] = 1n
 let currents[23] = 100n
 
-* Operating points
 let outputs = vector(24)
 let index = 0
 while index < 24
@@ -74,15 +72,14 @@ while index < 24
   let index = index + 1
 end
 
-* Secants in mV/dec, positive for a falling output
-let mid = (outputs[8] - outputs[12]) * 1000
-let slope_mid = abs(mid)
-if slope_mid eq 0
-  echo "Error: dc: COL0 does not move between 1.6 nA and 16 nA"
+* Secants in mV/dec, positive for the falling output of a log pixel
+let slope_mid = (outputs[8] - outputs[12]) * 1000
+if slope_mid le 0
+  echo "Error: dc: COL0 does not fall from 1.6 nA to 16 nA"
   quit 1
 end
 let local = (outputs[2,17] - outputs[3,18]) * 4000
-let slope_dev = vecmax(abs(local - mid)) / slope_mid * 100
+let slope_dev = vecmax(abs(local - slope_mid)) / slope_mid * 100
 
 let vout_100p = outputs[21] * 1000
 let vout_1n = outputs[22] * 1000

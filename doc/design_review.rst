@@ -239,8 +239,8 @@ sizes the case costs margin but does not break the row.
 Review of the amended plan
 --------------------------
 
-Only the finding that the characterisation answers is entered here. The others
-follow with the parts they concern.
+The findings are entered here as the parts they concern are built. Finding 15
+follows with the sizer.
 
 .. list-table::
    :header-rows: 1
@@ -251,6 +251,32 @@ follow with the parts they concern.
      - Severity
      - Fix, or why there is none
      - Covered by
+   * - 11
+     - The crossing row log_range_hot_low_supply would land failing (16.0 % at
+       sf_85, 1.08 V, 300 nA per column on the extracted tile), and an own row
+       cannot be listed as pending except under the locked wildcard
+       logpixel:spec:log_range*.
+     - serious
+     - The hand-set record was mended before the row landed. M1 went from W 16
+       to W 12 (L 0.35) and the column current from 300 nA to 1.3 uA, chosen
+       from a study of five currents, a smaller D1 and two other M1 sizes on
+       the extracted tile (doc/first_tile.md).
+     - The own row log_range_hot_low_supply in signoff/logpixel.toml, met in
+       signoff run at 11.65 % (sf_85, 1.08 V). Rows 1 and 2 at the 15 corners
+       hold at 47.30 mV/dec (ss_m20) and 12.64 % (sf_m20).
+   * - 12
+     - The slope formula used M1's ID, which is Iph + Idark. Against log Iph
+       the slope is ln 10 Iph / (gms1 + gj) A, and the ID form reads several
+       points of slope_dev too few at sf_85, 1.08 V.
+     - serious
+     - lib/rainlight/predict.tcl puts Iph in the numerator and evaluates M1 at
+       Iph + Idark, with Idark and gj from the junction table for D1 and M1's
+       inner source stripe.
+     - check-prediction's slope_dev rows at ff_85 and sf_85, 1.2 V and 1.08 V,
+       bound 2 points: 10.30 % predicted against 11.62 % direct at sf_85,
+       1.08 V. With the dark current left out the predictor reads 9.28 %, a
+       miss of 2.34 points. tests/pixel.test checks the formula against hand
+       values with and without the dark current and gmb.
    * - 13
      - The selected row switch M3 sits at about 1.3 mV of VDS, below a VDS
        axis that starts at 0.05 V, so its gm/gds would be read 46 to 910
@@ -259,7 +285,23 @@ follow with the parts they concern.
      - The native table's VDS axis also runs from 0.5 mV to 50 mV at four
        points a decade, and a point off any axis stops the predictor.
      - check-prediction, case m3_triode: gm/gds 0.00221 predicted against
-       0.00222 direct. Its sigma(VGS) misses (-27.6 %) because the spread
+       0.00222 direct. Below 50 mV each VDS node is read at the current
+       density scaled by its VDS, as a device in triode carries a current
+       proportional to VDS, so the pixel predictor can place M3 at 1.3 uA. Its sigma(VGS) misses (-27.6 %) because the spread
        grows with overdrive in deep triode, and is listed as
        brief:prediction:m3_triode.sigma. tests/predict.test refuses a point
        just past each end of every axis.
+   * - 14
+     - A hand-written quarter_load patch stops applying once the sizer
+       rewrites the record, and a pending row kept for a surviving fault would
+       hide that nothing was planted. With L under 0.30 um the halved L leaves
+       the lvt models.
+     - serious
+     - bin/rainlight benches writes tests/faults/quarter_load.patch from the
+       current record, and refuses a record whose halved L would fall under
+       0.15 um. [[rebuilt]] holds the committed patch equal to a fresh write.
+     - tests/benches.test applies the patch to a copy of a record and checks
+       that exactly a quarter of M1's area is left with L at least 0.15 um,
+       and that L 0.30 is accepted and L 0.29 refused. signoff's faults check
+       plants it. The fault survives (ratio 10.8 against 12.9), which the
+       row logpixel:faults:quarter_load records.

@@ -77,22 +77,3 @@ proc rl::supply_rails {width height} {
     rect mcon 0.5 0.225 [expr {$width - 0.5}] 0.395
     rect metal1 0 [expr {$height - 0.62}] $width [expr {$height - 0.07}]
 }
-
-# Magic's DRC errors in the whole cell, as {rule boxes-in-um ...}
-proc rl::drc_errors {} {
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    box 0um 0um 1um 1um
-    set per_um [lindex [box values] 2]
-    set errors {}
-    foreach {rule boxes} [drc listall why] {
-        set places {}
-        foreach place $boxes {
-            lappend places [lmap value $place {expr {double($value) / $per_um}}]
-        }
-        lappend errors $rule $places
-    }
-    return $errors
-}

@@ -126,25 +126,15 @@ proc rl::tile::tile_pin {name layer index x1 y1 x2 y2} {
     rl::pin $name $layer $index $x1 $y1 $x2 $y2
 }
 
-# Draw the three cells and stop on any error or DRC error, since Magic itself exits 0
+# Draw the three cells and stop on any error or feedback, since Magic itself exits 0. DRC is
+# signoff's.
 if {[catch {
     puts "rl_tile: [join [rl::tile::draw] { x }] um"
-    set failures 0
-    foreach cell {rl_pixel rl_colbias rl_tile} {
-        load $cell
-        foreach {rule places} [rl::drc_errors] {
-            puts "DRC $cell: $rule at [lrange $places 0 2]"
-            incr failures
-        }
-    }
     if {[feedback count] > 0} {
         for {set entry 1} {$entry <= [feedback count]} {incr entry} {
             puts "feedback: [feedback find $entry]"
         }
-        incr failures
-    }
-    if {$failures} {
-        error "$failures DRC or output problem(s)"
+        error "[feedback count] feedback entries from Magic"
     }
 } message]} {
     puts stderr "layout: $message"

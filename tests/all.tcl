@@ -15,6 +15,6 @@ proc ::tcltest::cleanupTestsHook {} {
 # runAllTests also reports a test file that failed to load
 set broken [runAllTests]
 if {$::failed > 0 || $broken} {
-    puts stderr "tests: $::failed case(s) failed, or a test file did not load"
+    puts stderr "tests: a case failed, or a test file did not load"
     exit 1
 }

@@ -159,4 +159,82 @@ test servo-2 {a drain current just past a part in 10^3 off is refused} -body {
     rainlight::check::servo 1e-9 run {id 1.0011e-9}
 } -returnCodes error -result {run: the drain carries 1.0011e-9 A, not 1e-9 A}
 
+# The pixel rows
+
+test pixel-verdict-1 {slope_dev 1.99 points low holds} -body {
+    rainlight::check::pixel_verdict slope_dev 9.63 11.62 0
+} -result {{-1.99 pt} {2.0 pt} ok}
+
+test pixel-verdict-2 {slope_dev 2.01 points low is a miss} -body {
+    rainlight::check::pixel_verdict slope_dev 9.61 11.62 0
+} -result {{-2.01 pt} {2.0 pt} MISS}
+
+test pixel-verdict-3 {slope_dev 2.01 points high is a miss} -body {
+    rainlight::check::pixel_verdict slope_dev 13.63 11.62 0
+} -result {{+2.01 pt} {2.0 pt} MISS}
+
+test pixel-verdict-4 {slope_mid 9.9 % high holds and 10.1 % high misses} -body {
+    list [lindex [rainlight::check::pixel_verdict slope_mid 60.39 55.0 0] 2] \
+        [lindex [rainlight::check::pixel_verdict slope_mid 60.555 55.0 0] 2]
+} -result {ok MISS}
+
+test pixel-verdict-5 {sigma 24.9 % low holds and 25.1 % low misses, and a listed miss is marked} -body {
+    list [lindex [rainlight::check::pixel_verdict sigma 3.004 4.0 0] 2] \
+        [lindex [rainlight::check::pixel_verdict sigma 2.996 4.0 0] 2] \
+        [lindex [rainlight::check::pixel_verdict sigma 2.996 4.0 1] 2] \
+        [lindex [rainlight::check::pixel_verdict sigma 3.5 4.0 1] 2]
+} -result {ok MISS {MISS listed} STALE}
+
+test pixel-verdict-6 {decades are printed only} -body {
+    rainlight::check::pixel_verdict decades 0.09 0.06 0
+} -result {{+50.0 %} - printed}
+
+# COL falling 13.75 mV a quarter decade (55 mV/dec), but 11 mV in the first: 20 % low
+proc outputs {first} {
+    set figures {}
+    set level 0.9
+    for {set k 0} {$k <= 16} {incr k} {
+        dict set figures col_$k $level
+        set level [expr {$level - ($k == $first ? 0.011 : 0.01375)}]
+    }
+    return $figures
+}
+
+test pixel-slopes-1 {secants of the direct sweep, the low end bent} -body {
+    lmap value [dict values [rainlight::check::pixel_slopes here [outputs 0]]] {format %.3f $value}
+} -result {55.000 20.000}
+
+test pixel-slopes-2 {secants of the direct sweep, the top end bent} -body {
+    lmap value [dict values [rainlight::check::pixel_slopes here [outputs 15]]] {format %.3f $value}
+} -result {55.000 20.000}
+
+test pixel-slopes-3 {a sweep with a missing point fails} -body {
+    rainlight::check::pixel_slopes here [dict remove [outputs 0] col_16]
+} -returnCodes error -match glob -result {*col_16*}
+
+test pixel-slopes-4 {a rising output fails, naming the run} -body {
+    set figures {}
+    for {set k 0} {$k <= 16} {incr k} {
+        dict set figures col_$k [expr {0.5 + 0.01 * $k}]
+    }
+    rainlight::check::pixel_slopes here $figures
+} -returnCodes error -result {here: the predicted output does not fall with light at mid-range}
+
+test sigma-falls-1 {a sigma that falls at each step} -body {
+    rainlight::check::sigma_falls {4.3 4.2 4.1}
+} -result 1
+
+test sigma-falls-2 {a flat sigma does not fall} -body {
+    rainlight::check::sigma_falls {4.2 4.2 4.1}
+} -result 0
+
+test sigma-falls-3 {one rise in either place breaks the trend} -body {
+    list [rainlight::check::sigma_falls {4.1 4.2 4.0}] [rainlight::check::sigma_falls {4.3 4.0 4.1}]
+} -result {0 0}
+
+test listed-pixel-1 {brief:sigma_falls is read as sigma_falls} -body {
+    set path [cases_file pending "brief:sigma_falls   flat\nbrief:prediction:pixel_sf_85.slope_dev   off"]
+    rainlight::check::read_listed $path
+} -result {sigma_falls flat pixel_sf_85.slope_dev off}
+
 cleanupTests

@@ -3,8 +3,9 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set runs [file join $root build runs dc_bench]
+source [file join $root tests harness.tcl]
 
-# Hand calculation for every case. The stand-in tile (tests/cases/dc_tile.spice) gives
+# Hand calculation for every case. The stand-in tile (tests/cases/benches/dc_tile.spice) gives
 #     COL0 = 0.6 - S * (x + (low_ratio - 1) * min(x - x_low, 0) + (high_ratio - 1) * max(x - x_high, 0))
 # with x = log10(I / 1 nA), so its slope is S between the knees, low_ratio * S below x_low and
 # high_ratio * S above x_high. The bench's grid point k lies at I = 50 pA x 10^(k/4), a quarter
@@ -17,98 +18,14 @@ proc grid_current {k} {
     format %.17g [expr {50e-12 * 10 ** ($k / 4.0)}]
 }
 
-proc tile_text {col0} {
-    global root
-    set text [tcltest::viewFile dc_tile.spice [file join $root tests cases]]
-    set line {Bcol0 COL0 VSS V = tile_law(-i(vr0c0))}
-    if {[string first $line $text] < 0} {
-        error "dc_tile.spice has no line '$line'"
-    }
-    string map [list $line $col0] $text
-}
-
-# The deck in the order signoff gives it, less the models: title, vdd, the cell, then the bench
-# without its title
 proc run_bench {name parameters {col0 {Bcol0 COL0 VSS V = tile_law(-i(vr0c0))}}} {
-    global root runs
-    set folder [file join $runs $name]
-    file delete -force $folder
-    file mkdir $folder
-    set bench [split [tcltest::viewFile dc.sp [file join $root benches]] \n]
-    set deck [list "* dc bench on a stand-in tile, case $name" ".param vdd=1.2"]
-    foreach {parameter value} $parameters {
-        lappend deck ".param $parameter=$value"
-    }
-    lappend deck [tile_text $col0] {*}[lrange $bench 1 end]
-    set file [open [file join $folder deck.sp] w]
-    puts $file [join $deck \n]
-    close $file
-
-    # signoff runs ngspice in its HSPICE-compatible mode, printing ten digits
-    set file [open [file join $folder .spiceinit] w]
-    puts $file "set ngbehavior=hsa\nset numdgt=10"
-    close $file
-
-    set here [pwd]
-    set saved [array get ::env SPICE_USERINIT_DIR]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    cd $folder
-    try {
-        set code 0
-        if {[catch {exec ngspice -b deck.sp 2>@1} log options]} {
-            lassign [dict get $options -errorcode] kind process status
-            if {$kind ne "CHILDSTATUS"} {
-                return -options $options $log
-            }
-            set code $status
-        }
-    } finally {
-        cd $here
-        unset ::env(SPICE_USERINIT_DIR)
-        array set ::env $saved
-    }
-    set file [open [file join $folder run.log] w]
-    puts $file $log
-    close $file
-
-    set figures {}
-    set errors {}
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-            dict set figures $figure $value
-        } elseif {[regexp {^\s*Error\M} $line]} {
-            lappend errors [string trim $line]
-        }
-    }
-    dict create code $code figures $figures errors $errors
+    global runs
+    run_deck [file join $runs $name] dc \
+        [stand_in dc_tile.spice {Bcol0 COL0 VSS V = tile_law(-i(vr0c0))} $col0] $parameters
 }
 
-# "ok", or what is missing or off: expected is figure {value tolerance}
-proc check_figures {result expected} {
-    if {[dict get $result code] != 0 || [llength [dict get $result errors]] > 0} {
-        return "exit [dict get $result code]: [join [dict get $result errors] {; }]"
-    }
-    set wrong {}
-    dict for {figure target} $expected {
-        lassign $target value tolerance
-        if {![dict exists $result figures $figure]} {
-            lappend wrong "$figure missing"
-            continue
-        }
-        set printed [dict get $result figures $figure]
-        if {![regexp -nocase {^[-+]?[0-9.]+(e[-+]?[0-9]+)?$} $printed]
-                || $printed < $value - $tolerance || $printed > $value + $tolerance} {
-            lappend wrong "$figure = $printed, not $value"
-        }
-    }
-    expr {$wrong eq {} ? "ok" : [join $wrong {; }]}
-}
-
-# What a failed run must look like to signoff: no figures, an error line and a non-zero exit
-proc failure {result} {
-    list figures [dict keys [dict get $result figures]] \
-        exit [expr {[dict get $result code] != 0}] \
-        error [lsearch -inline -glob [dict get $result errors] "Error: dc:*"]
+proc failure_dc {result} {
+    failure $result dc
 }
 
 proc law {slope args} {
@@ -161,28 +78,33 @@ test dc_bench-1.6 {a knee inside the mid decade moves the secant, not the local 
 } -result ok
 
 test dc_bench-2.1 {an open COL0 fails the first op, and the run prints no figure} -body {
-    failure [run_bench col0_open [law 0.055] "* COL0 open"]
+    failure_dc [run_bench col0_open [law 0.055] "* COL0 open"]
 } -match glob -result {figures {} exit 1 error {Error: dc: no operating point*at 1.58114E-11 A}}
 
 # The earlier ops converge; the run must still print none of their figures
 test dc_bench-2.2 {an op that fails above 200 nA stops the run there} -body {
-    failure [run_bench col0_unsolvable [law 0.055] \
+    failure_dc [run_bench col0_unsolvable [law 0.055] \
         {Bcol0 COL0 VSS V = tile_law(-i(vr0c0)) + (-i(vr0c0) > 200n) * v(COL0)}]
 } -match glob -result {figures {} exit 1 error {Error: dc: no operating point*at 2.81171E-07 A}}
 
 # ngspice does not converge on a nan, so a nan output is a failed op
 test dc_bench-2.3 {a nan output above 200 nA fails the op} -body {
-    failure [run_bench col0_nan [law 0.055] \
+    failure_dc [run_bench col0_nan [law 0.055] \
         {Bcol0 COL0 VSS V = tile_law(-i(vr0c0)) + acos(1.5 * (-i(vr0c0) > 200n)) - acos(0)}]
 } -match glob -result {figures {} exit 1 error {Error: dc: no operating point*at 2.81171E-07 A}}
 
 test dc_bench-2.4 {a COL0 that converges 10 V above the supply is refused} -body {
-    failure [run_bench col0_off_rails [law 0.055] \
+    failure_dc [run_bench col0_off_rails [law 0.055] \
         {Bcol0 COL0 VSS V = tile_law(-i(vr0c0)) + 10 * (-i(vr0c0) > 200n)}]
 } -match glob -result {figures {} exit 1 error {Error: dc: * off the rails, at 2.81171E-07 A}}
 
 test dc_bench-2.5 {a flat COL0 gives no slope} -body {
-    failure [run_bench col0_flat [law 0]]
-} -result {figures {} exit 1 error {Error: dc: COL0 does not move between 1.6 nA and 16 nA}}
+    failure_dc [run_bench col0_flat [law 0]]
+} -result {figures {} exit 1 error {Error: dc: COL0 does not fall from 1.6 nA to 16 nA}}
+
+# The same law rising with light would give +55 mV/dec if the secant's sign were dropped
+test dc_bench-2.6 {a COL0 that rises with light fails} -body {
+    failure_dc [run_bench col0_rising [law -0.055]]
+} -result {figures {} exit 1 error {Error: dc: COL0 does not fall from 1.6 nA to 16 nA}}
 
 cleanupTests

@@ -7,12 +7,12 @@ package require rainlight::sizing
 
 proc sizing_text {args} {
     set record {
-        m1 {w 16 l 0.35 nf 2}
+        m1 {w 12 l 0.35 nf 2}
         m2 {w 4 l 0.9 nf 1}
         m3 {w 1 l 0.5 nf 1}
         m4 {w 4 l 8 nf 1}
         d1 {area 1.44 perimeter 4.8}
-        column {current_na 300 cap_pf 1}
+        column {current_na 1300 cap_pf 1}
     }
     foreach {path value} $args {
         if {$value eq "-unset"} {

@@ -3,6 +3,8 @@
 package require rainlight::ngspice
 package require rainlight::tables
 package require rainlight::predict
+package require rainlight::montecarlo
+package require rainlight::sizing
 
 namespace eval ::rainlight::check {
     namespace export read_cases read_listed verdict main
@@ -19,6 +21,15 @@ namespace eval ::rainlight::check {
                     positive {area vr} nonnegative {perim}}
     }
     variable seed_base 5000
+
+    # The pixel rows: slope_mid within 10 %, slope_dev within 2 points of percentage, the output
+    # sigma within 25 % of the tool's own Monte Carlo of 200 pixels
+    variable pixel_limits {slope_mid 0.10 slope_dev 2.0 sigma 0.25}
+    variable slope_corners {{tt 27 1.2} {ss -20 1.2} {ff 85 1.2}}
+    variable deviation_corners {{ff 85 1.2} {sf 85 1.2} {ff 85 1.08} {sf 85 1.08}}
+    variable sigma_corner {tt 27 1.2}
+    variable sigma_currents {100p 100e-12 1n 1e-9 100n 100e-9}
+    variable pixel_seed 7000
 }
 
 # The cases file is Tcl, read in a safe interpreter where only `case NAME {key value ...}` exists
@@ -113,7 +124,8 @@ proc ::rainlight::check::collect {path name body} {
     return
 }
 
-# Misses that signoff/pending lists as brief:prediction:CASE.FIGURE, with their reasons
+# Misses that signoff/pending lists as brief:prediction:CASE.FIGURE, with their reasons, and
+# the sigma trend as sigma_falls when brief:sigma_falls is listed
 proc ::rainlight::check::read_listed {path} {
     if {![file readable $path]} {
         error "$path: pending list not found"
@@ -125,7 +137,9 @@ proc ::rainlight::check::read_listed {path} {
     foreach line $lines {
         if {[regexp {^\s*(#|$)} $line]} continue
         set key [lindex [split [string trim $line]] 0]
-        if {[regexp {^brief:prediction:(.+)$} $key -> item]} {
+        if {$key eq "brief:sigma_falls"} {
+            dict set listed sigma_falls [string trim [string range [string trim $line] [string length $key] end]]
+        } elseif {[regexp {^brief:prediction:(.+)$} $key -> item]} {
             if {![regexp {^[A-Za-z0-9_]+\.[a-z_]+$} $item]} {
                 error "$path: row $key does not name CASE.FIGURE"
             }
@@ -256,13 +270,161 @@ proc ::rainlight::check::figures {case predicted simulated} {
     return $result
 }
 
-proc ::rainlight::check::main {path runs pending parallel} {
+# The pixel
+
+proc ::rainlight::check::corner_label {process temperature vdd} {
+    set label [rainlight::tables::corner_name $process $temperature]
+    if {$vdd != 1.2} {
+        append label _[string map {. v} $vdd]
+    }
+    return $label
+}
+
+# One selected pixel with its own column source and reference, M1 drawn as two fingers with the
+# diffusions that Magic extracts, at op points on the dc bench's grid, k = 0 to 16
+proc ::rainlight::check::pixel_deck {record process temperature vdd} {
+    set m1 [dict get $record m1]
+    set nf [dict get $m1 nf]
+    set finger [expr {double([dict get $m1 w]) / $nf}]
+    set source $::rainlight::predict::m1_source
+    set drain $::rainlight::predict::m1_drain
+    set inner [format "as=%.6g ps=%.6g" [expr {$source / 2.0 * $finger}] [expr {$finger + $source}]]
+    set outer [format "ad=%.6g pd=%.6g" [expr {$drain * $finger}] [expr {2.0 * ($finger + $drain)}]]
+    set current [dict get $record column current_na]
+
+    set deck [rainlight::tables::header "rainlight check-prediction pixel [corner_label $process $temperature $vdd]" \
+        $process $temperature]
+    append deck "vdd vdd 0 $vdd\niphoto pd 0 50p\n"
+    append deck "xd1 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=[dict get $record d1 area] perim=[dict get $record d1 perimeter]\n"
+    for {set index 0} {$index < $nf} {incr index} {
+        append deck "xm1_$index vdd vdd pd 0 sky130_fd_pr__nfet_01v8_lvt w=[format %.6g $finger] l=[dict get $m1 l] $inner $outer\n"
+    }
+    append deck "xm2 vdd pd fs 0 sky130_fd_pr__nfet_03v3_nvt w=[dict get $record m2 w] l=[dict get $record m2 l]\n"
+    append deck "xm3 fs vdd col 0 sky130_fd_pr__nfet_03v3_nvt w=[dict get $record m3 w] l=[dict get $record m3 l]\n"
+    set m4 "w=[dict get $record m4 w] l=[dict get $record m4 l]"
+    append deck "iref vdd nb ${current}n\nxref nb nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
+    append deck "xm4 col nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
+    append deck [rainlight::tables::control]
+    append deck "let k = 0\nwhile k <= $::rainlight::predict::grid_last\n"
+    append deck "  alter iphoto dc = $::rainlight::predict::grid_base * 10^(k / 4)\n  op\n"
+    append deck "  echo \"col_\$&k = \$&v(col)\"\n  destroy\n  let k = k + 1\nend\n.endc\n.end\n"
+    return $deck
+}
+
+# slope_mid and slope_dev of the COL voltages on the grid, as the dc bench takes them
+proc ::rainlight::check::pixel_slopes {folder figures} {
+    set outputs {}
+    for {set k 0} {$k <= $::rainlight::predict::grid_last} {incr k} {
+        lappend outputs [dict get $figures col_$k]
+    }
+    set secants {}
+    foreach low [lrange $outputs 0 end-1] high [lrange $outputs 1 end] {
+        lappend secants [expr {4.0 * ($low - $high)}]
+    }
+    if {[catch {rainlight::predict::deviation $secants} result]} {
+        error "$folder: $result"
+    }
+    lassign $result slope_mid slope_dev
+    dict create slope_mid $slope_mid slope_dev $slope_dev
+}
+
+# Predicted and simulated figures of the pixel rows, as {row figure predicted simulated unit}
+proc ::rainlight::check::pixel_rows {record netlist runs parallel} {
+    variable slope_corners
+    variable deviation_corners
+    variable sigma_corner
+    variable sigma_currents
+    variable pixel_seed
+
+    set points [lsort -unique [concat $slope_corners $deviation_corners]]
+    set predicted {}
+    foreach point $points {
+        lassign $point process temperature vdd
+        dict set predicted $point [rainlight::predict::pixel_slope $record $process $temperature $vdd]
+    }
+    lassign $sigma_corner process temperature vdd
+    set sigmas {}
+    foreach {label current} $sigma_currents {
+        dict set sigmas $label [rainlight::predict::pixel_sigma $record $current $process $temperature $vdd]
+    }
+
+    set outputs {}
+    for {set k 0} {$k <= $::rainlight::predict::grid_last} {incr k} {
+        lappend outputs col_$k
+    }
+    set jobs {}
+    foreach point $points {
+        lappend jobs [dict create folder [file join $runs pixel [corner_label {*}$point]] \
+            deck [pixel_deck $record {*}$point] expected $outputs after ::rainlight::check::pixel_slopes]
+    }
+    lappend jobs [rainlight::montecarlo::job $record $process $temperature $pixel_seed \
+        [file join $runs pixel montecarlo] $vdd $netlist]
+    set results [rainlight::ngspice::run_all $jobs $parallel]
+    set montecarlo [lindex $results end]
+
+    set rows {}
+    foreach point $points simulated [lrange $results 0 end-1] {
+        set label [corner_label {*}$point]
+        foreach figure {slope_mid slope_dev} corners [list $slope_corners $deviation_corners] unit {mV/dec %} {
+            if {$point in $corners} {
+                lappend rows [list pixel_$label $figure [dict get $predicted $point $figure] [dict get $simulated $figure] $unit]
+            }
+        }
+    }
+    foreach {label current} $sigma_currents {
+        set direct [dict get $montecarlo $label]
+        set prediction [dict get $sigmas $label]
+        lappend rows [list sigma_$label sigma [expr {1000 * [dict get $prediction sigma]}] [dict get $direct sigma_mv] mV]
+        lappend rows [list sigma_$label decades [dict get $prediction decades] [dict get $direct decades] dec]
+    }
+    return [dict create rows $rows montecarlo $montecarlo sigmas $sigmas]
+}
+
+# The error of one pixel row and its verdict: slope_dev in points of percentage, the others
+# relative; decades are printed only
+proc ::rainlight::check::pixel_verdict {figure predicted simulated listed} {
+    variable pixel_limits
+    if {$figure eq "decades"} {
+        return [list [format "%+.1f %%" [expr {100 * ($predicted / $simulated - 1.0)}]] - printed]
+    }
+    set limit [dict get $pixel_limits $figure]
+    if {$figure eq "slope_dev"} {
+        set error [expr {$predicted - $simulated}]
+        set shown [format "%+.2f pt" $error]
+        set bound "$limit pt"
+        set miss [expr {abs($error) > $limit}]
+    } else {
+        lassign [verdict $predicted $simulated $limit 0] error
+        set shown [format "%+.1f %%" [expr {100 * $error}]]
+        set bound "[expr {round(100 * $limit)}] %"
+        set miss [expr {abs($error) > $limit}]
+    }
+    if {$miss} {
+        return [list $shown $bound [expr {$listed ? "MISS listed" : "MISS"}]]
+    }
+    return [list $shown $bound [expr {$listed ? "STALE" : "ok"}]]
+}
+
+# The simulated sigma in mV must fall from each photocurrent to the next
+proc ::rainlight::check::sigma_falls {values} {
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        if {!($high < $low)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist ""}} {
     variable limits
     variable seed_base
     set cases [read_cases $path]
     set listed [read_listed $pending]
     dict for {item reason} $listed {
         lassign [split $item .] name figure
+        if {$item eq "sigma_falls" || [regexp {^(pixel|sigma)_} $name]} {
+            continue
+        }
         if {![dict exists $cases $name] || $figure ni [dict get $cases $name checks]} {
             error "$pending: brief:prediction:$item names no checked figure of $path"
         }
@@ -337,13 +499,72 @@ proc ::rainlight::check::main {path runs pending parallel} {
             }
         }
     }
+    if {$sizing ne ""} {
+        set record [rainlight::sizing::read $sizing]
+        set pixel [pixel_rows $record $netlist $runs $parallel]
+        puts ""
+        puts [format "%-16s %-10s %-12s %-12s %-9s %-8s %s" row figure predicted simulated error bound verdict]
+        set names {}
+        set misses {}
+        set largest {}
+        foreach row [dict get $pixel rows] {
+            lassign $row name figure predicted simulated unit
+            lappend names $name.$figure
+            lassign [pixel_verdict $figure $predicted $simulated [dict exists $listed $name.$figure]] shown bound result
+            puts [format "%-16s %-10s %-12.5g %-12.5g %-9s %-8s %s" $name $figure $predicted $simulated $shown $bound $result]
+            if {$result in {MISS STALE}} {
+                lappend misses "$result $name.$figure"
+                set failed 1
+            }
+            if {$figure ne "decades"} {
+                set error [expr {$figure eq "slope_dev" ? $predicted - $simulated : $predicted / $simulated - 1.0}]
+                set largest [larger $largest $figure $error $name]
+            }
+        }
+        foreach item [dict keys $listed] {
+            if {($item ne "sigma_falls" && [regexp {^(pixel|sigma)_} $item]) && $item ni $names} {
+                error "$pending: brief:prediction:$item names no pixel row"
+            }
+        }
+
+        # The trend of the simulated sigma over the three photocurrents
+        set millivolts [lmap {label current} $::rainlight::check::sigma_currents {
+            dict get $pixel montecarlo $label sigma_mv}]
+        set decades [lmap {label current} $::rainlight::check::sigma_currents {
+            dict get $pixel montecarlo $label decades}]
+        set predicted_decades [lmap {label current} $::rainlight::check::sigma_currents {
+            dict get $pixel sigmas $label decades}]
+        set falls [sigma_falls $millivolts]
+        set result [expr {$falls ? ([dict exists $listed sigma_falls] ? "STALE" : "ok")
+            : ([dict exists $listed sigma_falls] ? "MISS listed" : "MISS")}]
+        puts [format "sigma_falls: simulated %s mV at 100 pA, 1 nA and 100 nA: %s" \
+            [join [lmap value $millivolts {format %.3f $value}] ", "] $result]
+        puts [format "  in decades, simulated %s, predicted %s" [join [lmap value $decades {format %.4f $value}] ", "] \
+            [join [lmap value $predicted_decades {format %.4f $value}] ", "]]
+        if {$result in {MISS STALE}} {
+            lappend misses "$result sigma_falls"
+            set failed 1
+        }
+        foreach miss $misses {
+            puts "check-prediction: $miss"
+        }
+        dict for {figure entry} $largest {
+            lassign $entry error name
+            if {$figure eq "slope_dev"} {
+                puts [format "largest pixel %s error: %+.2f points (%s)" $figure $error $name]
+            } else {
+                puts [format "largest pixel %s error: %+.1f %% (%s)" $figure [expr {100 * $error}] $name]
+            }
+        }
+    }
+
     puts ""
     dict for {figure entry} $worst {
         lassign $entry error name
         puts [format "largest %s error: %+.1f %% (%s)" $figure [expr {100 * $error}] $name]
     }
     dict for {item reason} $listed {
-        puts "listed miss brief:prediction:$item: $reason"
+        puts "listed miss [expr {$item eq "sigma_falls" ? "brief:sigma_falls" : "brief:prediction:$item"}]: $reason"
     }
     if {$failed} {
         puts "check-prediction: MISS or STALE rows above"

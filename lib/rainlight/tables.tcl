@@ -35,9 +35,9 @@ namespace eval ::rainlight::tables {
                        0.4 0.5 0.6 0.8 1.0 1.2}
     variable vsb_axis {0 0.2 0.4 0.6 0.8 1.0 1.2}
 
-    # Mismatch: 200 instances a group at three current densities (A a square), VDS 0.6 V, VSB 0
+    # Mismatch: 200 instances a group at four current densities (A a square), VDS 0.6 V, VSB 0
     variable samples 200
-    variable densities {1e-12 1e-9 1e-6}
+    variable densities {1e-12 1e-9 1e-6 1e-5}
     variable mismatch_vds 0.6
 
     # Junction geometries (area um2, perimeter um): a square and a strip of the same area

@@ -1,0 +1,2 @@
+# Includes itself
+include = "tests/cases/spec/include_self.toml"

@@ -7,9 +7,18 @@ rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on
     make         # device tables, then schematics, netlists and the layout of rl_pixel, rl_colbias and rl_tile from design/pixel.sizing
     make test    # the Tcl test suites, the prediction check, then signoff run signoff/logpixel.toml, then the open rows
 
-`make tables` characterises the kit's transistors and the photodiode junction at the 15 corners into build/tables (about 3 minutes on 8 cores), and `make check-prediction` compares the predictor with direct ngspice runs of sizes that no table holds. `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the tables. doc/characterisation.md describes the tables and the check.
+`make tables` characterises the kit's transistors and the photodiode junction at the 15 corners into build/tables (about 4 minutes on 8 cores). `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the tables, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps and with the tool's own Monte Carlo of 200 pixels in one netlist. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
 
 The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The layout is drawn by layout/tile.tcl from those sizes into build/gds and build/mag, and the schematics in xschem/ are written from them by `bin/rainlight schematic`.
+
+The testbenches in benches/ are written by `bin/rainlight benches design/pixel.sizing benches` (or `make benches`), which takes the column current and capacitance from the sizing record and the limits of rows 1 and 2 from signoff/logpixel.limits.toml. The same command writes tests/faults/quarter_load.patch, the planted fault that halves M1's W and L in the record. signoff holds the committed decks and the patch equal to a fresh write under build/views.
+
+| Bench | Runs | Prints |
+|---|---|---|
+| dc | op points of row 0 at 50 pA x 10^(k/4), k = -2 to 18 | slope_mid, slope_dev, vout_100p, vout_1n, vout_100n |
+| step | 1 nA to 10 nA, 10 nA to 1 nA and 100 pA to 1 nA steps of every photocurrent, row 0, 40 us each | settle_us, settle_10n_1n_us, settle_100p_1n_us |
+| mc | op points of all 16 pixels, one row selected at a time, at 100 pA, 1 nA, 100 nA and a quarter decade either side of 1 nA | offset_dec_1n, dev_100p, dev_1n, dev_100n, slope_1n |
+| mc_low | the dc sweep of R0C0 under mismatch | slope_mid, slope_dev, keeps |
 
 ## Tools
 
@@ -20,12 +29,13 @@ The project needs Tcl 8.6 with tcllib, GNU Make, ngspice 45, gnuplot for the plo
 | Path | Contents |
 |---|---|
 | design/pixel.sizing | the sizes of every device |
-| lib/rainlight/ | the Tcl package: sizing reader, schematic writer, ngspice driver, characterisation tables, device predictor and its check, plots |
+| lib/rainlight/ | the Tcl package: sizing reader, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, characterisation tables, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
 | bin/rainlight | the command-line front end |
 | xschem/ | schematics and symbols, written by `rainlight schematic` |
 | layout/ | Magic Tcl for the pixel, the column bias and the tile |
 | lef/ | the tile's LEF abstract, written by layout/tile.tcl |
-| benches/ | ngspice decks that signoff runs on the extracted tile |
+| benches/ | ngspice decks that signoff runs on the extracted tile, written by `bin/rainlight benches` |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
 | tests/ | tcltest suites, own cases in tests/cases (the untabulated devices of the prediction check among them), planted faults in tests/faults |
-| doc/ | the design review, the first tile's report and the characterisation report |
+| doc/ | the design review, the first tile's report, the characterisation report and the pixel prediction report |
+| study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out |

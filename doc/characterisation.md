@@ -35,7 +35,7 @@ CORNER_TEMP follows signoff's corner names, for example tt_27 or sf_m20. gms is 
 
 ## Mismatch
 
-The mismatch tables come from 200 instances of each size in one netlist, because the kit draws an independent threshold for every instance. Each instance carries a fixed share of one master current (W/L times a current density) at VDS 0.6 V and VSB 0. Its gate has no other path than a current-controlled source that returns the drain current, so the operating point sets VGS exactly where the drain carries that share. One op at each of 1 pA, 1 nA and 1 uA a square gives 200 gate voltages a size. The seed is fixed in the deck (`.option seed`), 3000 plus the index of the device, corner and temperature.
+The mismatch tables come from 200 instances of each size in one netlist, because the kit draws an independent threshold for every instance. Each instance carries a fixed share of one master current (W/L times a current density) at VDS 0.6 V and VSB 0. Its gate has no other path than a current-controlled source that returns the drain current, so the operating point sets VGS exactly where the drain carries that share. One op at each of 1 pA, 1 nA, 1 uA and 10 uA a square gives 200 gate voltages a size. The last reaches the column source M4 at 1.3 uA (2.6 uA a square). The seed is fixed in the deck (`.option seed`), 3000 plus the index of the device, corner and temperature.
 
 The native device's spread follows the kit's width factor. At tt, 27 C and 1 nA a square, sigma x sqrt(WL) at L 0.5 um is 14.3 mV um at W 0.42 and 9.1 at W 8 (build/tables/nfet_03v3_nvt/tt_27.mismatch.csv), so the predictor interpolates it in 1/W.
 
@@ -78,7 +78,7 @@ Results of `bin/rainlight check-prediction -j 8` on 2026-12-23 (checked figures 
 | Case | Device, W/L (um) | Corner | Bias | gm | sigma | Other |
 |---|---|---|---|---|---|---|
 | m1_dark | lvt, 16/0.35 in 2 fingers | sf_85 | 50 pA, VDS 0.10, VSB 1.10 | -0.0 % | -3.2 % | gds +0.0 % |
-| m3_triode | native, 1/0.5 | tt_27 | 300 nA, VDS 1.3 mV, VSB 0.82 | -0.4 % | -27.6 %, miss | gm/gds -0.5 % (0.00221 direct) |
+| m3_triode | native, 1/0.5 | tt_27 | 300 nA, VDS 1.3 mV, VSB 0.82 | +0.0 % | -27.6 %, miss | gm/gds +0.0 % (0.00222 direct) |
 | lvt_l030 | lvt, 12/0.3 | tt_27 | 5 nA, VDS 0.3, VSB 0.85 | -0.1 % | +0.1 % | |
 | lvt_vsb060 | lvt, 3/0.6 | ss_m20 | 100 nA, VDS 0.6, VSB 0.6 | +1.4 % | -1.5 % | |
 | lvt_long | lvt, 20/1.5 | ff_85 | 1 uA, VDS 0.2, VSB 0 | -0.4 % | -5.1 % | |
@@ -96,7 +96,7 @@ Results of `bin/rainlight check-prediction -j 8` on 2026-12-23 (checked figures 
 
 The largest gm error is +3.1 % (pfet_mid) and the largest sigma error that holds is +10.5 % (nvt_w042). The unchecked gds of the pfet and of the short lvt devices is off by up to 28 % (pfet_option, +28 %), which the sizer must keep in mind for the pfet option's output conductance.
 
-One case misses and is listed in signoff/pending as brief:prediction:m3_triode.sigma. The mismatch tables are taken in saturation, and M3 in deep triode carries 300 nA at about 0.5 V of overdrive, where the spread of VGS grows with overdrive. One-off runs of the check's mismatch deck for M3 at VDS 1.3 mV and VSB 0.82 V gave 15.7, 15.9, 16.8 and 22.1 mV at 10, 30, 100 and 300 nA, and 15.9 mV at VDS 0.6 V and VSB 0. M3's threshold reaches the output only through gm3/gds3, 0.0022 here, so the miss moves the pixel's predicted offset by about 0.05 mV. M3's VGS is also 42 mV off in deep triode, because VGS there changes as 1/VDS between the log-spaced VDS points. It is printed and not bounded.
+One case misses and is listed in signoff/pending as brief:prediction:m3_triode.sigma. The mismatch tables are taken in saturation, and M3 in deep triode carries 300 nA at about 0.5 V of overdrive, where the spread of VGS grows with overdrive. One-off runs of the check's mismatch deck for M3 at VDS 1.3 mV and VSB 0.82 V gave 15.7, 15.9, 16.8 and 22.1 mV at 10, 30, 100 and 300 nA, and 15.9 mV at VDS 0.6 V and VSB 0. M3's threshold reaches the output only through gm3/gds3, 0.0022 here, so the miss moves the pixel's predicted offset by about 0.05 mV. Below 50 mV of VDS the predictor now reads each VDS node at the current density scaled by that node's VDS, because a device in deep triode carries a current proportional to VDS. Read at equal density, M3's VGS was 42 mV off, and at the pixel's 1.3 uA the lower VDS node of a bracket could not carry the current at any tabulated VGS. With the scaling the same case gives VGS 0.1 mV off and gm/gds 0.00222 against 0.00222 (make check-prediction, after the column current became 1.3 uA).
 
 ## Findings for the sizer
 
