@@ -44,10 +44,12 @@ proc ::rainlight::benches::circuit {record selected source} {
     }
 
     set selects {}
-    set lines {}
     for {set row 0} {$row < $rows} {incr row} {
         lappend selects sel$row
-        lappend lines col$row
+    }
+    set lines {}
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend lines col$column
     }
     append text "\nxtile vdd 0 ibias $selects $lines\n"
     foreach {a b c d e f g h} $pins {
