@@ -228,8 +228,16 @@ proc ::rainlight::check::spread {folder figures} {
     return $figures
 }
 
+# The verdict of a row: a listed miss does not fail, and a listed row that now holds is stale
+proc ::rainlight::check::outcome {miss listed} {
+    if {$miss} {
+        return [expr {$listed ? "MISS listed" : "MISS"}]
+    }
+    return [expr {$listed ? "STALE" : "ok"}]
+}
+
 # The relative error of a prediction and whether it holds: {error verdict}. A figure that the
-# case does not check is printed only; a miss that pending lists does not fail.
+# case does not check is printed only.
 proc ::rainlight::check::verdict {predicted simulated limit listed} {
     if {!($simulated != 0)} {
         error "the simulated value is zero, so no relative error can be taken"
@@ -238,11 +246,7 @@ proc ::rainlight::check::verdict {predicted simulated limit listed} {
     if {$limit eq ""} {
         return [list $error printed]
     }
-    set miss [expr {abs($error) > $limit}]
-    if {$miss} {
-        return [list $error [expr {$listed ? "MISS listed" : "MISS"}]]
-    }
-    return [list $error [expr {$listed ? "STALE" : "ok"}]]
+    return [list $error [outcome [expr {abs($error) > $limit}] $listed]]
 }
 
 # Keeps, for each figure, the error of largest size and its case
@@ -380,29 +384,30 @@ proc ::rainlight::check::pixel_rows {record netlist runs parallel} {
     return [dict create rows $rows montecarlo $montecarlo sigmas $sigmas]
 }
 
-# The error of one pixel row and its verdict: slope_dev in points of percentage, the others
-# relative; decades are printed only
+# The error of one pixel row: slope_dev in points of percentage, the others relative
+proc ::rainlight::check::pixel_error {figure predicted simulated} {
+    if {$figure eq "slope_dev"} {
+        return [expr {$predicted - $simulated}]
+    }
+    return [lindex [verdict $predicted $simulated "" 0] 0]
+}
+
+# The shown error, bound and verdict of one pixel row; decades are printed only
 proc ::rainlight::check::pixel_verdict {figure predicted simulated listed} {
     variable pixel_limits
+    set error [pixel_error $figure $predicted $simulated]
     if {$figure eq "decades"} {
-        return [list [format "%+.1f %%" [expr {100 * ($predicted / $simulated - 1.0)}]] - printed]
+        return [list [format "%+.1f %%" [expr {100 * $error}]] - printed]
     }
     set limit [dict get $pixel_limits $figure]
     if {$figure eq "slope_dev"} {
-        set error [expr {$predicted - $simulated}]
         set shown [format "%+.2f pt" $error]
         set bound "$limit pt"
-        set miss [expr {abs($error) > $limit}]
     } else {
-        lassign [verdict $predicted $simulated $limit 0] error
         set shown [format "%+.1f %%" [expr {100 * $error}]]
         set bound "[expr {round(100 * $limit)}] %"
-        set miss [expr {abs($error) > $limit}]
     }
-    if {$miss} {
-        return [list $shown $bound [expr {$listed ? "MISS listed" : "MISS"}]]
-    }
-    return [list $shown $bound [expr {$listed ? "STALE" : "ok"}]]
+    list $shown $bound [outcome [expr {abs($error) > $limit}] $listed]
 }
 
 # The simulated sigma in mV must fall from each photocurrent to the next
@@ -517,8 +522,7 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
                 set failed 1
             }
             if {$figure ne "decades"} {
-                set error [expr {$figure eq "slope_dev" ? $predicted - $simulated : $predicted / $simulated - 1.0}]
-                set largest [larger $largest $figure $error $name]
+                set largest [larger $largest $figure [pixel_error $figure $predicted $simulated] $name]
             }
         }
         foreach item [dict keys $listed] {
@@ -535,8 +539,7 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
         set predicted_decades [lmap {label current} $::rainlight::check::sigma_currents {
             dict get $pixel sigmas $label decades}]
         set falls [sigma_falls $millivolts]
-        set result [expr {$falls ? ([dict exists $listed sigma_falls] ? "STALE" : "ok")
-            : ([dict exists $listed sigma_falls] ? "MISS listed" : "MISS")}]
+        set result [outcome [expr {!$falls}] [dict exists $listed sigma_falls]]
         puts [format "sigma_falls: simulated %s mV at 100 pA, 1 nA and 100 nA: %s" \
             [join [lmap value $millivolts {format %.3f $value}] ", "] $result]
         puts [format "  in decades, simulated %s, predicted %s" [join [lmap value $decades {format %.4f $value}] ", "] \

@@ -112,16 +112,7 @@ proc ::rainlight::montecarlo::mean {values} {
 # Sample standard deviation, over N - 1
 proc ::rainlight::montecarlo::sigma {values} {
     numbers $values
-    set count [llength $values]
-    if {$count < 2} {
-        error "a spread needs at least two values, not $count"
-    }
-    set average [mean $values]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $average) ** 2}]
-    }
-    return [expr {sqrt($squares / ($count - 1))}]
+    lindex [rainlight::tables::statistics $values] 1
 }
 
 # The mean secant in mV/dec of outputs (V) a step below and a step above in current,
