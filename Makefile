@@ -19,29 +19,45 @@ JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
 all: tables netlists layout build/views/xschem/rl_tile.sym benches
 
-# Characterisation tables, one ngspice run each, side by side
+# Characterisation tables, one ngspice run each, side by side, merged into one SQLite store.
+# The native device's mismatch runs are the longest, so they are listed first.
 TRANSISTORS := nfet_03v3_nvt nfet_01v8_lvt pfet_01v8_lvt nfet_01v8
 JUNCTIONS := diode_pw2nd_05v5
+SOURCES := nfet_01v8_lvt
 CORNER_NAMES := $(foreach process,tt ss ff sf fs,$(foreach temperature,m20 27 85,$(process)_$(temperature)))
-TABLES := $(foreach device,$(TRANSISTORS) $(JUNCTIONS),$(CORNER_NAMES:%=build/tables/$(device)/%.csv))
-MISMATCH_TABLES := $(foreach device,$(TRANSISTORS),$(CORNER_NAMES:%=build/tables/$(device)/%.mismatch.csv))
-TABLE_SOURCES := bin/rainlight lib/rainlight/tables.tcl lib/rainlight/ngspice.tcl
+TABLES := $(foreach device,$(TRANSISTORS) $(JUNCTIONS),$(CORNER_NAMES:%=build/tables/$(device)/%.db))
+MISMATCH_TABLES := $(foreach device,$(TRANSISTORS),$(CORNER_NAMES:%=build/tables/$(device)/%.mismatch.db))
+SOURCE_TABLES := $(foreach device,$(SOURCES),$(CORNER_NAMES:%=build/tables/$(device)/%.source.db))
+TABLE_SOURCES := bin/rainlight lib/rainlight/tables.tcl lib/rainlight/ngspice.tcl lib/rainlight/store.tcl \
+    lib/rainlight/bins.tcl lib/rainlight/grid.tcl
+STORE := build/tables/tables.db
 
 # DEVICE/PROCESS_TEMPERATURE as the command's arguments, m20 being -20 C
 table_arguments = $(patsubst %/,%,$(dir $(1))) $(subst _, ,$(subst _m,_-,$(notdir $(1))))
 
 tables:
-	@$(MAKE) --no-print-directory -j$(JOBS) $(MISMATCH_TABLES) $(TABLES)
+	@$(MAKE) --no-print-directory -j$(JOBS) $(STORE)
 
-# The shorter stem wins, so mismatch tables take this rule
-build/tables/%.mismatch.csv: $(TABLE_SOURCES)
+$(STORE): $(MISMATCH_TABLES) $(TABLES) $(SOURCE_TABLES)
+	bin/rainlight store > /dev/null
+
+# The shorter stem wins, so mismatch and source tables take their own rules
+build/tables/%.mismatch.db: $(TABLE_SOURCES)
 	bin/rainlight mismatch $(call table_arguments,$*) > /dev/null
 
-build/tables/%.csv: $(TABLE_SOURCES)
+build/tables/%.source.db: $(TABLE_SOURCES)
+	bin/rainlight source $(call table_arguments,$*) > /dev/null
+
+build/tables/%.db: $(TABLE_SOURCES)
 	bin/rainlight characterise $(call table_arguments,$*) > /dev/null
 
 check-prediction: tables build/xschem/rl_pixel.spice
 	bin/rainlight check-prediction -j $(JOBS)
+
+# The pixel predictor against the direct dc sweep, timed side by side on one core; not a test
+.PHONY: bench-predict
+bench-predict: tables
+	bin/rainlight bench-predict
 
 # Plots for doc/, drawn by gnuplot from the tables
 .PHONY: plots

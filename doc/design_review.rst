@@ -54,11 +54,12 @@ result of this project.
        (0.26/W + 0.974), so a table taken at one width predicts M2 at W 8
        about 23 % high (planning estimate).
      - serious
-     - The native mismatch table carries a width axis of 0.42, 1, 4 and
-       8 um for each L, interpolated in 1/W.
-     - check-prediction, cases nvt_w042 and nvt_w8 (sigma +10.5 % and
-       +6.8 % against 200 instances, bound 25 %). The native DC table has the
-       same width axis, because the native threshold also moves with width
+     - The native mismatch table carries a width axis for each L,
+       interpolated in 1/W. It runs from 0.42 to 8 um with a node either
+       side of each of the model's width edges.
+     - check-prediction, cases nvt_w042 and nvt_w8 (sigma -5.6 % and
+       +2.9 % against 200 instances, bound 25 %). The native DC table has a
+       width axis too, because the native threshold also moves with width
        (see the characterisation report).
    * - 3
      - The output sigma counted M3's full threshold spread, although M3 sits
@@ -69,8 +70,7 @@ result of this project.
        point, and M4 with its reference is added and sized to a third of the
        total.
      - check-prediction against the tool's 200-pixel Monte Carlo at three
-       photocurrents. Open as brief:prediction and
-       brief:slope_sigma_agreement.
+       photocurrents, within 1 % (doc/prediction.md).
    * - 4
      - check-prediction compared only single devices, so the slope_factor
        fault could not change anything it ran.
@@ -78,8 +78,8 @@ result of this project.
      - check-prediction also compares the pixel slope with a schematic dc
        sweep at tt 27 C, ss -20 C and ff 85 C. The fault takes gmb out of the
        follower gain.
-     - The slope_factor fault under make check-prediction. Open as
-       brief:fault:slope_factor and brief:slope_sigma_agreement.
+     - The slope_factor fault under make check-prediction, which signoff's
+       faults check plants and which must print MISS pixel_tt_27.slope_mid.
    * - 5
      - The quarter-area load fault cannot be caught with margin, because M2
        sets the offset. Signoff also refuses a fault against a goal.
@@ -119,9 +119,9 @@ result of this project.
      - The agreement uses our own 200-pixel Monte Carlo in one netlist.
        Signoff's 40 samples serve row 3 only.
      - For single devices, check-prediction takes every direct sigma from
-       200 instances in one netlist with its own seed. The pixel's agreement
-       is open as brief:slope_sigma_agreement, and the mc benches are
-       logpixel:spec:sor_1n*.
+       200 instances in one netlist with its own seed, and the pixel's
+       agreement the 200-pixel Monte Carlo. Signoff's mc bench serves row
+       3.
    * - 9
      - Row 1 at ss and fs, -20 C has about 2 % margin (46 against
        45 mV/dec, planning estimate), and settling a margin of about 20
@@ -273,10 +273,13 @@ follows with the sizer.
        Iph + Idark, with Idark and gj from the junction table for D1 and M1's
        inner source stripe.
      - check-prediction's slope_dev rows at ff_85 and sf_85, 1.2 V and 1.08 V,
-       bound 2 points: 10.30 % predicted against 11.62 % direct at sf_85,
-       1.08 V. With the dark current left out the predictor reads 9.28 %, a
-       miss of 2.34 points. tests/pixel.test checks the formula against hand
-       values with and without the dark current and gmb.
+       on the shipped record and three more, bound 0.5 points: 11.69 %
+       predicted against 11.62 % direct at sf_85, 1.08 V, with M1's stripe
+       from the lvt card and the row switch's share of the step. With the
+       dark current left out the predictor reads 9.73 %, a miss of 1.89
+       points. tests/pixel.test checks the formula against hand values with
+       and without the dark current and gmb, and tests/check.test the bound
+       just inside and past.
    * - 13
      - The selected row switch M3 sits at about 1.3 mV of VDS, below a VDS
        axis that starts at 0.05 V, so its gm/gds would be read 46 to 910
@@ -287,10 +290,13 @@ follows with the sizer.
      - check-prediction, case m3_triode: gm/gds 0.00221 predicted against
        0.00222 direct. Below 50 mV each VDS node is read at the current
        density scaled by its VDS, as a device in triode carries a current
-       proportional to VDS, so the pixel predictor can place M3 at 1.3 uA. Its sigma(VGS) misses (-27.6 %) because the spread
-       grows with overdrive in deep triode, and is listed as
-       brief:prediction:m3_triode.sigma. tests/predict.test refuses a point
-       just past each end of every axis.
+       proportional to VDS, so the pixel predictor can place M3 at 1.3 uA.
+       Its sigma(VGS) missed (-27.6 %) while the mismatch tables held
+       saturation only, because the spread grows with the current over VDS
+       in deep triode. The native mismatch table now has a triode column
+       (VDS 2 mV, VSB 0.8 V), and the case reads -4.4 %.
+       tests/predict.test refuses a point just past each end of every axis
+       and holds the triode column's reading.
    * - 14
      - A hand-written quarter_load patch stops applying once the sizer
        rewrites the record, and a pending row kept for a surviving fault would
@@ -305,3 +311,66 @@ follows with the sizer.
        and that L 0.30 is accepted and L 0.29 refused. signoff's faults check
        plants it. The fault survives (ratio 10.8 against 12.9), which the
        row logpixel:faults:quarter_load records.
+
+Review of the sizing stage
+--------------------------
+
+The third review read the plan amended for the predictor repairs, the shared
+geometry and the sizer, and worked cases through it by reading. Its findings
+join this table as the parts they concern are built. The predictor repairs
+cover the three below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why there is none
+     - Covered by
+   * - 24
+     - A candidate can leave the tables, for example a load about 3.5 times
+       wider whose VDS falls under 0.05 V at the dark, hot end, or fail to
+       fit the pixel, and a stop there would end the sizer's search.
+     - moderate
+     - The lvt table's VDS axis reaches down to 20 mV in 5 mV steps, its
+       width axis runs from 1 to 40 um a finger, and its mismatch table
+       down to 0.1 pA a square. A point off any axis still stops the
+       predictor with the axis named, so the sizer can mark that candidate
+       infeasible with the reason.
+     - check-prediction's case lvt_low_vds (W 30 in two fingers, 50 pA,
+       VDS 32 mV, sf 85 C: VGS 0.2 mV off, gds +0.1 %), tests/tables.test
+       nodes-3, and tests/predict.test axis-1 to axis-13 for points off
+       each axis. Marking the candidate infeasible is the sizer's test,
+       open as brief:sizer.
+   * - 25
+     - Tcl's sqlite3 package is not on the machine, and a table key without
+       the temperature would mix corners.
+     - moderate
+     - .ci/run installs Debian's libsqlite3-tcl and checks that Tcl finds
+       it, and the README names it. Every table's key holds device,
+       process and temperature, and the nodes' key W, L, VDS and VSB too,
+       as whole grid counts and microvolts, and the store refuses a
+       repeated key.
+     - CI on a clean clone. tests/tables.test store-1 to store-12 (a table
+       given twice breaks the unique key, a missing table, a missing node,
+       a corner that is not there, garbled rows), and tests/predict.test
+       input-3 to input-7.
+   * - 26
+     - Sizes on a bin edge (M2 W 4, M3 W 1, M3 L 0.5) and sizes stepped in
+       floating point (0.30000000000000004) can fall into the wrong bin.
+     - moderate
+     - Sizes are whole counts of the 5 nm grid (lib/rainlight/grid.tcl), the
+       sizing reader refuses a W or L off the grid, and the card is picked
+       by the kit's own lmin, lmax, wmin and wmax with ngspice's rule (min
+       <= size < max, on the width of one finger). The native table has a
+       node either side of every edge, and the predictor blends only the
+       nodes of the size's card.
+     - check-prediction's cases m2_follower (W 4, L 0.9) and m3_edges and
+       m3_triode (W 1, L 0.5) against direct runs, within 0.2 mV in VGS,
+       and the cases either side of each native width edge.
+       tests/bins.test compares the card of twelve native sizes on and
+       beside the edges with the card ngspice names. tests/grid.test takes
+       0.30000000000000004 as 60 grid steps, and tests/sizing.test accepts
+       it as a length and refuses a width a nanometre off the grid.

@@ -44,6 +44,31 @@ test cases-2 {the committed cases are all readable and hold at least twelve size
         [expr {[llength [lsearch -all -inline [dict keys $devices] *fet*]] >= 3}]
 } -result {1 1 1}
 
+test cases-13 {the committed cases hold one case inside each bin of the native model} -body {
+    set cases [rainlight::check::read_cases [file join $root tests cases untabulated.tcl]]
+    set bins [rainlight::bins::read [rainlight::bins::library] nfet_03v3_nvt]
+    set held {}
+    dict for {name case} $cases {
+        if {[dict get $case device] eq "nfet_03v3_nvt"} {
+            set bin [rainlight::bins::select $bins [rainlight::grid::count [dict get $case w]] \
+                [rainlight::grid::count [dict get $case l]] [dict get $case nf]]
+            dict set held [dict get $bin name] 1
+        }
+    }
+    list [dict size $held] [llength $bins]
+} -result {8 8}
+
+test cases-14 {a source junction case is read as its own kind} -body {
+    set cases [rainlight::check::read_cases [cases_file source \
+        "case s {device nfet_01v8_lvt as 0.84 ps 6.28 w 6 vr 0.95 corner sf temp 85}"]]
+    list [dict get $cases s kind] [dict get $cases s checks]
+} -result {source {leak cap}}
+
+test cases-15 {a source junction case without its perimeter is refused} -body {
+    rainlight::check::read_cases [cases_file source-short \
+        "case s {device nfet_01v8_lvt as 0.84 w 6 vr 0.95 corner sf temp 85}"]
+} -returnCodes error -match glob -result "*case s: missing key 'ps'"
+
 test cases-3 {a missing case file is refused} -body {
     rainlight::check::read_cases [file join $work none.tcl]
 } -returnCodes error -match glob -result "*none.tcl: case file not found"
@@ -159,19 +184,49 @@ test servo-2 {a drain current just past a part in 10^3 off is refused} -body {
     rainlight::check::servo 1e-9 run {id 1.0011e-9}
 } -returnCodes error -result {run: the drain carries 1.0011e-9 A, not 1e-9 A}
 
+# The VGS bound, held for every transistor case and for no junction
+
+test vgs-1 {VGS 9.9 mV off holds, above and below} -body {
+    set case [dict create kind transistor checks {gm}]
+    list [rainlight::check::case_verdict $case vgs 0.2099 0.2 0] [lindex [rainlight::check::case_verdict $case vgs 0.1901 0.2 0] 2]
+} -result {{0.009899999999999992 {+9.9 mV} ok} ok}
+
+test vgs-2 {VGS 10.1 mV off is a miss, above and below} -body {
+    set case [dict create kind transistor checks {gm}]
+    list [lrange [rainlight::check::case_verdict $case vgs 0.2101 0.2 0] 1 2] \
+        [lrange [rainlight::check::case_verdict $case vgs 0.1899 0.2 0] 1 2]
+} -result {{{+10.1 mV} MISS} {{-10.1 mV} MISS}}
+
+test vgs-3 {a listed VGS miss is marked, and a listed one that holds is stale} -body {
+    set case [dict create kind transistor checks {}]
+    list [lindex [rainlight::check::case_verdict $case vgs 0.22 0.2 1] 2] \
+        [lindex [rainlight::check::case_verdict $case vgs 0.2 0.2 1] 2]
+} -result {{MISS listed} STALE}
+
+test vgs-4 {every transistor case is held to VGS, whatever its checks, and no junction is} -body {
+    list [rainlight::check::bounded [dict create kind transistor checks {gm sigma}]] \
+        [rainlight::check::bound [dict create kind transistor checks {}] vgs] \
+        [rainlight::check::bound [dict create kind junction checks {leak cap}] vgs]
+} -result {{gm sigma vgs} 0.01 {}}
+
 # The pixel rows
 
-test pixel-verdict-1 {slope_dev 1.99 points low holds} -body {
-    rainlight::check::pixel_verdict slope_dev 9.63 11.62 0
-} -result {{-1.99 pt} {2.0 pt} ok}
+test pixel-verdict-1 {slope_dev 0.49 points low holds} -body {
+    rainlight::check::pixel_verdict slope_dev 11.13 11.62 0
+} -result {{-0.49 pt} {0.5 pt} ok}
 
-test pixel-verdict-2 {slope_dev 2.01 points low is a miss} -body {
-    rainlight::check::pixel_verdict slope_dev 9.61 11.62 0
-} -result {{-2.01 pt} {2.0 pt} MISS}
+test pixel-verdict-2 {slope_dev 0.51 points low is a miss} -body {
+    rainlight::check::pixel_verdict slope_dev 11.11 11.62 0
+} -result {{-0.51 pt} {0.5 pt} MISS}
 
-test pixel-verdict-3 {slope_dev 2.01 points high is a miss} -body {
-    rainlight::check::pixel_verdict slope_dev 13.63 11.62 0
-} -result {{+2.01 pt} {2.0 pt} MISS}
+test pixel-verdict-3 {slope_dev 0.51 points high is a miss and 0.49 high holds} -body {
+    list [rainlight::check::pixel_verdict slope_dev 12.13 11.62 0] \
+        [lindex [rainlight::check::pixel_verdict slope_dev 12.11 11.62 0] 2]
+} -result {{{+0.51 pt} {0.5 pt} MISS} ok}
+
+test pixel-verdict-7 {the missing dark current (2.34 points at the first sizes) cannot pass} -body {
+    lindex [rainlight::check::pixel_verdict slope_dev 9.28 11.62 0] 2
+} -result MISS
 
 test pixel-verdict-4 {slope_mid 9.9 % high holds and 10.1 % high misses} -body {
     list [lindex [rainlight::check::pixel_verdict slope_mid 60.39 55.0 0] 2] \

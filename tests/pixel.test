@@ -8,13 +8,17 @@ source [file join $root tests synthetic.tcl]
 
 set work [file join $root build runs tests pixel]
 file delete -force $work
-synthetic::write $work nfet_01v8_lvt tt 27
-synthetic::write $work nfet_03v3_nvt tt 27
-synthetic::write_junction $work diode_pw2nd_05v5 tt 27
+set fragments {}
+foreach device {nfet_01v8_lvt nfet_03v3_nvt} {
+    lappend fragments [synthetic::write $work $device tt 27] \
+        [rainlight::tables::table_path $work $device tt 27 mismatch]
+}
+lappend fragments [synthetic::write_junction $work diode_pw2nd_05v5 tt 27] \
+    [synthetic::write_junction $work nfet_01v8_lvt.source tt 27]
+synthetic::store $work $fragments
 
 proc use_tables {folder} {
-    set ::rainlight::predict::tables $folder
-    set ::rainlight::predict::cache {}
+    rainlight::predict::use $folder
 }
 use_tables $work
 
@@ -29,19 +33,20 @@ set record {
 }
 
 # Hand calculation of PD. The made-up lvt law is VGS = v0 + 35 mV x ln(density / 1 nA a square)
-# with v0 = 0.1 + 0.08/W + 0.05 ln L + 0.2 VSB + 0.01 ln VDS, and M1 has VGS = VDS = VDD - PD and
-# VSB = PD. Its current is Iph plus the junctions' leakage, (4e-13 x area + 3e-13 x perimeter)
-# x exp(0.2 PD), over D1 (1.44 um2, 4.8 um) and M1's stripe (0.28 x 2 um, with its two 0.28 um ends), in
-# all 2.0 um2 and 5.36 um. At VDD 1.0 V and 1 nA the equation
-#     1.0 - PD = 0.1 + 0.02 + 0.05 ln 0.5 + 0.2 PD + 0.01 ln(1.0 - PD) + 0.035 ln((1 nA + leak) x 0.5 / 4 / 1 nA)
-# has its root at PD = 0.8379 V (found below by bisection on the law itself, not the tables).
+# with v0 = 0.1 + 0.08/W + 0.05 ln L + 0.2 VSB + 0.01 ln VDS, W being the width of one of M1's two
+# fingers (2 um), and M1 has VGS = VDS = VDD - PD and VSB = PD. Its current is Iph plus the junctions' leakage. The made-up junctions leak
+# (4e-13 x area + 3e-13 x perimeter + 2e-13 x gate width) x exp(0.2 PD): D1 has 1.44 um2 and
+# 4.8 um, and each of M1's two fingers of W 2 has as 0.28 um2, ps 2.28 um and a gate width of
+# 2 um, in all 4.408e-12 A x exp(0.2 PD). At VDD 1.0 V and 1 nA the equation
+#     1.0 - PD = 0.1 + 0.04 + 0.05 ln 0.5 + 0.2 PD + 0.01 ln(1.0 - PD) + 0.035 ln((1 nA + leak) x 0.5 / 4 / 1 nA)
+# has its root at PD = 0.8204 V (found below by bisection on the law itself, not the tables).
 proc hand_pd {iph vdd} {
     set low 0.5
     set high 0.99
     for {set step 0} {$step < 60} {incr step} {
         set pd [expr {($low + $high) / 2.0}]
-        set leak [expr {(4e-13 * 2.0 + 3e-13 * 5.36) * exp(0.2 * $pd)}]
-        set vgs [expr {0.1 + 0.08 / 4 + 0.05 * log(0.5) + 0.2 * $pd + 0.01 * log($vdd - $pd)
+        set leak [expr {(4e-13 * (1.44 + 2 * 0.28) + 3e-13 * (4.8 + 2 * 2.28) + 2e-13 * 2 * 2) * exp(0.2 * $pd)}]
+        set vgs [expr {0.1 + 0.08 / 2 + 0.05 * log(0.5) + 0.2 * $pd + 0.01 * log($vdd - $pd)
             + 0.035 * log(($iph + $leak) * 0.5 / 4 / 1e-9)}]
         if {$vgs - ($vdd - $pd) < 0} {
             set low $pd
@@ -56,30 +61,55 @@ test pixel-1.1 {PD from the solver within 1 mV of the hand calculation} -body {
     set hand [hand_pd 1e-9 1.0]
     set solved [rainlight::predict::pd_voltage $record 1e-9 tt 27 1.0]
     list [format %.4f $hand] [expr {abs($solved - $hand) < 1e-3}]
-} -result {0.8379 1}
+} -result {0.8204 1}
 
-test pixel-1.2 {M1's stripe is the inner 0.28 um between its two fingers, with its two ends as edge} -body {
-    rainlight::predict::m1_stripe {m1 {w 12 l 0.35 nf 2}}
-} -result {1.68 0.56}
+test pixel-1.2 {M1's diffusions for one of two fingers of W 12: half the 0.28 um inner stripe} -body {
+    lmap {key value} [rainlight::predict::m1_diffusions {m1 {w 12 l 0.35 nf 2}}] {format "%s %.6g" $key $value}
+} -result {{finger 6} {as 0.84} {ps 6.28} {ad 2.16} {pd 12.72}}
 
-test pixel-1.3 {a size outside the tables stops the solver, naming the axis} -body {
+test pixel-1.3 {a size outside the tables stops the solver, naming the device and axis} -body {
     rainlight::predict::pd_voltage [dict replace $record m1 {w 4 l 0.4 nf 2}] 1e-9 tt 27 1.0
 } -returnCodes error -result {M1: L 0.4 um is outside the table's axis (0.5 to 0.9 um)}
 
-test pixel-1.4 {a garbled table stops the solver} -setup {
+test pixel-1.4 {a garbled row of the store stops the solver, naming the table} -setup {
     set garbled [file join $work garbled]
     file delete -force $garbled
-    file mkdir [file join $garbled nfet_01v8_lvt]
-    file copy [file join $work diode_pw2nd_05v5] $garbled
-    file copy [file join $work nfet_01v8_lvt tt_27.mismatch.csv] [file join $garbled nfet_01v8_lvt]
-    synthetic::edit [file join $work nfet_01v8_lvt tt_27.csv] [file join $garbled nfet_01v8_lvt tt_27.csv] \
-        {apply {{lines} {lset lines 7 [string map {, ,x} [lindex $lines 7]]; return $lines}}}
+    file copy -force [rainlight::tables::store_path $work] [file join $work garbled.db]
+    file mkdir $garbled
+    file rename [file join $work garbled.db] [rainlight::tables::store_path $garbled]
+    sqlite3 edit [rainlight::tables::store_path $garbled]
+    edit eval {UPDATE nodes SET id_wl = X'0011' WHERE device = 'nfet_01v8_lvt'}
+    edit close
     use_tables $garbled
 } -body {
     rainlight::predict::pd_voltage $record 1e-9 tt 27 1.0
 } -cleanup {
     use_tables $work
-} -returnCodes error -match glob -result {*tt_27.csv*}
+} -returnCodes error -match glob -result {M1: *tables.db: nfet_01v8_lvt at tt_27, node * id_wl is garbled}
+
+test pixel-1.5 {the dark current on PD: D1 and both fingers of M1's stripe, by hand} -body {
+    lassign [rainlight::predict::dark $record 0.8 tt 27] leak
+    format %.4e [expr {$leak / exp(0.16)}]
+} -result 4.4080e-12
+
+test pixel-1.6 {the root search finds PD to within a microvolt of bisection on the tables} -body {
+    set function [list ::rainlight::predict::load_balance $record 1e-9 tt 27 1.0]
+    set low 0.5
+    set high 0.99
+    for {set step 0} {$step < 50} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$function $middle] < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {abs([rainlight::predict::root $function 0.5 0.99 PD] - $low) < 1e-6}
+} -result 1
+
+test pixel-1.7 {a root search without a sign change fails, naming what was sought} -body {
+    rainlight::predict::root {apply {{x} {expr {$x + 1}}}} 0 1 "the made-up root"
+} -returnCodes error -result {no the made-up root between 0 and 1 V}
 
 # The slope, ln 10 x Iph / (gms1 + gj) x A with A = gm / (gm + gmb + gds + gload). Follower:
 # gm 27 uS, gmb 6 uS, gds 0.1 uS, load 0.02 uS gives A = 27 / 33.12 = 0.815217; without gmb
@@ -92,6 +122,12 @@ test pixel-2.1 {the follower's gain with its body effect} -body {
 test pixel-2.2 {the follower's gain without its body effect} -body {
     format %.6f [rainlight::predict::follower_gain 27e-6 0 0.1e-6 0.02e-6]
 } -result 0.995575
+
+# The selected switch at the dark end of sf_85, 1.08 V (one-off op of the pixel deck): gm 3.11 uS,
+# gmb 0.37 uS, gds 160.26 uS and M4's gds 0.035 uS pass 160.26 / (163.74 + 0.035) = 0.978538 of FS
+test pixel-2.6 {the share of a step at FS that the row switch passes to COL} -body {
+    format %.6f [rainlight::predict::switch_pass [expr {(3.11 + 0.37 + 160.26) * 1e-6}] 160.26e-6 0.035e-6]
+} -result 0.978538
 
 # M1 at 1 nA with gms/ID 36 per volt and no junction: ln 10 x 1 / 36 x 0.815217 = 52.142 mV/dec
 test pixel-2.3 {the slope without dark current} -body {

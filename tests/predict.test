@@ -8,15 +8,16 @@ source [file join $root tests synthetic.tcl]
 
 set work [file join $root build runs tests predict]
 file delete -force $work
-synthetic::write $work nfet_03v3_nvt tt 27
-synthetic::write_junction $work diode_pw2nd_05v5 tt 27
+synthetic::store $work [list [synthetic::write $work nfet_03v3_nvt tt 27] \
+    [rainlight::tables::table_path $work nfet_03v3_nvt tt 27 mismatch] \
+    [synthetic::write_junction $work diode_pw2nd_05v5 tt 27]]
 
 proc use_tables {folder} {
-    set ::rainlight::predict::tables $folder
-    set ::rainlight::predict::cache {}
+    rainlight::predict::use $folder
 }
 
-proc close_to {value expected {tolerance 1e-9}} {
+# The store keeps sweeps as 32-bit floats, so laws come back to a few parts in 10^8
+proc close_to {value expected {tolerance 1e-6}} {
     expr {abs($value / $expected - 1.0) < $tolerance}
 }
 
@@ -60,7 +61,7 @@ test device-1 {VGS, the four conductances and sigma between every pair of nodes}
     set id [expr {$density * 2 / 0.7}]
     set result [rainlight::predict::device nfet_03v3_nvt 2 0.7 $id tt 27 0.05 0.3]
     lassign [synthetic::ratios 2 0.7 0.05 0.3] gm_id gms_id gmb_id gds_id
-    list [expr {abs([dict get $result vgs] - [synthetic::vgs_at $density 2 0.7 0.05 0.3]) < 1e-12}] \
+    list [expr {abs([dict get $result vgs] - [synthetic::vgs_at $density 2 0.7 0.05 0.3]) < 1e-6}] \
         [close_to [dict get $result gm] [expr {$gm_id * $id}]] \
         [close_to [dict get $result gms] [expr {$gms_id * $id}]] \
         [close_to [dict get $result gmb] [expr {$gmb_id * $id}]] \
@@ -71,7 +72,7 @@ test device-1 {VGS, the four conductances and sigma between every pair of nodes}
 test device-2 {a point on a node needs no neighbour} -body {
     use_tables $work
     set result [rainlight::predict::device nfet_03v3_nvt 4 0.9 [expr {1e-9 * 4 / 0.9}] tt 27 0.5 1]
-    expr {abs([dict get $result vgs] - [synthetic::v0 4 0.9 0.5 1]) < 1e-12}
+    expr {abs([dict get $result vgs] - [synthetic::v0 4 0.9 0.5 1]) < 1e-6}
 } -result 1
 
 # Just past each end of every axis, at a point that is otherwise inside
@@ -80,21 +81,25 @@ proc off_axis {w l vds vsb {density 1e-9}} {
     rainlight::predict::device nfet_03v3_nvt $w $l [expr {$density * $w / $l}] tt 27 $vds $vsb
 }
 
-test axis-1 {W just below the native table} -body {
-    off_axis 0.999 0.7 0.05 0.3
-} -returnCodes error -result {W 0.999 um is outside the table's axis (1 to 4 um)}
+test axis-1 {W a grid step below the native table} -body {
+    off_axis 0.995 0.7 0.05 0.3
+} -returnCodes error -result {W 0.995 um is outside the table's axis of bin synthetic.1 (1 to 4 um)}
 
-test axis-2 {W just above the native table} -body {
-    off_axis 4.001 0.7 0.05 0.3
-} -returnCodes error -result {W 4.001 um is outside the table's axis (1 to 4 um)}
+test axis-2 {W a grid step above the native table} -body {
+    off_axis 4.005 0.7 0.05 0.3
+} -returnCodes error -result {W 4.005 um is outside the table's axis of bin synthetic.1 (1 to 4 um)}
 
-test axis-3 {L just below} -body {
-    off_axis 2 0.4999 0.05 0.3
-} -returnCodes error -result {L 0.4999 um is outside the table's axis (0.5 to 0.9 um)}
+test axis-3 {L a grid step below} -body {
+    off_axis 2 0.495 0.05 0.3
+} -returnCodes error -result {L 0.495 um is outside the table's axis of bin synthetic.1 (0.5 to 0.9 um)}
 
-test axis-4 {L just above} -body {
-    off_axis 2 0.9001 0.05 0.3
-} -returnCodes error -result {L 0.9001 um is outside the table's axis (0.5 to 0.9 um)}
+test axis-4 {L a grid step above} -body {
+    off_axis 2 0.905 0.05 0.3
+} -returnCodes error -result {L 0.905 um is outside the table's axis of bin synthetic.1 (0.5 to 0.9 um)}
+
+test axis-13 {a size off the 5 nm grid is refused} -body {
+    off_axis 2.001 0.7 0.05 0.3
+} -returnCodes error -result {W 2.001 um is not on the 5 nm grid}
 
 test axis-5 {VDS just below} -body {
     off_axis 2 0.7 0.00999 0.3
@@ -125,12 +130,12 @@ test axis-10 {a current density just above a node's sweep} -body {
 } -returnCodes error -match glob -result "current density at W 1 um, L 0.5 um, VDS 0.01 V, VSB 0 V * is outside the table's axis*"
 
 test axis-11 {a current density just below the mismatch table} -body {
-    off_axis 1 0.5 0.01 0 0.999e-12
-} -returnCodes error -match glob -result {current density 9.99*e-13 A a square is outside the table's axis (1e-12 to 1e-06 A a square)}
+    off_axis 1 0.5 0.1 0 0.999e-12
+} -returnCodes error -match glob -result {current density 9.99*e-13 A a square is outside the table's axis (1e-12 to 1e-*6 A a square)}
 
 test axis-12 {a current density just above the mismatch table} -body {
-    off_axis 1 0.5 0.01 0 1.001e-6
-} -returnCodes error -match glob -result {current density 1.001e-*6 A a square is outside the table's axis (1e-12 to 1e-06 A a square)}
+    off_axis 1 0.5 0.1 0 1.001e-6
+} -returnCodes error -match glob -result {current density 1.001e-*6 A a square is outside the table's axis (1e-12 to 1e-*6 A a square)}
 
 test input-1 {a width that is not a number is refused} -body {
     rainlight::predict::device nfet_03v3_nvt 2u 0.7 1e-9 tt 27
@@ -140,18 +145,134 @@ test input-2 {a current of zero is refused} -body {
     rainlight::predict::device nfet_03v3_nvt 2 0.7 0 tt 27
 } -returnCodes error -result {ID must be positive, not 0}
 
-test input-3 {a missing table is refused} -body {
+test input-3 {a device the store has no table of is refused, naming it} -body {
     use_tables $work
     rainlight::predict::device pfet_01v8_lvt 2 0.7 1e-9 tt 27
-} -returnCodes error -match glob -result "*pfet_01v8_lvt/tt_27.csv: table not found (make tables builds it)"
+} -returnCodes error -match glob -result "*tables.db: no table of pfet_01v8_lvt at tt_27 (make tables builds it)"
 
-test input-4 {a garbled table is refused} -body {
+test input-4 {a corner that is not in the store is refused, naming it} -body {
+    use_tables $work
+    rainlight::predict::device nfet_03v3_nvt 2 0.7 1e-9 ss 27
+} -returnCodes error -match glob -result "*tables.db: no table of nfet_03v3_nvt at ss_27 (make tables builds it)"
+
+test input-5 {a missing store is refused} -body {
+    use_tables [file join $work nothing]
+    rainlight::predict::device nfet_03v3_nvt 2 0.7 1e-9 tt 27
+} -returnCodes error -match glob -result "*nothing/tables.db: table store not found (make tables builds it)"
+
+test input-6 {a garbled row of the store is refused, naming the table and node} -body {
     set folder [file join $work garbled]
-    set path [synthetic::write $folder nfet_03v3_nvt ff 85]
-    synthetic::edit $path $path {apply {{lines} {lset lines 9 [string map {, ;} [lindex $lines 9]]; return $lines}}}
+    synthetic::store $folder [list [synthetic::write $folder nfet_03v3_nvt ff 85]]
+    sqlite3 garbled [rainlight::tables::store_path $folder]
+    garbled eval {UPDATE nodes SET gm_id = X'00112233445566' WHERE w = 200 AND l = 100 AND vds = 10000 AND vsb = 0}
+    garbled close
     use_tables $folder
-    rainlight::predict::device nfet_03v3_nvt 2 0.7 1e-9 ff 85
-} -returnCodes error -match glob -result "*ff_85.csv: line 10 has 1 cells, not 10"
+    rainlight::predict::device nfet_03v3_nvt 1 0.5 1e-9 ff 85 0.01 0
+} -returnCodes error -match glob -result "*tables.db: nfet_03v3_nvt at ff_85, node W 1 um, L 0.5 um, VDS 0.01 V, VSB 0 V, gm_id is garbled"
+
+test input-7 {a value that is not a number in a row of the store is refused} -body {
+    set folder [file join $work nan]
+    synthetic::store $folder [list [synthetic::write $folder nfet_03v3_nvt ff 85]]
+    sqlite3 garbled [rainlight::tables::store_path $folder]
+    set blob [binary format r* [lrepeat 13 NaN]]
+    garbled eval {UPDATE nodes SET gds_id = @blob WHERE w = 200 AND l = 100 AND vds = 10000 AND vsb = 0}
+    garbled close
+    use_tables $folder
+    rainlight::predict::device nfet_03v3_nvt 1 0.5 1e-9 ff 85 0.01 0
+} -returnCodes error -match glob -result "*node W 1 um, L 0.5 um, VDS 0.01 V, VSB 0 V, gds_id holds 'NaN'"
+
+# The triode column: rows at VDS 2 mV and VSB 0.8 V whose spread is twice the saturation law
+proc triode_store {folder} {
+    set table [synthetic::write $folder nfet_03v3_nvt tt 27]
+    set mismatch [rainlight::tables::table_path $folder nfet_03v3_nvt tt 27 mismatch]
+    sqlite3 edit $mismatch
+    foreach w $::synthetic::widths {
+        foreach l $::synthetic::lengths {
+            foreach density {1e-8 1e-7 1e-6} {
+                set area [expr {2 * [synthetic::sigma_area $w $l $density]}]
+                set wc [rainlight::grid::count $w]
+                set lc [rainlight::grid::count $l]
+                edit eval {INSERT INTO mismatch VALUES('nfet_03v3_nvt', 'tt', 27, $wc, $lc, 2000, 800000,
+                    $density, 0.3, $area, $area)}
+            }
+        }
+    }
+    edit close
+    synthetic::store $folder [list $table $mismatch]
+    use_tables $folder
+}
+
+test triode-1 {in deep triode the column is read at the density scaled by its VDS over the point's} -body {
+    triode_store [file join $work triode]
+    set sigma [rainlight::predict::sigma nfet_03v3_nvt 2 0.7 3e-8 tt 27 0.001 0.82]
+    close_to $sigma [expr {2 * [synthetic::sigma_area 2 0.7 6e-8] / sqrt(1.4)}]
+} -result 1
+
+test triode-2 {below the column's lowest density its lowest value stands} -body {
+    triode_store [file join $work triode-low]
+    set sigma [rainlight::predict::sigma nfet_03v3_nvt 2 0.7 1e-9 tt 27 0.001 0.82]
+    close_to $sigma [expr {2 * [synthetic::sigma_area 2 0.7 1e-8] / sqrt(1.4)}]
+} -result 1
+
+test triode-3 {above the column's highest density the prediction stops} -body {
+    triode_store [file join $work triode-high]
+    rainlight::predict::sigma nfet_03v3_nvt 2 0.7 1e-6 tt 27 0.001 0.82
+} -returnCodes error -match glob -result {current density 2e-*6 A a square is outside the table's axis (1e-*8 to 1e-*6 A a square)}
+
+test triode-4 {at 50 mV and above the saturation rows are read} -body {
+    triode_store [file join $work triode-saturation]
+    set sigma [rainlight::predict::sigma nfet_03v3_nvt 2 0.7 3e-8 tt 27 0.05 0.82]
+    close_to $sigma [expr {[synthetic::sigma_area 2 0.7 3e-8] / sqrt(1.4)}]
+} -result 1
+
+test triode-5 {a store without a triode column stops a point in deep triode, naming the VDS} -body {
+    use_tables $work
+    rainlight::predict::sigma nfet_03v3_nvt 2 0.7 3e-8 tt 27 0.001 0.82
+} -returnCodes error -match glob -result "*mismatch table of nfet_03v3_nvt at tt_27 has no rows at VDS 0.002 V"
+
+# Bins: a made-up card with an edge at W 2 um, across which the law steps by 50 mV
+proc binned_store {folder widths} {
+    set saved $::synthetic::widths
+    set ::synthetic::widths $widths
+    try {
+        set table [synthetic::write $folder nfet_03v3_nvt tt 27 0.05 2]
+    } finally {
+        set ::synthetic::widths $saved
+    }
+    set bins [list \
+        [dict create name card.1 lmin 1 lmax 1000000000000 wmin 1 wmax 2000000] \
+        [dict create name card.2 lmin 1 lmax 1000000000000 wmin 2000000 wmax 1000000000000]]
+    synthetic::store $folder [list $table [rainlight::tables::table_path $folder nfet_03v3_nvt tt 27 mismatch]] \
+        [dict create nfet_03v3_nvt $bins]
+    use_tables $folder
+}
+
+test bins-1 {with nodes either side of the edge, each bin gives its own law back} -body {
+    binned_store [file join $work bins-both] {1 1.995 2 4}
+    set density 3e-10
+    set low [rainlight::predict::device nfet_03v3_nvt 1.5 0.7 [expr {$density * 1.5 / 0.7}] tt 27 0.05 0.3]
+    set high [rainlight::predict::device nfet_03v3_nvt 3 0.7 [expr {$density * 3 / 0.7}] tt 27 0.05 0.3]
+    list [expr {abs([dict get $low vgs] - [synthetic::vgs_at $density 1.5 0.7 0.05 0.3]) < 1e-6}] \
+        [expr {abs([dict get $high vgs] - 0.05 - [synthetic::vgs_at $density 3 0.7 0.05 0.3]) < 1e-6}] \
+        [dict get $low bin] [dict get $high bin]
+} -result {1 1 card.1 card.2}
+
+test bins-2 {a size is never blended across an edge: a bin without its own nodes stops} -body {
+    binned_store [file join $work bins-none] {1 4}
+    rainlight::predict::device nfet_03v3_nvt 1.5 0.7 1e-9 tt 27 0.05 0.3
+} -returnCodes error -result {W 1.5 um is outside the table's axis of bin card.1 (1 to 1 um)}
+
+test bins-3 {a grid step below the edge belongs to the lower bin, the edge to the upper} -body {
+    binned_store [file join $work bins-edge] {1 1.995 2 4}
+    list [dict get [rainlight::predict::device nfet_03v3_nvt 1.995 0.7 1e-9 tt 27 0.05 0.3] bin] \
+        [dict get [rainlight::predict::device nfet_03v3_nvt 2 0.7 1e-9 tt 27 0.05 0.3] bin]
+} -result {card.1 card.2}
+
+test bins-4 {two fingers bin on the width of one} -body {
+    binned_store [file join $work bins-fingers] {1 1.995 2 4}
+    list [dict get [rainlight::predict::device nfet_03v3_nvt 3.99 0.7 1e-9 tt 27 0.05 0.3 2] bin] \
+        [dict get [rainlight::predict::device nfet_03v3_nvt 4 0.7 1e-9 tt 27 0.05 0.3 2] bin]
+} -result {card.1 card.2}
 
 test junction-1 {junction figures between two biases, exact for the law} -body {
     use_tables $work
@@ -159,6 +280,12 @@ test junction-1 {junction figures between two biases, exact for the law} -body {
     list [close_to [dict get $result leak] [expr {2 * 4e-13 * exp(0.15) + 3 * 3e-13 * exp(0.15)}]] \
         [close_to [dict get $result cap] [expr {2 * 1e-15 * exp(0.15) + 3 * 4e-17 * exp(0.15)}]]
 } -result {1 1}
+
+test junction-3 {a junction with a gate edge adds its width part} -body {
+    use_tables $work
+    set result [rainlight::predict::junction diode_pw2nd_05v5 2 3 0.75 tt 27 5]
+    close_to [dict get $result leak] [expr {(2 * 4e-13 + 3 * 3e-13 + 5 * 2e-13) * exp(0.15)}]
+} -result 1
 
 test junction-2 {a reverse bias just past the table is refused} -body {
     use_tables $work

@@ -72,9 +72,21 @@ test sizing-3.6 {a fractional finger count is refused} -body {
     rainlight::sizing::parse [sizing_text m1.nf 1.5] case
 } -returnCodes error -result {case: key m1.nf must be a whole number, not '1.5'}
 
-test sizing-3.7 {the smallest positive value passes} -body {
-    dict get [rainlight::sizing::parse [sizing_text m3.w 1e-9] case] m3 w
+test sizing-3.7 {the smallest positive value passes where no grid applies} -body {
+    dict get [rainlight::sizing::parse [sizing_text d1.area 1e-9] case] d1 area
 } -result 1e-9
+
+test sizing-3.8 {one grid step passes as a width} -body {
+    dict get [rainlight::sizing::parse [sizing_text m3.w 0.005] case] m3 w
+} -result 0.005
+
+test sizing-3.9 {a width a nanometre off the grid is refused} -body {
+    rainlight::sizing::parse [sizing_text m3.w 0.006] case
+} -returnCodes error -result {case: key m3.w must lie on the 5 nm grid, not '0.006'}
+
+test sizing-3.10 {a length stepped in floating point is taken as its grid point} -body {
+    dict get [rainlight::sizing::parse [sizing_text m1.l 0.30000000000000004] case] m1 l
+} -result 0.30000000000000004
 
 test sizing-4.1 {a file that is not a dict is refused} -body {
     rainlight::sizing::parse "m1 \{w 1" case

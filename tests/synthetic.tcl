@@ -3,6 +3,8 @@
 # current density), so interpolation must give it back exactly.
 
 package require rainlight::tables
+package require rainlight::store
+package require rainlight::grid
 
 namespace eval ::synthetic {
     variable widths {1 4}
@@ -47,81 +49,93 @@ proc ::synthetic::junction_part {scale vr} {
     expr {$scale * exp(0.2 * $vr)}
 }
 
-# A transistor table and its mismatch table under folder/device
-proc ::synthetic::write {folder device process temperature} {
+# One bin over every size, so that made-up tables blend all their nodes
+proc ::synthetic::open_bins {} {
+    list [dict create name synthetic.1 lmin 1 lmax 1000000000000 wmin 1 wmax 1000000000000]
+}
+
+# A transistor table and its mismatch table as fragments under folder/device. shift is added to
+# VGS for every node of W at least shift_from (um), to stand for a model bin that does not join.
+proc ::synthetic::write {folder device process temperature {shift 0} {shift_from 1e9}} {
     variable widths
     variable lengths
     variable drains
     variable sources
     variable gates
     variable densities
-    set rows {}
-    foreach w $widths {
-        foreach l $lengths {
-            foreach vds $drains {
-                foreach vsb $sources {
-                    foreach vgs $gates {
-                        lappend rows [list $w $l $vds $vsb $vgs [density $vgs $w $l $vds $vsb] {*}[ratios $w $l $vds $vsb]]
+    set table [rainlight::tables::table_path $folder $device $process $temperature]
+    rainlight::store::fragment $table [list apply {{device process temperature shift shift_from command} {
+        set gates $::synthetic::gates
+        set floats [rainlight::store::floats $gates]
+        $command eval {INSERT INTO sweeps VALUES($device, $process, $temperature, @floats)}
+        foreach w $::synthetic::widths {
+            foreach l $::synthetic::lengths {
+                foreach vds $::synthetic::drains {
+                    foreach vsb $::synthetic::sources {
+                        set offset [expr {$w >= $shift_from ? $shift : 0}]
+                        set densities [lmap vgs $gates {::synthetic::density [expr {$vgs - $offset}] $w $l $vds $vsb}]
+                        lassign [::synthetic::ratios $w $l $vds $vsb] gm gms gmb gds
+                        set lists {}
+                        foreach ratio [list $gm $gms $gmb $gds] {
+                            lappend lists [rainlight::store::floats [lrepeat [llength $gates] $ratio]]
+                        }
+                        lassign $lists gm gms gmb gds
+                        set id [rainlight::store::floats $densities]
+                        set wc [rainlight::grid::count $w]
+                        set lc [rainlight::grid::count $l]
+                        set vdsc [rainlight::store::microvolts $vds]
+                        set vsbc [rainlight::store::microvolts $vsb]
+                        $command eval {INSERT INTO nodes VALUES($device, $process, $temperature, $wc, $lc,
+                            $vdsc, $vsbc, @id, @gm, @gms, @gmb, @gds)}
                     }
                 }
             }
         }
-    }
-    set table [rainlight::tables::table_path $folder $device $process $temperature]
-    write_exact $table $rainlight::tables::table_columns $rows
+    }} $device $process $temperature $shift $shift_from]
 
-    set rows {}
-    foreach w $widths {
-        foreach l $lengths {
-            foreach density $densities {
-                lappend rows [list $w $l $density 0.3 [expr {[sigma_area $w $l $density] / sqrt($w * $l)}] \
-                    [sigma_area $w $l $density]]
+    set saturation [rainlight::store::microvolts $rainlight::tables::mismatch_vds]
+    rainlight::store::fragment [rainlight::tables::table_path $folder $device $process $temperature mismatch] \
+        [list apply {{device process temperature saturation command} {
+        foreach w $::synthetic::widths {
+            foreach l $::synthetic::lengths {
+                foreach density $::synthetic::densities {
+                    set area [::synthetic::sigma_area $w $l $density]
+                    set sigma [expr {$area / sqrt($w * $l)}]
+                    set wc [rainlight::grid::count $w]
+                    set lc [rainlight::grid::count $l]
+                    $command eval {INSERT INTO mismatch VALUES($device, $process, $temperature, $wc, $lc,
+                        $saturation, 0, $density, 0.3, $sigma, $area)}
+                }
             }
         }
-    }
-    write_exact [rainlight::tables::table_path $folder $device $process $temperature mismatch] \
-        $rainlight::tables::mismatch_columns $rows
+    }} $device $process $temperature $saturation]
     return $table
 }
 
+# A junction table: leakage, conductance and capacitance per um2, per um and per um of gate width
 proc ::synthetic::write_junction {folder device process temperature} {
-    variable biases
-    set rows {}
-    foreach vr $biases {
-        set row [list $vr]
-        foreach scale {4e-13 3e-13 1e-16 2e-16 1e-15 4e-17} {
-            lappend row [junction_part $scale $vr]
-        }
-        lappend rows $row
-    }
     set path [rainlight::tables::table_path $folder $device $process $temperature]
-    write_exact $path $rainlight::tables::junction_columns $rows
-    return $path
-}
-
-# Fifteen digits, so that the laws come back to rounding and the axes keep their short spelling
-proc ::synthetic::write_exact {path columns rows} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $columns ,]
-    foreach row $rows {
-        set cells {}
-        foreach value $row {
-            lappend cells [format %.15g $value]
+    rainlight::store::fragment $path [list apply {{device process temperature command} {
+        foreach vr $::synthetic::biases {
+            set row [list [rainlight::store::microvolts $vr]]
+            foreach scale {4e-13 3e-13 2e-13 1e-16 2e-16 5e-17 1e-15 4e-17 3e-17} {
+                lappend row [::synthetic::junction_part $scale $vr]
+            }
+            lassign $row vrc la lp lw ga gp gw ca cp cw
+            $command eval {INSERT INTO junctions VALUES($device, $process, $temperature, $vrc,
+                $la, $lp, $lw, $ga, $gp, $gw, $ca, $cp, $cw)}
         }
-        puts $channel [join $cells ,]
-    }
-    close $channel
+    }} $device $process $temperature]
     return $path
 }
 
-# A copy of a CSV with its lines changed by a command prefix given the list of lines
-proc ::synthetic::edit {path target command} {
-    set channel [open $path]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    set channel [open $target w]
-    puts $channel [join [{*}$command $lines] \n]
-    close $channel
-    return $target
+# The store of folder from the given fragments, each device with one open bin unless bins names
+# its own
+proc ::synthetic::store {folder fragments {bins {}}} {
+    foreach device [dict keys $rainlight::tables::devices] {
+        if {![dict exists $bins $device]} {
+            dict set bins $device [open_bins]
+        }
+    }
+    rainlight::store::merge [rainlight::tables::store_path $folder] $fragments $bins
 }

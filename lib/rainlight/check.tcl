@@ -9,8 +9,10 @@ package require rainlight::sizing
 namespace eval ::rainlight::check {
     namespace export read_cases read_listed verdict main
 
-    # Largest relative error of each checked figure
+    # Largest relative error of each checked figure. VGS is held to 10 mV for every transistor
+    # case, as the project's own bound.
     variable limits {gm 0.10 sigma 0.25 gds 0.25 gm_gds 0.25 leak 0.10 cap 0.10 g 0.25}
+    variable vgs_limit 0.010
 
     # Keys of a case: required ones, optional ones with their defaults, and those that must be
     # positive numbers or numbers of at least 0
@@ -19,12 +21,16 @@ namespace eval ::rainlight::check {
                     positive {w l id vds} nonnegative {vsb}}
         junction   {required {device area perim vr corner temp} optional {checks {leak cap}}
                     positive {area vr} nonnegative {perim}}
+        source     {required {device as ps w vr corner temp} optional {checks {leak cap}}
+                    positive {as ps w vr} nonnegative {}}
     }
     variable seed_base 5000
 
-    # The pixel rows: slope_mid within 10 %, slope_dev within 2 points of percentage, the output
-    # sigma within 25 % of the tool's own Monte Carlo of 200 pixels
-    variable pixel_limits {slope_mid 0.10 slope_dev 2.0 sigma 0.25}
+    # The pixel rows: slope_mid within 10 %, slope_dev within half a point of percentage, the
+    # output sigma within 25 % of the tool's own Monte Carlo of 200 pixels. The shipped record is
+    # checked at every row; the records of tests/cases/records at the hot corners only, at both
+    # supplies.
+    variable pixel_limits {slope_mid 0.10 slope_dev 0.5 sigma 0.25}
     variable slope_corners {{tt 27 1.2} {ss -20 1.2} {ff 85 1.2}}
     variable deviation_corners {{ff 85 1.2} {sf 85 1.2} {ff 85 1.08} {sf 85 1.08}}
     variable sigma_corner {tt 27 1.2}
@@ -54,9 +60,12 @@ proc ::rainlight::check::read_cases {path} {
     return $cases
 }
 
-proc ::rainlight::check::kind {device} {
+proc ::rainlight::check::kind {device {body {}}} {
     if {$device in $::rainlight::tables::junctions} {
         return junction
+    }
+    if {$device in $::rainlight::tables::sources && [dict exists $body as]} {
+        return source
     }
     if {$device in [dict keys $::rainlight::tables::devices]} {
         return transistor
@@ -77,7 +86,7 @@ proc ::rainlight::check::collect {path name body} {
     if {![dict exists $body device]} {
         error "case $name: missing key 'device'"
     }
-    if {[catch {kind [dict get $body device]} kind]} {
+    if {[catch {kind [dict get $body device] $body} kind]} {
         error "case $name: key device: $kind"
     }
     set rules [dict get $kinds $kind]
@@ -209,6 +218,28 @@ proc ::rainlight::check::junction_deck {name case} {
     return $deck
 }
 
+# The source junction of a transistor's own card, the device off with source and drain at the
+# reverse bias, less the gmin that BSIM4 puts across it
+proc ::rainlight::check::source_deck {name case} {
+    set device [dict get $case device]
+    set sign [rainlight::tables::sign $device]
+    set vr [dict get $case vr]
+    set gmin $::rainlight::tables::gmin
+    set deck [rainlight::tables::header "rainlight check-prediction $name" [dict get $case corner] [dict get $case temp]]
+    append deck "vr c 0 [expr {$sign * $vr}]\n"
+    append deck "x1 c 0 c 0 sky130_fd_pr__$device w=[dict get $case w] l=$::rainlight::tables::source_length\
+        as=[dict get $case as] ps=[dict get $case ps] ad=0 pd=0\n"
+    append deck "[rainlight::tables::control]op\n"
+    append deck "let leak = [expr {-$sign}] * [rainlight::tables::vector x1 $device ibs] - $gmin * $vr\n"
+    append deck "let g = [rainlight::tables::vector x1 $device gbs] - $gmin\n"
+    append deck "let cap = [rainlight::tables::vector x1 $device capbs]\n"
+    foreach figure {leak g cap} {
+        append deck "echo \"$figure = \$&$figure\"\n"
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
 # The servo must have reached the case's current, or the figures belong to another point
 proc ::rainlight::check::servo {id folder figures} {
     set reached [dict get $figures id]
@@ -259,8 +290,11 @@ proc ::rainlight::check::larger {worst figure error name} {
 
 proc ::rainlight::check::figures {case predicted simulated} {
     set result {}
-    if {[dict get $case kind] eq "junction"} {
-        foreach figure {leak g cap} unit {A S F} {
+    # A source junction's conductance under reverse bias is at the noise of the gmin taken off
+    # it (1e-22 S), so only its leakage and capacitance are shown
+    if {[dict get $case kind] in {junction source}} {
+        set shown [expr {[dict get $case kind] eq "source" ? {leak cap} : {leak g cap}}]
+        foreach figure $shown unit [expr {[dict get $case kind] eq "source" ? {A F} : {A S F}}] {
             dict set result $figure [list [dict get $predicted $figure] [dict get $simulated $figure] $unit]
         }
         return $result
@@ -289,11 +323,10 @@ proc ::rainlight::check::corner_label {process temperature vdd} {
 proc ::rainlight::check::pixel_deck {record process temperature vdd} {
     set m1 [dict get $record m1]
     set nf [dict get $m1 nf]
-    set finger [expr {double([dict get $m1 w]) / $nf}]
-    set source $::rainlight::predict::m1_source
-    set drain $::rainlight::predict::m1_drain
-    set inner [format "as=%.6g ps=%.6g" [expr {$source / 2.0 * $finger}] [expr {$finger + $source}]]
-    set outer [format "ad=%.6g pd=%.6g" [expr {$drain * $finger}] [expr {2.0 * ($finger + $drain)}]]
+    set diffusions [rainlight::predict::m1_diffusions $record]
+    set finger [dict get $diffusions finger]
+    set inner [format "as=%.6g ps=%.6g" [dict get $diffusions as] [dict get $diffusions ps]]
+    set outer [format "ad=%.6g pd=%.6g" [dict get $diffusions ad] [dict get $diffusions pd]]
     set current [dict get $record column current_na]
 
     set deck [rainlight::tables::header "rainlight check-prediction pixel [corner_label $process $temperature $vdd]" \
@@ -332,19 +365,31 @@ proc ::rainlight::check::pixel_slopes {folder figures} {
     dict create slope_mid $slope_mid slope_dev $slope_dev
 }
 
-# Predicted and simulated figures of the pixel rows, as {row figure predicted simulated unit}
-proc ::rainlight::check::pixel_rows {record netlist runs parallel} {
+# Predicted and simulated figures of the pixel rows, as {row figure predicted simulated unit}.
+# others is a dict of name and record, checked at the deviation corners only.
+proc ::rainlight::check::pixel_rows {record netlist runs parallel {others {}}} {
     variable slope_corners
     variable deviation_corners
     variable sigma_corner
     variable sigma_currents
     variable pixel_seed
 
-    set points [lsort -unique [concat $slope_corners $deviation_corners]]
+    # What each record is checked at: {prefix record points}
+    set plans [list [list pixel $record [lsort -unique [concat $slope_corners $deviation_corners]]]]
+    dict for {name other} $others {
+        lappend plans [list $name $other $deviation_corners]
+    }
+
     set predicted {}
-    foreach point $points {
-        lassign $point process temperature vdd
-        dict set predicted $point [rainlight::predict::pixel_slope $record $process $temperature $vdd]
+    foreach plan $plans {
+        lassign $plan prefix subject points
+        foreach point $points {
+            lassign $point process temperature vdd
+            if {[catch {rainlight::predict::pixel_slope $subject $process $temperature $vdd} result]} {
+                error "record $prefix at [corner_label {*}$point]: $result"
+            }
+            dict set predicted $prefix $point $result
+        }
     }
     lassign $sigma_corner process temperature vdd
     set sigmas {}
@@ -357,9 +402,12 @@ proc ::rainlight::check::pixel_rows {record netlist runs parallel} {
         lappend outputs col_$k
     }
     set jobs {}
-    foreach point $points {
-        lappend jobs [dict create folder [file join $runs pixel [corner_label {*}$point]] \
-            deck [pixel_deck $record {*}$point] expected $outputs after ::rainlight::check::pixel_slopes]
+    foreach plan $plans {
+        lassign $plan prefix subject points
+        foreach point $points {
+            lappend jobs [dict create folder [file join $runs pixel $prefix [corner_label {*}$point]] \
+                deck [pixel_deck $subject {*}$point] expected $outputs after ::rainlight::check::pixel_slopes]
+        }
     }
     lappend jobs [rainlight::montecarlo::job $record $process $temperature $pixel_seed \
         [file join $runs pixel montecarlo] $vdd $netlist]
@@ -367,11 +415,18 @@ proc ::rainlight::check::pixel_rows {record netlist runs parallel} {
     set montecarlo [lindex $results end]
 
     set rows {}
-    foreach point $points simulated [lrange $results 0 end-1] {
-        set label [corner_label {*}$point]
-        foreach figure {slope_mid slope_dev} corners [list $slope_corners $deviation_corners] unit {mV/dec %} {
-            if {$point in $corners} {
-                lappend rows [list pixel_$label $figure [dict get $predicted $point $figure] [dict get $simulated $figure] $unit]
+    set index 0
+    foreach plan $plans {
+        lassign $plan prefix subject points
+        foreach point $points {
+            set simulated [lindex $results $index]
+            incr index
+            set label [corner_label {*}$point]
+            foreach figure {slope_mid slope_dev} corners [list $slope_corners $deviation_corners] unit {mV/dec %} {
+                if {$point in $corners || $prefix ne "pixel"} {
+                    lappend rows [list ${prefix}_$label $figure [dict get $predicted $prefix $point $figure] \
+                        [dict get $simulated $figure] $unit]
+                }
             }
         }
     }
@@ -420,17 +475,53 @@ proc ::rainlight::check::sigma_falls {values} {
     return 1
 }
 
-proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist ""}} {
+# The figures of a case that are held to a bound: VGS for every transistor, and its checks
+proc ::rainlight::check::bounded {case} {
+    set result [dict get $case checks]
+    if {[dict get $case kind] eq "transistor"} {
+        lappend result vgs
+    }
+    return $result
+}
+
+# The bound of a figure, or "" where it is printed only
+proc ::rainlight::check::bound {case figure} {
+    variable limits
+    variable vgs_limit
+    if {$figure ni [bounded $case]} {
+        return ""
+    }
+    expr {$figure eq "vgs" ? $vgs_limit : [dict get $limits $figure]}
+}
+
+# The verdict of a case's figure: VGS by its difference in V, the others relative.
+# Returns {error shown verdict}.
+proc ::rainlight::check::case_verdict {case figure predicted measured listed} {
+    set limit [bound $case $figure]
+    if {$figure eq "vgs"} {
+        set error [expr {$predicted - $measured}]
+        set result [expr {$limit eq "" ? "printed" : [outcome [expr {abs($error) > $limit}] $listed]}]
+        return [list $error [format "%+.1f mV" [expr {1000 * $error}]] $result]
+    }
+    lassign [verdict $predicted $measured $limit $listed] error result
+    list $error [format "%+.1f %%" [expr {100 * $error}]] $result
+}
+
+proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist ""} {records {}}} {
     variable limits
     variable seed_base
     set cases [read_cases $path]
     set listed [read_listed $pending]
     dict for {item reason} $listed {
         lassign [split $item .] name figure
-        if {$item eq "sigma_falls" || [regexp {^(pixel|sigma)_} $name]} {
+        if {$item eq "sigma_falls"} {
             continue
         }
-        if {![dict exists $cases $name] || $figure ni [dict get $cases $name checks]} {
+        if {[dict exists $cases $name]} {
+            if {$figure ni [bounded [dict get $cases $name]]} {
+                error "$pending: brief:prediction:$item names no checked figure of $path"
+            }
+        } elseif {$sizing eq ""} {
             error "$pending: brief:prediction:$item names no checked figure of $path"
         }
     }
@@ -438,22 +529,33 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
         set parallel [expr {[catch {exec nproc} count] ? 1 : $count}]
     }
 
-    # Predictions first, so that a case off the tables stops before any run
+    # Predictions first, so that a case or record off the tables stops before any run
     set predictions {}
     dict for {name case} $cases {
         if {[catch {
-            if {[dict get $case kind] eq "junction"} {
-                rainlight::predict::junction [dict get $case device] [dict get $case area] [dict get $case perim] \
-                    [dict get $case vr] [dict get $case corner] [dict get $case temp]
-            } else {
-                rainlight::predict::device [dict get $case device] [dict get $case w] [dict get $case l] \
-                    [dict get $case id] [dict get $case corner] [dict get $case temp] \
-                    [dict get $case vds] [dict get $case vsb]
+            switch -- [dict get $case kind] {
+                junction {
+                    rainlight::predict::junction [dict get $case device] [dict get $case area] [dict get $case perim] \
+                        [dict get $case vr] [dict get $case corner] [dict get $case temp]
+                }
+                source {
+                    rainlight::predict::source [dict get $case device] [dict get $case as] [dict get $case ps] \
+                        [dict get $case w] [dict get $case vr] [dict get $case corner] [dict get $case temp]
+                }
+                default {
+                    rainlight::predict::device [dict get $case device] [dict get $case w] [dict get $case l] \
+                        [dict get $case id] [dict get $case corner] [dict get $case temp] \
+                        [dict get $case vds] [dict get $case vsb] [dict get $case nf]
+                }
             }
         } result]} {
             error "case $name: $result"
         }
         dict set predictions $name $result
+    }
+    set others {}
+    foreach other $records {
+        dict set others [file rootname [file tail $other]] [rainlight::sizing::read $other]
     }
 
     # The seed follows the case's place in the file
@@ -461,17 +563,25 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
     set owners {}
     set index 0
     dict for {name case} $cases {
-        if {[dict get $case kind] eq "junction"} {
-            lappend jobs [dict create folder [file join $runs $name] deck [junction_deck $name $case] \
-                expected {leak g cap}]
-            lappend owners $name
-        } else {
-            lappend jobs [dict create folder [file join $runs $name] deck [op_deck $name $case] \
-                expected {vgs id gm gds gmb} after [list ::rainlight::check::servo [dict get $case id]]]
-            lappend jobs [dict create folder [file join $runs $name.mismatch] \
-                deck [mismatch_deck $name $case [expr {$seed_base + $index}]] expected {instances} \
-                after ::rainlight::check::spread]
-            lappend owners $name $name
+        switch -- [dict get $case kind] {
+            junction {
+                lappend jobs [dict create folder [file join $runs $name] deck [junction_deck $name $case] \
+                    expected {leak g cap}]
+                lappend owners $name
+            }
+            source {
+                lappend jobs [dict create folder [file join $runs $name] deck [source_deck $name $case] \
+                    expected {leak g cap}]
+                lappend owners $name
+            }
+            default {
+                lappend jobs [dict create folder [file join $runs $name] deck [op_deck $name $case] \
+                    expected {vgs id gm gds gmb} after [list ::rainlight::check::servo [dict get $case id]]]
+                lappend jobs [dict create folder [file join $runs $name.mismatch] \
+                    deck [mismatch_deck $name $case [expr {$seed_base + $index}]] expected {instances} \
+                    after ::rainlight::check::spread]
+                lappend owners $name $name
+            }
         }
         incr index
     }
@@ -487,15 +597,17 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
         set simulated [dict get $simulations $name]
         dict for {figure values} [figures $case [dict get $predictions $name] $simulated] {
             lassign $values predicted measured unit
-            set limit [expr {$figure in [dict get $case checks] ? [dict get $limits $figure] : ""}]
-            lassign [verdict $predicted $measured $limit [dict exists $listed $name.$figure]] error result
-            if {$figure eq "vgs"} {
-                set shown [format "%+.1f mV" [expr {1000 * ($predicted - $measured)}]]
+            set limit [bound $case $figure]
+            lassign [case_verdict $case $figure $predicted $measured [dict exists $listed $name.$figure]] error shown result
+            if {$limit eq ""} {
+                set shown_limit -
+            } elseif {$figure eq "vgs"} {
+                set shown_limit "[expr {round(1000 * $limit)}] mV"
             } else {
-                set shown [format "%+.1f %%" [expr {100 * $error}]]
+                set shown_limit "[expr {round(100 * $limit)}] %"
             }
             puts [format "%-14s %-14s %-7s %-12.5g %-12.5g %-9s %-6s %s" $name [dict get $case device] \
-                $figure $predicted $measured $shown [expr {$limit eq "" ? "-" : "[expr {round(100 * $limit)}] %"}] $result]
+                $figure $predicted $measured $shown $shown_limit $result]
             if {$result in {MISS STALE}} {
                 set failed 1
             }
@@ -506,7 +618,7 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
     }
     if {$sizing ne ""} {
         set record [rainlight::sizing::read $sizing]
-        set pixel [pixel_rows $record $netlist $runs $parallel]
+        set pixel [pixel_rows $record $netlist $runs $parallel $others]
         puts ""
         puts [format "%-16s %-10s %-12s %-12s %-9s %-8s %s" row figure predicted simulated error bound verdict]
         set names {}
@@ -526,7 +638,7 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
             }
         }
         foreach item [dict keys $listed] {
-            if {($item ne "sigma_falls" && [regexp {^(pixel|sigma)_} $item]) && $item ni $names} {
+            if {$item ne "sigma_falls" && ![dict exists $cases [lindex [split $item .] 0]] && $item ni $names} {
                 error "$pending: brief:prediction:$item names no pixel row"
             }
         }
@@ -564,7 +676,11 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
     puts ""
     dict for {figure entry} $worst {
         lassign $entry error name
-        puts [format "largest %s error: %+.1f %% (%s)" $figure [expr {100 * $error}] $name]
+        if {$figure eq "vgs"} {
+            puts [format "largest %s error: %+.1f mV (%s)" $figure [expr {1000 * $error}] $name]
+        } else {
+            puts [format "largest %s error: %+.1f %% (%s)" $figure [expr {100 * $error}] $name]
+        }
     }
     dict for {item reason} $listed {
         puts "listed miss [expr {$item eq "sigma_falls" ? "brief:sigma_falls" : "brief:prediction:$item"}]: $reason"
@@ -574,6 +690,40 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
         return 1
     }
     return 0
+}
+
+# The predictor's speed against ngspice: slope_mid and slope_dev of one record at every corner,
+# first predicted from a cold start on the store, then by the direct dc sweep, one ngspice run
+# after another on one core. Returns the rows and the two times.
+proc ::rainlight::check::bench {record runs corners} {
+    set start [clock microseconds]
+    rainlight::predict::use $rainlight::predict::tables
+    set predicted {}
+    foreach point $corners {
+        dict set predicted $point [rainlight::predict::pixel_slope $record {*}$point]
+    }
+    set predict_time [expr {([clock microseconds] - $start) / 1e6}]
+
+    set outputs {}
+    for {set k 0} {$k <= $::rainlight::predict::grid_last} {incr k} {
+        lappend outputs col_$k
+    }
+    set start [clock microseconds]
+    set simulated {}
+    foreach point $corners {
+        set folder [file join $runs [corner_label {*}$point]]
+        set figures [rainlight::ngspice::run $folder [pixel_deck $record {*}$point] $outputs]
+        dict set simulated $point [pixel_slopes $folder $figures]
+    }
+    set direct_time [expr {([clock microseconds] - $start) / 1e6}]
+
+    set rows {}
+    foreach point $corners {
+        lappend rows [list [corner_label {*}$point] \
+            [dict get $predicted $point slope_mid] [dict get $simulated $point slope_mid] \
+            [dict get $predicted $point slope_dev] [dict get $simulated $point slope_dev]]
+    }
+    dict create rows $rows predict_s $predict_time direct_s $direct_time ratio [expr {$direct_time / $predict_time}]
 }
 
 package provide rainlight::check 0.1

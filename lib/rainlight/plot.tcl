@@ -20,18 +20,26 @@ proc ::rainlight::plot::gmid {process temperature output runs} {
     append script "set logscale x\nset format x '1e%L'\nset grid\nset key top right\n"
     append script "set xlabel 'ID/(W/L) (A)'\nset ylabel 'gm/ID (1/V)'\nset xrange \[1e-14:1e-4\]\nset yrange \[0:45\]\n"
     foreach device [dict keys $::rainlight::tables::devices] {
-        set table [rainlight::predict::load table $device $process $temperature]
+        set table [rainlight::predict::table $device $process $temperature]
+        # The width nearest 4 um a finger
         set widths [dict get $table w]
-        set h [expr {[lsearch -real $widths 4] >= 0 ? [lsearch -real $widths 4] : 0}]
+        set h 0
+        foreach width $widths index [lsearch -all $widths *] {
+            if {abs(log($width / 4.0)) < abs(log([lindex $widths $h] / 4.0))} {
+                set h $index
+            }
+        }
         set j [lsearch -real [dict get $table vds] 0.6]
         set k [lsearch -real [dict get $table vsb] 0]
         if {$j < 0 || $k < 0} {
-            error "[dict get $table path]: no node at VDS 0.6 V and VSB 0"
+            error "$device at $process, $temperature C: no node at VDS 0.6 V and VSB 0"
         }
         set curves {}
         set i 0
         foreach length [dict get $table l] {
-            set node [dict get $table nodes $h,$i,$j,$k]
+            set node [rainlight::store::node [rainlight::predict::store_path] $device $process $temperature \
+                [lindex [dict get $table w_counts] $h] [lindex [dict get $table l_counts] $i] \
+                [lindex [dict get $table vds_keys] $j] [lindex [dict get $table vsb_keys] $k]]
             set data [file join $folder $device-$i.dat]
             set channel [open $data w]
             foreach density [dict get $node id_wl] ratio [dict get $node gm_id] {

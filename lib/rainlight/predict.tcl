@@ -1,72 +1,142 @@
 # Device prediction from the characterisation tables
 
 package require rainlight::tables
+package require rainlight::store
+package require rainlight::grid
+package require rainlight::bins
 
 namespace eval ::rainlight::predict {
-    namespace export device bracket along_gate
+    namespace export device gate bracket junction source
 
     variable tables [file join $::rainlight::tables::root build tables]
     if {[info exists ::env(RAINLIGHT_TABLES)] && $::env(RAINLIGHT_TABLES) ne ""} {
         set tables $::env(RAINLIGHT_TABLES)
     }
+
+    # Tables and sizes read so far, by key, and nodes by table and indices
     variable cache {}
+    variable nodes
+    array set nodes {}
 }
 
-proc ::rainlight::predict::load {kind device process temperature} {
+# Forgets what was read, for a new folder of tables
+proc ::rainlight::predict::use {folder} {
     variable tables
     variable cache
-    set path [rainlight::tables::table_path $tables $device $process $temperature \
-        [expr {$kind eq "mismatch" ? "mismatch" : ""}]]
-    if {![dict exists $cache $path]} {
-        switch -- $kind {
-            table    {dict set cache $path [rainlight::tables::read_table $path]}
-            mismatch {dict set cache $path [rainlight::tables::read_mismatch $path]}
-            junction {dict set cache $path [rainlight::tables::read_junction $path]}
-            default  {error "unknown table kind '$kind'"}
-        }
+    variable nodes
+    rainlight::store::close_all
+    set tables $folder
+    set cache {}
+    array unset nodes
+}
+
+proc ::rainlight::predict::store_path {} {
+    variable tables
+    rainlight::tables::store_path $tables
+}
+
+# The sweep, axes and bins of a transistor at one corner. Axes are in um and V, ascending.
+proc ::rainlight::predict::table {name process temperature} {
+    variable cache
+    set key [list table $name $process $temperature]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
     }
-    return [dict get $cache $path]
+    set spec [rainlight::tables::device $name]
+    set path [store_path]
+    set sweep [rainlight::store::sweep $path $name $process $temperature]
+    set table [dict create name $name process $process temperature $temperature prefix $key \
+        binned [dict get $spec binned] triode [dict get $spec triode] \
+        bins [rainlight::store::bins $path $name] w_counts [dict get $sweep w] l_counts [dict get $sweep l] \
+        vds_keys [dict get $sweep vds] vsb_keys [dict get $sweep vsb] vgs [dict get $sweep vgs]]
+    dict set table w [lmap count [dict get $sweep w] {rainlight::grid::um $count}]
+    dict set table l [lmap count [dict get $sweep l] {rainlight::grid::um $count}]
+    dict set table vds [lmap microvolts [dict get $sweep vds] {rainlight::store::volts $microvolts}]
+    dict set table vsb [lmap microvolts [dict get $sweep vsb] {rainlight::store::volts $microvolts}]
+    dict set cache $key $table
+    return $table
+}
+
+# One node, ready for lookups along VGS. Only the top of the sweep where the density rises
+# with VGS is used; below it the table ends. The density is kept in log.
+proc ::rainlight::predict::node {table h i j k} {
+    variable nodes
+    set key "[dict get $table prefix] $h $i $j $k"
+    if {[info exists nodes($key)]} {
+        return $nodes($key)
+    }
+    set name [dict get $table name]
+    set process [dict get $table process]
+    set temperature [dict get $table temperature]
+    set lists [rainlight::store::node [store_path] $name $process $temperature \
+        [lindex [dict get $table w_counts] $h] [lindex [dict get $table l_counts] $i] \
+        [lindex [dict get $table vds_keys] $j] [lindex [dict get $table vsb_keys] $k]]
+    set densities [dict get $lists id_wl]
+    if {[llength $densities] != [llength [dict get $table vgs]]} {
+        error "[store_path]: $name at [rainlight::tables::corner_name $process $temperature] has a node\
+            whose sweep is not as long as VGS's"
+    }
+    set top [expr {[llength $densities] - 1}]
+    set bottom $top
+    while {$bottom > 0 && [lindex $densities $bottom-1] > 0
+           && [lindex $densities $bottom-1] < [lindex $densities $bottom]} {
+        incr bottom -1
+    }
+    set where "W [lindex [dict get $table w] $h] um, L [lindex [dict get $table l] $i] um,\
+        VDS [lindex [dict get $table vds] $j] V, VSB [lindex [dict get $table vsb] $k] V"
+    set node [dict create where $where]
+    if {[lindex $densities $bottom] > 0} {
+        dict set node log [lmap density [lrange $densities $bottom end] {expr {log($density)}}]
+        dict set node vgs [lrange [dict get $table vgs] $bottom end]
+        foreach ratio {gm_id gms_id gmb_id gds_id} {
+            dict set node $ratio [lrange [dict get $lists $ratio] $bottom end]
+        }
+    } else {
+        dict set node log {}
+    }
+    set nodes($key) $node
+    return $node
 }
 
 # The two neighbours of value on axis (ascending or descending) and the weight of the
 # second: {i0 i1 t}. With scale log the weight is taken in log value, with inverse in 1/value.
-# A value off either end is an error that names the axis.
-proc ::rainlight::predict::bracket {axis value name unit {scale linear}} {
+# A value off either end is an error that names the axis, and scope, where given, the bin.
+proc ::rainlight::predict::bracket {axis value name unit {scale linear} {scope ""}} {
     set count [llength $axis]
     if {$count == 0} {
         error "the table has no $name axis"
     }
+    set first [lindex $axis 0]
+    set last [lindex $axis end]
+    set rising [expr {$first <= $last}]
+    set low [expr {$rising ? $first : $last}]
+    set high [expr {$rising ? $last : $first}]
+
     # Each end is widened by a part in 10^9 of itself, for values that went through text
-    set low [tcl::mathfunc::min {*}$axis]
-    set high [tcl::mathfunc::max {*}$axis]
     if {$value < $low - 1e-9 * abs($low) || $value > $high + 1e-9 * abs($high)} {
-        error "$name $value $unit is outside the table's axis ($low to $high $unit)"
+        error "$name $value $unit is outside the table's axis$scope ($low to $high $unit)"
     }
     if {$count == 1} {
         return {0 0 0.0}
     }
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set a [lindex $axis $i]
-        set b [lindex $axis $i+1]
-        if {($value - $a) * ($value - $b) <= 0 || abs($value - $a) <= 1e-9 * abs($a)} {
-            if {$a == $b} {
-                return [list $i $i 0.0]
-            }
-            set t [expr {([coordinate $value $scale] - [coordinate $a $scale])
-                         / ([coordinate $b $scale] - [coordinate $a $scale])}]
-            return [list $i [expr {$i + 1}] [expr {min(max($t, 0.0), 1.0)}]]
-        }
+    if {$rising} {
+        set i [lsearch -bisect -real $axis $value]
+    } else {
+        set i [lsearch -bisect -real -decreasing $axis $value]
     }
-    return [list [expr {$count - 1}] [expr {$count - 1}] 0.0]
-}
-
-proc ::rainlight::predict::coordinate {value scale} {
+    set i [expr {min(max($i, 0), $count - 2)}]
+    set a [lindex $axis $i]
+    set b [lindex $axis $i+1]
+    if {$a == $b} {
+        return [list $i $i 0.0]
+    }
     switch -- $scale {
-        linear  {return $value}
-        log     {return [expr {log($value)}]}
-        inverse {return [expr {1.0 / $value}]}
+        linear  {set t [expr {($value - $a) / double($b - $a)}]}
+        log     {set t [expr {log($value / double($a)) / log($b / double($a))}]}
+        inverse {set t [expr {(1.0 / $value - 1.0 / $a) / (1.0 / $b - 1.0 / $a)}]}
         default {error "unknown axis scale '$scale'"}
     }
+    list $i [expr {$i + 1}] [expr {min(max($t, 0.0), 1.0)}]
 }
 
 # Positive quantities are blended in log, so that exponential and power laws stay exact
@@ -84,27 +154,39 @@ proc ::rainlight::predict::blend {values weights} {
     return [expr {$positive ? exp($sum) : $sum}]
 }
 
-# The quantities of one grid node at a current density, found along its VGS sweep. Only the
-# top of the sweep where the density rises with VGS is used; below it the table ends.
-proc ::rainlight::predict::along_gate {node density where} {
-    set densities [dict get $node id_wl]
-    set top [expr {[llength $densities] - 1}]
-    set bottom $top
-    while {$bottom > 0 && [lindex $densities $bottom-1] > 0
-           && [lindex $densities $bottom-1] < [lindex $densities $bottom]} {
-        incr bottom -1
+# Where a node's sweep holds the log density x: {i0 t}, with x between entries i0 and i0 + 1
+proc ::rainlight::predict::locate {node x} {
+    set axis [dict get $node log]
+    set last [expr {[llength $axis] - 1}]
+    if {$last < 0} {
+        error "no current flows at [dict get $node where]"
     }
-    set axis [lrange $densities $bottom $top]
-    if {[lindex $axis 0] <= 0} {
-        error "no current flows at $where"
+    set i [lsearch -bisect -real $axis $x]
+    if {$i < 0 || $x > [lindex $axis end] + 1e-12 || $last == 0} {
+        if {$last == 0 && abs($x - [lindex $axis 0]) <= 1e-12} {
+            return {0 0.0}
+        }
+        error "current density at [dict get $node where] [expr {exp($x)}] A a square is outside the\
+            table's axis ([expr {exp([lindex $axis 0])}] to [expr {exp([lindex $axis end])}] A a square)"
     }
-    lassign [bracket $axis $density "current density at $where" "A a square" log] i0 i1 t
-    incr i0 $bottom
-    incr i1 $bottom
+    if {$i >= $last} {
+        set i [expr {$last - 1}]
+    }
+    set a [lindex $axis $i]
+    set t [expr {($x - $a) / ([lindex $axis $i+1] - $a)}]
+    list $i [expr {min(max($t, 0.0), 1.0)}]
+}
+
+# The quantities of one node at a current density (A a square), found along its VGS sweep
+proc ::rainlight::predict::along_gate {node density} {
+    lassign [locate $node [expr {log($density)}]] i t
     set result {}
     foreach name {vgs gm_id gms_id gmb_id gds_id} {
-        set a [lindex [dict get $node $name] $i0]
-        set b [lindex [dict get $node $name] $i1]
+        set a [lindex [dict get $node $name] $i]
+        set b [lindex [dict get $node $name] $i+1]
+        if {$b eq ""} {
+            set b $a
+        }
         if {$name eq "vgs" || !($a > 0 && $b > 0)} {
             dict set result $name [expr {$a + $t * ($b - $a)}]
         } else {
@@ -127,11 +209,89 @@ proc ::rainlight::predict::weights {bracket} {
     return $result
 }
 
-# gm, gms, gmb, gds and VGS of a transistor of total width w and length l (um) carrying id (A),
-# at VDS and VSB (V), with sigma(VGS) from the mismatch table. Voltages of the pfet are
-# magnitudes. Interpolation is in log L, log VDS, VSB and log current density, and for the
-# native device's mismatch in 1/W.
-proc ::rainlight::predict::device {name w l id process temperature {vds 0.6} {vsb 0}} {
+proc ::rainlight::predict::indices {count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend result $index
+    }
+    return $result
+}
+
+# The nodes of W and L that a size may blend, as indices into the table's axes: every node for
+# a device whose bins join, and only the nodes of the size's own bin for a binned one. The size
+# must lie in a bin of the card in any case, or ngspice would refuse it.
+proc ::rainlight::predict::size {table w l nf} {
+    variable cache
+    set key [list size [dict get $table name] [dict get $table process] [dict get $table temperature] $w $l $nf]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    set w_count [rainlight::grid::count $w W]
+    set l_count [rainlight::grid::count $l L]
+    if {![string is integer -strict $nf] || $nf < 1} {
+        error "nf '$nf' is not a whole number of fingers"
+    }
+    set bin [rainlight::bins::select [dict get $table bins] $w_count $l_count $nf]
+    set finger [expr {$nf == 1 ? [rainlight::grid::um $w_count] : [rainlight::grid::pm $w_count] * 1e-6 / $nf}]
+    set widths [indices [llength [dict get $table w]]]
+    set lengths [indices [llength [dict get $table l]]]
+    set scope ""
+    if {[dict get $table binned]} {
+        set scope " of bin [dict get $bin name]"
+        set widths [lmap h $widths {
+            expr {[rainlight::bins::holds $bin w [lindex [dict get $table w_counts] $h]] ? $h : [continue]}}]
+        set lengths [lmap i $lengths {
+            expr {[rainlight::bins::holds $bin l [lindex [dict get $table l_counts] $i]] ? $i : [continue]}}]
+    }
+    set result [dict create bin [dict get $bin name] finger $finger scope $scope]
+    if {[llength [dict get $table w]] == 1} {
+        dict set result widths {0 1.0}
+    } else {
+        set axis [lmap h $widths {lindex [dict get $table w] $h}]
+        dict set result widths [lmap {index weight} [weights [bracket $axis $finger W um inverse $scope]] {
+            list [lindex $widths $index] $weight}]
+        dict set result widths [concat {*}[dict get $result widths]]
+    }
+    set axis [lmap i $lengths {lindex [dict get $table l] $i}]
+    set pairs {}
+    foreach {index weight} [weights [bracket $axis [rainlight::grid::um $l_count] L um log $scope]] {
+        lappend pairs [lindex $lengths $index] $weight
+    }
+    dict set result lengths $pairs
+    dict set cache $key $result
+    return $result
+}
+
+# Every node a point blends, each {node weight density}. Below 50 mV of VDS a device with a
+# triode axis is in deep triode and its current is proportional to VDS, so each VDS node is
+# read at the density scaled by its own VDS over the point's. At equal density the lower node
+# of a bracket may not carry the current at any tabulated VGS.
+proc ::rainlight::predict::points {table size density vds vsb} {
+    variable nodes
+    set axis [dict get $table vds]
+    set drains [weights [bracket $axis $vds VDS V log]]
+    set sources [weights [bracket [dict get $table vsb] $vsb VSB V]]
+    set triode [expr {[dict get $table triode] && $vds < 0.05}]
+    set prefix [dict get $table prefix]
+    set result {}
+    foreach {h wh} [dict get $size widths] {
+        foreach {i wi} [dict get $size lengths] {
+            foreach {j wj} $drains {
+                set node_density [expr {$triode ? $density * [lindex $axis $j] / $vds : $density}]
+                foreach {k wk} $sources {
+                    set key "$prefix $h $i $j $k"
+                    if {![info exists nodes($key)]} {
+                        node $table $h $i $j $k
+                    }
+                    lappend result $nodes($key) [expr {$wh * $wi * $wj * $wk}] $node_density
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc ::rainlight::predict::check_inputs {w l id vds vsb} {
     foreach {label value} [list W $w L $l ID $id VDS $vds VSB $vsb] {
         if {![rainlight::ngspice::number? $value]} {
             error "$label '$value' is not a number"
@@ -145,43 +305,49 @@ proc ::rainlight::predict::device {name w l id process temperature {vds 0.6} {vs
     if {$vsb < 0} {
         error "VSB must not be negative, not $vsb"
     }
-    set table [load table $name $process $temperature]
+}
+
+# VGS alone, for the root searches of the pixel
+proc ::rainlight::predict::gate {name w l id process temperature vds vsb {nf 1}} {
+    set table [table $name $process $temperature]
+    set size [size $table $w $l $nf]
+    set density [expr {$id * $l / $w}]
+    set vgs 0.0
+    foreach {node factor node_density} [points $table $size $density $vds $vsb] {
+        lassign [locate $node [expr {log($node_density)}]] i t
+        set gates [dict get $node vgs]
+        set a [lindex $gates $i]
+        set b [lindex $gates $i+1]
+        if {$b eq ""} {
+            set b $a
+        }
+        set vgs [expr {$vgs + $factor * ($a + $t * ($b - $a))}]
+    }
+    return $vgs
+}
+
+# gm, gms, gmb, gds and VGS of a transistor of total width w and length l (um) in nf fingers
+# carrying id (A), at VDS and VSB (V), with sigma(VGS) from the mismatch table unless spread is
+# 0. Voltages of the pfet are magnitudes. Interpolation is in 1/W (the width of one finger),
+# log L, log VDS, VSB and log current density.
+proc ::rainlight::predict::device {name w l id process temperature {vds 0.6} {vsb 0} {nf 1} {spread 1}} {
+    check_inputs $w $l $id $vds $vsb
+    set table [table $name $process $temperature]
+    set size [size $table $w $l $nf]
     set density [expr {$id * $l / $w}]
 
-    set widths [width_weights $table $w]
-    set lengths [weights [bracket [dict get $table l] $l L um log]]
-    set drains [weights [bracket [dict get $table vds] $vds VDS V log]]
-    set sources [weights [bracket [dict get $table vsb] $vsb VSB V]]
-
-    # Below 50 mV of VDS a device is in triode and its current is proportional to VDS, so each
-    # VDS node is read at the density scaled by its own VDS over the point's. At equal density
-    # the lower node of a bracket may not carry the current at any tabulated VGS.
-    set triode [expr {$vds < 0.05}]
     set points {}
     set factors {}
-    foreach {h wh} $widths {
-        foreach {i wi} $lengths {
-            foreach {j wj} $drains {
-                set node_vds [lindex [dict get $table vds] $j]
-                set node_density [expr {$triode ? $density * $node_vds / $vds : $density}]
-                foreach {k wk} $sources {
-                    set where "W [lindex [dict get $table w] $h] um, L [lindex [dict get $table l] $i] um,\
-                        VDS $node_vds V, VSB [lindex [dict get $table vsb] $k] V"
-                    lappend points [along_gate [dict get $table nodes $h,$i,$j,$k] $node_density $where]
-                    lappend factors [expr {$wh * $wi * $wj * $wk}]
-                }
-            }
-        }
+    foreach {node factor node_density} [points $table $size $density $vds $vsb] {
+        lappend points [along_gate $node $node_density]
+        lappend factors $factor
     }
 
-    set result [dict create device $name w $w l $l id $id vds $vds vsb $vsb density $density]
-    set gates {}
-    foreach point $points {
-        lappend gates [dict get $point vgs]
-    }
+    set result [dict create device $name w $w l $l nf $nf id $id vds $vds vsb $vsb density $density \
+        process $process temperature $temperature bin [dict get $size bin]]
     set vgs 0.0
-    foreach gate $gates factor $factors {
-        set vgs [expr {$vgs + $factor * $gate}]
+    foreach point $points factor $factors {
+        set vgs [expr {$vgs + $factor * [dict get $point vgs]}]
     }
     dict set result vgs $vgs
     foreach ratio {gm_id gms_id gmb_id gds_id} quantity {gm gms gmb gds} {
@@ -192,51 +358,152 @@ proc ::rainlight::predict::device {name w l id process temperature {vds 0.6} {vs
         dict set result $ratio [blend $values $factors]
         dict set result $quantity [expr {[dict get $result $ratio] * $id}]
     }
-    dict set result sigma_vgs [sigma $name $w $l $density $process $temperature]
+    if {$spread} {
+        dict set result sigma_vgs [spread $result]
+    }
     return $result
 }
 
-# Only the native device is tabulated against width, in 1/W; a single width stands for all
-proc ::rainlight::predict::width_weights {table w} {
-    if {[llength [dict get $table w]] == 1} {
-        return {0 1.0}
-    }
-    return [weights [bracket [dict get $table w] $w W um inverse]]
+# sigma(VGS) of a device that `device` predicted
+proc ::rainlight::predict::spread {point} {
+    sigma {*}[lmap key {device w l density process temperature vds vsb nf} {dict get $point $key}]
 }
 
-# sigma(VGS) in V: the tabulated sigma x sqrt(WL), over sqrt(WL)
-proc ::rainlight::predict::sigma {name w l density process temperature} {
-    set table [load mismatch $name $process $temperature]
-    set widths [width_weights $table $w]
-    set lengths [weights [bracket [dict get $table l] $l L um log]]
-    set densities [weights [bracket [dict get $table density] $density "current density" "A a square" log]]
+# The mismatch table of a transistor at one corner: sigma_area by key "w l vds vsb density",
+# the W and L axes (grid counts), and the densities of each condition "vds vsb"
+proc ::rainlight::predict::mismatch_table {name process temperature} {
+    variable cache
+    set key [list mismatch $name $process $temperature]
+    if {[dict exists $cache $key]} {
+        return [dict get $cache $key]
+    }
+    set values [dict get [rainlight::store::mismatch [store_path] $name $process $temperature] sigma_area]
+    set table [dict create values $values w_keys {} l_keys {} densities {}]
+    set widths {}
+    set lengths {}
+    set densities {}
+    foreach row [dict keys $values] {
+        lassign $row w l vds vsb density
+        dict set widths $w 1
+        dict set lengths $l 1
+        dict set densities [list $vds $vsb] $density 1
+    }
+    dict set table w_keys [lsort -integer [dict keys $widths]]
+    dict set table l_keys [lsort -integer [dict keys $lengths]]
+    dict for {condition list} $densities {
+        dict set table densities $condition [lsort -real [dict keys $list]]
+    }
+    dict set cache $key $table
+    return $table
+}
+
+# sigma(VGS) in V: the tabulated sigma x sqrt(WL), over sqrt(WL), interpolated in 1/W for a
+# device with a width axis, log L and log current density. In deep triode (under 50 mV of VDS)
+# a device with a triode column reads it at the density scaled by the column's VDS over the
+# point's. Below the column's lowest density the spread is within 2 % of saturation's, so the
+# column's lowest value stands there.
+proc ::rainlight::predict::sigma {name w l density process temperature {vds 0.6} {vsb 0} {nf 1}} {
+    set table [mismatch_table $name $process $temperature]
+    set spec [rainlight::tables::device $name]
+    set dc [table $name $process $temperature]
+    set w_count [rainlight::grid::count $w W]
+    set l_count [rainlight::grid::count $l L]
+    set bin [rainlight::bins::select [dict get $dc bins] $w_count $l_count $nf]
+    set scope ""
+    set widths [dict get $table w_keys]
+    set lengths [dict get $table l_keys]
+    if {[dict get $spec binned]} {
+        set scope " of bin [dict get $bin name]"
+        set widths [lmap count $widths {expr {[rainlight::bins::holds $bin w $count] ? $count : [continue]}}]
+        set lengths [lmap count $lengths {expr {[rainlight::bins::holds $bin l $count] ? $count : [continue]}}]
+    }
+    set finger [expr {$nf == 1 ? [rainlight::grid::um $w_count] : [rainlight::grid::pm $w_count] * 1e-6 / $nf}]
+    if {[llength $widths] == 1} {
+        set width_pairs [list [lindex $widths 0] 1.0]
+    } else {
+        set width_pairs {}
+        set axis [lmap count $widths {rainlight::grid::um $count}]
+        foreach {index weight} [weights [bracket $axis $finger W um inverse $scope]] {
+            lappend width_pairs [lindex $widths $index] $weight
+        }
+    }
+    set length_pairs {}
+    set axis [lmap count $lengths {rainlight::grid::um $count}]
+    foreach {index weight} [weights [bracket $axis [rainlight::grid::um $l_count] L um log $scope]] {
+        lappend length_pairs [lindex $lengths $index] $weight
+    }
+
+    # The rows of the saturation condition, or of the triode column
+    set condition [list [rainlight::store::microvolts $rainlight::tables::mismatch_vds] 0]
+    set read $density
+    if {[dict get $spec triode] && $vds < 0.05} {
+        set condition [list [rainlight::store::microvolts $rainlight::tables::triode_vds] \
+            [rainlight::store::microvolts $rainlight::tables::triode_vsb]]
+        set read [expr {$density * $rainlight::tables::triode_vds / $vds}]
+    }
+    if {![dict exists $table densities $condition]} {
+        error "[store_path]: the mismatch table of $name at [rainlight::tables::corner_name $process $temperature]\
+            has no rows at VDS [rainlight::store::volts [lindex $condition 0]] V"
+    }
+    set densities [dict get $table densities $condition]
+    if {[dict get $spec triode] && $vds < 0.05} {
+        set read [expr {max($read, [lindex $densities 0])}]
+    }
+    set density_pairs [weights [bracket $densities $read "current density" "A a square" log]]
     set values {}
     set factors {}
-    foreach {i wi} $widths {
-        foreach {j wj} $lengths {
-            foreach {k wk} $densities {
-                lappend values [dict get $table sigma_area $i,$j,$k]
-                lappend factors [expr {$wi * $wj * $wk}]
+    foreach {width wh} $width_pairs {
+        foreach {length wl} $length_pairs {
+            foreach {k wk} $density_pairs {
+                set key [list $width $length {*}$condition [lindex $densities $k]]
+                if {![dict exists $table values $key]} {
+                    error "[store_path]: the mismatch table of $name at\
+                        [rainlight::tables::corner_name $process $temperature] has no row at $key"
+                }
+                lappend values [dict get $table values $key]
+                lappend factors [expr {$wh * $wl * $wk}]
             }
         }
     }
     return [expr {[blend $values $factors] / sqrt($w * $l)}]
 }
 
-# Leakage (A), conductance (S) and capacitance (F) of a junction of area (um2) and perimeter
-# (um) at a reverse bias vr (V), each part interpolated in bias
-proc ::rainlight::predict::junction {name area perimeter vr process temperature} {
-    foreach {label value} [list area $area perimeter $perimeter "reverse bias" $vr] {
+# A junction table at one corner
+proc ::rainlight::predict::junction_table {name process temperature} {
+    variable cache
+    set key [list junction $name $process $temperature]
+    if {![dict exists $cache $key]} {
+        dict set cache $key [rainlight::store::junction [store_path] $name $process $temperature]
+    }
+    return [dict get $cache $key]
+}
+
+# Leakage (A), conductance (S) and capacitance (F) of a junction of area (um2), perimeter (um)
+# and gate edge width (um) at a reverse bias vr (V), each part interpolated in bias
+proc ::rainlight::predict::junction {name area perimeter vr process temperature {width 0}} {
+    foreach {label value} [list area $area perimeter $perimeter "reverse bias" $vr width $width] {
         if {![rainlight::ngspice::number? $value] || $value < 0} {
             error "$label '$value' is not a number of at least 0"
         }
     }
-    set table [load junction $name $process $temperature]
+    set result [dict create device $name area $area perimeter $perimeter width $width vr $vr]
+    foreach quantity {leak g cap} value [junction_at $name $area $perimeter $width $vr $process $temperature {leak g cap}] {
+        dict set result $quantity $value
+    }
+    return $result
+}
+
+# The quantities of a junction at one bias, without checking the sizes
+proc ::rainlight::predict::junction_at {name area perimeter width vr process temperature quantities} {
+    set table [junction_table $name $process $temperature]
     set biases [weights [bracket [dict get $table vr] $vr "reverse bias" V]]
-    set result [dict create device $name area $area perimeter $perimeter vr $vr]
-    foreach quantity {leak g cap} {
+    set result {}
+    foreach quantity $quantities {
         set total 0.0
-        foreach part {area perimeter} size [list $area $perimeter] {
+        foreach part {area perimeter width} size [list $area $perimeter $width] {
+            if {$size == 0} {
+                continue
+            }
             set values {}
             set factors {}
             foreach {i weight} $biases {
@@ -245,9 +512,15 @@ proc ::rainlight::predict::junction {name area perimeter vr process temperature}
             }
             set total [expr {$total + $size * [blend $values $factors]}]
         }
-        dict set result $quantity $total
+        lappend result $total
     }
     return $result
+}
+
+# The source junction of a transistor from its own card: as (um2), ps (um) and the width of
+# the gate edge along it (um), for one finger
+proc ::rainlight::predict::source {name as ps width vr process temperature} {
+    junction $name.source $as $ps $vr $process $temperature $width
 }
 
 # The pixel
@@ -273,47 +546,109 @@ namespace eval ::rainlight::predict {
     variable mid_last 10
 }
 
-# M1's source stripe on PD as a junction (um2, um). Its long edges lie under the two gates,
-# where the diode table's field-edge perimeter does not apply, so only its two ends count.
-# With the full 12.56 um of W 12 the table gives 5.75 pA at sf, 85 C and 0.95 V, where the lvt
-# card's own junction leaks 1.55 pA; with the ends it gives 0.93 pA.
-proc ::rainlight::predict::m1_stripe {record} {
+# M1's diffusions for one finger as Magic extracts them (um2, um): the inner source stripe on
+# PD is shared by two fingers, so each finger has half its area and a perimeter of the finger
+# width plus the stripe's width; the outer drain stripes are each a finger's own
+proc ::rainlight::predict::m1_diffusions {record} {
     variable m1_source
+    variable m1_drain
     set finger [expr {double([dict get $record m1 w]) / [dict get $record m1 nf]}]
-    list [expr {round($m1_source * $finger * 1e6) / 1e6}] [expr {round(2e6 * $m1_source) / 1e6}]
+    dict create finger $finger as [expr {$m1_source / 2.0 * $finger}] ps [expr {$finger + $m1_source}] \
+        ad [expr {$m1_drain * $finger}] pd [expr {2.0 * ($finger + $m1_drain)}]
 }
 
-# Dark current (A) and junction conductance (S) on PD at the voltage pd: D1 and M1's stripe
+# Dark current (A) and junction conductance (S) on PD at the voltage pd: D1 from the diode
+# table, and M1's source stripe from the lvt card's own junction, finger by finger. The stripe's
+# long edges lie under the gates, which the card takes out of ps with the gate width.
 proc ::rainlight::predict::dark {record pd process temperature} {
     variable models
-    lassign [m1_stripe $record] area perimeter
-    set area [expr {$area + [dict get $record d1 area]}]
-    set perimeter [expr {$perimeter + [dict get $record d1 perimeter]}]
-    set junction [junction [dict get $models d1] $area $perimeter $pd $process $temperature]
-    list [dict get $junction leak] [dict get $junction g]
+    lassign [junction_at [dict get $models d1] [dict get $record d1 area] [dict get $record d1 perimeter] 0 \
+        $pd $process $temperature {leak g}] diode_leak diode_g
+    set m1 [m1_diffusions $record]
+    lassign [junction_at [dict get $models m1].source [dict get $m1 as] [dict get $m1 ps] [dict get $m1 finger] \
+        $pd $process $temperature {leak g}] stripe_leak stripe_g
+    set fingers [dict get $record m1 nf]
+    list [expr {$diode_leak + $fingers * $stripe_leak}] [expr {$diode_g + $fingers * $stripe_g}]
 }
 
-# Root of an increasing function between low and high, by bisection to a part in 2^steps
-proc ::rainlight::predict::root {function low high what {steps 32}} {
-    set below [{*}$function $low]
-    set above [{*}$function $high]
-    if {$below > 0 || $above < 0} {
+# Root of an increasing function between low and high (Brent's method), to within tolerance
+proc ::rainlight::predict::root {function low high what {tolerance 1e-7}} {
+    set a $low
+    set b $high
+    set fa [{*}$function $a]
+    set fb [{*}$function $b]
+    if {$fa > 0 || $fb < 0} {
         error "no $what between $low and $high V"
     }
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[{*}$function $middle] < 0} {
-            set low $middle
-        } else {
-            set high $middle
-        }
+    if {$fa == 0} {
+        return $a
     }
-    return [expr {($low + $high) / 2.0}]
+    if {$fb == 0} {
+        return $b
+    }
+    set c $a
+    set fc $fa
+    set d [expr {$b - $a}]
+    set e $d
+    for {set step 0} {$step < 200} {incr step} {
+        if {($fb > 0) == ($fc > 0)} {
+            set c $a
+            set fc $fa
+            set d [expr {$b - $a}]
+            set e $d
+        }
+        if {abs($fc) < abs($fb)} {
+            set a $b
+            set b $c
+            set c $a
+            set fa $fb
+            set fb $fc
+            set fc $fa
+        }
+        set bound [expr {2.2e-16 * abs($b) + 0.5 * $tolerance}]
+        set half [expr {0.5 * ($c - $b)}]
+        if {abs($half) <= $bound || $fb == 0} {
+            return $b
+        }
+        if {abs($e) >= $bound && abs($fa) > abs($fb)} {
+            set s [expr {$fb / $fa}]
+            if {$a == $c} {
+                set p [expr {2.0 * $half * $s}]
+                set q [expr {1.0 - $s}]
+            } else {
+                set q [expr {$fa / $fc}]
+                set r [expr {$fb / $fc}]
+                set p [expr {$s * (2.0 * $half * $q * ($q - $r) - ($b - $a) * ($r - 1.0))}]
+                set q [expr {($q - 1.0) * ($r - 1.0) * ($s - 1.0)}]
+            }
+            if {$p > 0} {
+                set q [expr {-$q}]
+            } else {
+                set p [expr {-$p}]
+            }
+            if {2.0 * $p < min(3.0 * $half * $q - abs($bound * $q), abs($e * $q))} {
+                set e $d
+                set d [expr {$p / $q}]
+            } else {
+                set d $half
+                set e $d
+            }
+        } else {
+            set d $half
+            set e $d
+        }
+        set a $b
+        set fa $fb
+        set b [expr {abs($d) > $bound ? $b + $d : $b + ($half > 0 ? $bound : -$bound)}]
+        set fb [{*}$function $b]
+    }
+    error "no convergence for $what between $low and $high V"
 }
 
 proc ::rainlight::predict::transistor {record key id process temperature vds vsb} {
     variable models
-    if {[catch {device [dict get $models $key] [dict get $record $key w] [dict get $record $key l]             $id $process $temperature $vds $vsb} result]} {
+    if {[catch {device [dict get $models $key] [dict get $record $key w] [dict get $record $key l] \
+            $id $process $temperature $vds $vsb [dict get $record $key nf] 0} result]} {
         error "[string toupper $key]: $result"
     }
     return $result
@@ -323,14 +658,16 @@ proc ::rainlight::predict::transistor {record key id process temperature vds vsb
 # lies past the top of the table's VGS sweep the gate would need more than the sweep holds,
 # and past the bottom less, so the search is told 10 V or -10 V there. Any other error stands.
 proc ::rainlight::predict::needed_gate {record key id process temperature vds vsb} {
-    if {[catch {transistor $record $key $id $process $temperature $vds $vsb} result options]} {
+    variable models
+    if {[catch {gate [dict get $models $key] [dict get $record $key w] [dict get $record $key l] \
+            $id $process $temperature $vds $vsb [dict get $record $key nf]} result options]} {
         if {[regexp {current density at [^)]* ([-+0-9.e]+) A a square is outside the table's axis \(([-+0-9.e]+) to ([-+0-9.e]+) A a square\)} \
                 $result -> density low high]} {
             return [expr {$density > $high ? 10.0 : -10.0}]
         }
-        return -options $options $result
+        return -options $options "[string toupper $key]: $result"
     }
-    return [dict get $result vgs]
+    return $result
 }
 
 # M1 carries the photocurrent and the dark current, with its gate and drain at the supply
@@ -353,18 +690,22 @@ proc ::rainlight::predict::switch_balance {record current process temperature vd
     expr {($vdd - $col) - $vgs}
 }
 
-# Least and greatest value of one axis of a device's table
-proc ::rainlight::predict::span {kind key axis process temperature} {
+# Least and greatest value of one axis of a device's DC table, or of the junction's bias
+proc ::rainlight::predict::span {key axis process temperature} {
     variable models
-    set values [dict get [load $kind [dict get $models $key] $process $temperature] $axis]
+    if {$key eq "d1"} {
+        set values [dict get [junction_table [dict get $models d1] $process $temperature] vr]
+    } else {
+        set values [dict get [table [dict get $models $key] $process $temperature] $axis]
+    }
     list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
 }
 
 # PD (V) at the photocurrent iph (A), searched where M1's VDS and VSB and D1's bias are tabulated
 proc ::rainlight::predict::pd_voltage {record iph process temperature vdd} {
-    lassign [span table m1 vds $process $temperature] vds_low vds_high
-    lassign [span table m1 vsb $process $temperature] vsb_low vsb_high
-    lassign [span junction d1 vr $process $temperature] vr_low vr_high
+    lassign [span m1 vds $process $temperature] vds_low vds_high
+    lassign [span m1 vsb $process $temperature] vsb_low vsb_high
+    lassign [span d1 vr $process $temperature] vr_low vr_high
     set low [expr {max($vdd - $vds_high, $vsb_low, $vr_low)}]
     set high [expr {min($vdd - $vds_low, $vsb_high, $vr_high)}]
     root [list ::rainlight::predict::load_balance $record $iph $process $temperature $vdd] \
@@ -374,8 +715,8 @@ proc ::rainlight::predict::pd_voltage {record iph process temperature vdd} {
 # FS (V), with PD at pd and the column current through M2
 proc ::rainlight::predict::fs_voltage {record pd process temperature vdd} {
     set current [expr {[dict get $record column current_na] * 1e-9}]
-    lassign [span table m2 vds $process $temperature] vds_low vds_high
-    lassign [span table m2 vsb $process $temperature] vsb_low vsb_high
+    lassign [span m2 vds $process $temperature] vds_low vds_high
+    lassign [span m2 vsb $process $temperature] vsb_low vsb_high
     set low [expr {max($vdd - $vds_high, $vsb_low)}]
     set high [expr {min($vdd - $vds_low, $vsb_high)}]
     root [list ::rainlight::predict::follower_balance $record $current $process $temperature $vdd $pd] \
@@ -385,12 +726,12 @@ proc ::rainlight::predict::fs_voltage {record pd process temperature vdd} {
 # M3's VDS (V), deep in triode, with FS at fs; searched up to 50 mV
 proc ::rainlight::predict::switch_drop {record fs process temperature vdd} {
     set current [expr {[dict get $record column current_na] * 1e-9}]
-    lassign [span table m3 vds $process $temperature] vds_low vds_high
-    lassign [span table m3 vsb $process $temperature] vsb_low vsb_high
+    lassign [span m3 vds $process $temperature] vds_low vds_high
+    lassign [span m3 vsb $process $temperature] vsb_low vsb_high
     set low [expr {max($vds_low, $fs - $vsb_high)}]
     set high [expr {min(0.05, $vds_high, $fs - $vsb_low)}]
     set logvds [root [list ::rainlight::predict::switch_balance $record $current $process $temperature $vdd $fs] \
-        [expr {log($low)}] [expr {log($high)}] "VDS of M3 at $current A"]
+        [expr {log($low)}] [expr {log($high)}] "VDS of M3 at $current A" 1e-6]
     expr {exp($logvds)}
 }
 
@@ -411,8 +752,10 @@ proc ::rainlight::predict::operating_point {record iph process temperature vdd} 
     set m4 [transistor $record m4 $current $process $temperature $col 0]
     set reference [transistor $record m4 $current $process $temperature [dict get $m4 vgs] 0]
 
-    set gain [follower_gain [dict get $m2 gm] [dict get $m2 gmb] [dict get $m2 gds] [dict get $m4 gds]]
-    dict create iph $iph idark $leak gj $gj pd $pd fs $fs col $col vds3 $vds3 gain $gain \
+    set pass [switch_pass [dict get $m3 gms] [dict get $m3 gds] [dict get $m4 gds]]
+    set gain [expr {$pass * [follower_gain [dict get $m2 gm] [dict get $m2 gmb] [dict get $m2 gds] \
+        [expr {$pass * [dict get $m4 gds]}]]}]
+    dict create iph $iph idark $leak gj $gj pd $pd fs $fs col $col vds3 $vds3 pass $pass gain $gain \
         m1 $m1 m2 $m2 m3 $m3 m4 $m4 reference $reference \
         slope [slope $iph [dict get $m1 gms] $gj $gain]
 }
@@ -420,6 +763,14 @@ proc ::rainlight::predict::operating_point {record iph process temperature vdd} 
 # The follower's gain onto its source, loaded by the column source's output conductance
 proc ::rainlight::predict::follower_gain {gm gmb gds gload} {
     expr {$gm / ($gm + $gmb + $gds + $gload)}
+}
+
+# The share of a step at FS that the selected row switch passes to COL. M3 carries a fixed
+# current with its gate at the supply, so where COL falls its gate drive and body effect rise
+# and its VDS shrinks: gds3 / (gms3 + gload). At 1.3 uA and 1.08 V the switch's gate drive is
+# only 0.16 V at the dark end and this takes about 2 % of the slope there.
+proc ::rainlight::predict::switch_pass {gms gds gload} {
+    expr {$gds / ($gms + $gload)}
 }
 
 # Output slope in V/dec against the photocurrent. M1 carries Iph + Idark, so only Iph of it
@@ -439,11 +790,11 @@ proc ::rainlight::predict::offset_terms {point} {
     set reference [dict get $point reference]
     set source [expr {[dict get $m2 gms] + [dict get $m4 gds]}]
     dict create \
-        m1 [list [dict get $m1 sigma_vgs] [expr {[dict get $m1 gm] / ([dict get $m1 gms] + [dict get $point gj]) * $gain}]] \
-        m2 [list [dict get $m2 sigma_vgs] $gain] \
-        m3 [list [dict get $m3 sigma_vgs] [expr {[dict get $m3 gm] / [dict get $m3 gds]}]] \
-        m4 [list [dict get $m4 sigma_vgs] [expr {[dict get $m4 gm] / $source}]] \
-        reference [list [dict get $reference sigma_vgs] [expr {[dict get $m4 gm] / $source}]]
+        m1 [list [spread $m1] [expr {[dict get $m1 gm] / ([dict get $m1 gms] + [dict get $point gj]) * $gain}]] \
+        m2 [list [spread $m2] $gain] \
+        m3 [list [spread $m3] [expr {[dict get $m3 gm] / [dict get $m3 gds]}]] \
+        m4 [list [spread $m4] [expr {[dict get $m4 gm] / $source}]] \
+        reference [list [spread $reference] [expr {[dict get $m4 gm] / $source}]]
 }
 
 # Quadrature sum of {spread sensitivity} pairs

@@ -1,5 +1,7 @@
 # Reader of the sizing record (design/pixel.sizing)
 
+package require rainlight::grid
+
 namespace eval ::rainlight::sizing {
     namespace export read schema
 
@@ -63,6 +65,9 @@ proc ::rainlight::sizing::parse {text {source sizing}} {
             }
             if {$field eq "nf" && ![string is integer -strict $value]} {
                 error "$source: key $group.$field must be a whole number, not '$value'"
+            }
+            if {$field in {w l} && [catch {rainlight::grid::count $value}]} {
+                error "$source: key $group.$field must lie on the 5 nm grid, not '$value'"
             }
             dict set record $group $field $value
         }

@@ -1,10 +1,12 @@
-# Characterisation tables of the kit's devices, and their reader
+# Characterisation tables of the kit's devices, written into the table store
 
-package require csv
 package require rainlight::ngspice
+package require rainlight::grid
+package require rainlight::bins
+package require rainlight::store
 
 namespace eval ::rainlight::tables {
-    namespace export devices corner_name table_path characterise mismatch read_table read_mismatch read_junction
+    namespace export devices corner_name table_path characterise mismatch junction source store
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -12,19 +14,28 @@ namespace eval ::rainlight::tables {
     # first to the second value of vgs. Voltages of the pfet are magnitudes (VSG, VSD, VBS).
     # The native device reaches about -0.7 V of VGS at 1 pA a square, and its selected row
     # switch works near 1.3 mV of VDS, so it gets a wider VGS range and a log-spaced VDS axis.
-    # Its threshold also moves with width (0.26/W and 0.0058/W terms in the kit's delvto),
-    # about 80 mV from W 1 to W 8 in triode, so it alone gets a width axis.
+    # Its bins were converted from discrete models and do not join, so it is tabulated on both
+    # sides of every edge of its cards as well (binned). The lvt devices' bins join, but their
+    # thresholds move linearly in 1/W inside each width bin and are flat above 7 um, so they have
+    # a width axis on those edges. The lvt load also sits under 50 mV of VDS at the dark, hot end
+    # when it is wide, hence its low VDS points.
     variable devices {
-        nfet_01v8_lvt {polarity n widths {8} lengths {0.15 0.25 0.35 0.5 0.7 1 2 4}
-                       vgs {-0.3 1.2} triode 0}
-        pfet_01v8_lvt {polarity p widths {2} lengths {0.35 0.5 1 2 4}
-                       vgs {-0.3 1.2} triode 0}
-        nfet_03v3_nvt {polarity n widths {0.42 1 4 8} lengths {0.5 0.6 0.7 0.8 0.9}
-                       vgs {-0.9 1.2} triode 1}
+        nfet_01v8_lvt {polarity n widths {1 3 5 7 40} lengths {0.15 0.25 0.35 0.5 0.7 1 2 4}
+                       mismatch_widths {1 5 40} mismatch_densities {1e-13 1e-12 1e-9 1e-6 1e-5}
+                       vgs {-0.3 1.2} triode 0 binned 0 vds_low {0.02 0.025 0.03 0.035 0.04 0.045}}
+        pfet_01v8_lvt {polarity p widths {0.42 0.55 1 3 5 7 20} lengths {0.35 0.5 0.75 1 1.5 2 3 4}
+                       mismatch_widths {0.42 1 20}
+                       vgs {-0.3 1.2} triode 0 binned 0 vds_low {}}
+        nfet_03v3_nvt {polarity n widths {0.42 2 8} lengths {0.5 0.7 0.8 0.9 0.905}
+                       mismatch_widths {0.42 8} mismatch_lengths {0.5 0.75 0.905}
+                       vgs {-0.9 1.2} triode 1 binned 1 vds_low {}}
         nfet_01v8     {polarity n widths {4} lengths {0.5 1 2 4 8}
-                       vgs {-0.3 1.2} triode 0}
+                       vgs {-0.3 1.2} triode 0 binned 0 vds_low {}}
     }
     variable junctions {diode_pw2nd_05v5}
+
+    # The load's own source junction from its BSIM4 card, as a part of the lvt's tables
+    variable sources {nfet_01v8_lvt}
 
     variable processes {tt ss ff sf fs}
     variable temperatures {-20 27 85}
@@ -35,10 +46,26 @@ namespace eval ::rainlight::tables {
                        0.4 0.5 0.6 0.8 1.0 1.2}
     variable vsb_axis {0 0.2 0.4 0.6 0.8 1.0 1.2}
 
-    # Mismatch: 200 instances a group at four current densities (A a square), VDS 0.6 V, VSB 0
+    # Mismatch: 200 instances a group, in saturation at four current densities (A a square),
+    # VDS 0.6 V and VSB 0. A wide load sits near 0.5 pA a square at 50 pA, so the lvt starts a
+    # decade lower (mismatch_densities); the nfet_01v8 at fs, 27 C fails every op down there.
+    # A device with a triode axis also gets one triode column, VDS 2 mV and
+    # VSB 0.8 V at four densities a decade, which is read at the density scaled by VDS. In deep
+    # triode the spread of VGS depends on that scaled density alone (within 0.3 %), and VSB moves
+    # it by 2 % at most where the row switch works. The column follows the saturation rows in
+    # the same deck, from low to high density, because an op at high density fails from a cold
+    # start.
     variable samples 200
     variable densities {1e-12 1e-9 1e-6 1e-5}
     variable mismatch_vds 0.6
+    variable triode_vds 0.002
+    variable triode_vsb 0.8
+    variable triode_densities {1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7}
+
+    # An op of the servoed instances takes time that grows faster than their count (30 s for
+    # 8000 against 4 s for 4000), so the sizes are shared among decks of at most this many
+    # instances, each with its own seed
+    variable deck_instances 2000
 
     # Junction geometries (area um2, perimeter um): a square and a strip of the same area
     variable junction_square {10000 400}
@@ -46,9 +73,11 @@ namespace eval ::rainlight::tables {
     variable reverse_biases {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2}
     variable gmin 1e-15
 
-    variable table_columns {w l vds vsb vgs id_wl gm_id gms_id gmb_id gds_id}
-    variable mismatch_columns {w l density vgs sigma_vgs sigma_area}
-    variable junction_columns {vr leak_area leak_perimeter g_area g_perimeter cap_area cap_perimeter}
+    # Source junctions of the lvt card, each {as ps W} in um2 and um, at one length. BSIM4 with
+    # perMod 1 takes the sidewall as ps less the gate edge, so a width part and a constant part
+    # stand beside area and perimeter, and four geometries tell them apart.
+    variable source_geometries {{10 20 8} {30 40 8} {10 40 16} {20 60 12}}
+    variable source_length 0.35
 }
 
 proc ::rainlight::tables::devices {} {
@@ -80,17 +109,22 @@ proc ::rainlight::tables::check_corner {process temperature} {
     }
 }
 
+# The store of every table, and the fragment that one run writes (kind "" for the DC table)
+proc ::rainlight::tables::store_path {folder} {
+    return [file join $folder tables.db]
+}
+
 proc ::rainlight::tables::table_path {folder device process temperature {kind ""}} {
     set name [corner_name $process $temperature]
     if {$kind ne ""} {
         append name .$kind
     }
-    return [file join $folder $device $name.csv]
+    return [file join $folder $device $name.db]
 }
 
 proc ::rainlight::tables::vds_axis {name} {
     variable vds_axis
-    set axis $vds_axis
+    set axis [concat [dict get [device $name] vds_low] $vds_axis]
     if {[dict get [device $name] triode]} {
         # 0.5 mV to 50 mV, four points a decade; 50 mV is the first point of the common axis
         set low {}
@@ -100,6 +134,26 @@ proc ::rainlight::tables::vds_axis {name} {
         set axis [concat $low $axis]
     }
     return $axis
+}
+
+# The model bins of a device, from the kit's cards
+proc ::rainlight::tables::bins {name} {
+    rainlight::bins::read [rainlight::bins::library] $name
+}
+
+# Nodes of one axis (w or l) as grid counts: the given ones, and for a binned device the grid
+# points on either side of every edge of its cards
+proc ::rainlight::tables::axis_nodes {name axis {kind ""}} {
+    set spec [device $name]
+    set key [expr {$axis eq "w" ? "widths" : "lengths"}]
+    if {$kind eq "mismatch" && [dict exists $spec mismatch_$key]} {
+        set key mismatch_$key
+    }
+    set given [lmap value [dict get $spec $key] {rainlight::grid::count $value "$name $key"}]
+    if {![dict get $spec binned]} {
+        return [lsort -integer -unique $given]
+    }
+    rainlight::bins::nodes $given [bins $name] $axis
 }
 
 proc ::rainlight::tables::vgs_axis {name} {
@@ -113,12 +167,13 @@ proc ::rainlight::tables::vgs_axis {name} {
     return $axis
 }
 
-# The seed of a mismatch run: 3000 plus the index of the device, corner and temperature
-proc ::rainlight::tables::seed {name process temperature} {
+# The seed of a mismatch deck: 30000 plus the indices of the device, corner, temperature and
+# the deck's share of the sizes
+proc ::rainlight::tables::seed {name process temperature {share 0}} {
     variable processes
     variable temperatures
-    return [expr {3000 + [lsearch [devices] $name] * 100 + [lsearch $processes $process] * 10
-                  + [lsearch $temperatures $temperature]}]
+    return [expr {30000 + [lsearch [devices] $name] * 1000 + [lsearch $processes $process] * 100
+                  + [lsearch $temperatures $temperature] * 10 + $share}]
 }
 
 # +1 for an nfet, -1 for a pfet, whose table voltages are magnitudes
@@ -177,13 +232,12 @@ proc ::rainlight::tables::table_deck {name process temperature} {
     return $deck
 }
 
-# Width and length of every tabulated instance, in the order of the deck
-proc ::rainlight::tables::sizes {name} {
-    set spec [device $name]
+# Width and length of every tabulated instance in um, in the order of the deck
+proc ::rainlight::tables::sizes {name {kind ""}} {
     set result {}
-    foreach width [dict get $spec widths] {
-        foreach length [dict get $spec lengths] {
-            lappend result $width $length
+    foreach width [axis_nodes $name w $kind] {
+        foreach length [axis_nodes $name l $kind] {
+            lappend result [rainlight::grid::um $width] [rainlight::grid::um $length]
         }
     }
     return $result
@@ -194,35 +248,21 @@ proc ::rainlight::tables::vsb_axis {} {
     return $vsb_axis
 }
 
-proc ::rainlight::tables::format_row {values} {
-    set cells {}
-    foreach value $values {
-        lappend cells [format %.6g $value]
-    }
-    return [csv::join $cells]
+# A line of numbers as ngspice writes them
+proc ::rainlight::tables::numbers? {line} {
+    regexp {^\s*([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s+)*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $line
 }
 
-# Writes the CSV beside its final name, then renames it, so a failed run leaves no table
-proc ::rainlight::tables::write_csv {path columns rows} {
-    file mkdir [file dirname $path]
-    set channel [open $path.new w]
-    puts $channel [csv::join $columns]
-    foreach row $rows {
-        puts $channel [format_row $row]
-    }
-    close $channel
-    file rename -force $path.new $path
-    return $path
-}
-
-# Turns the sweeps of one run into table rows: ID/(W/L) and the four conductances over ID
-proc ::rainlight::tables::table_rows {name folder} {
+# Turns the sweeps of one run into the nodes of the store: for every instance, VDS and VSB the
+# lists ID/(W/L), gm/ID, gms/ID, gmb/ID and gds/ID along the VGS sweep
+proc ::rainlight::tables::table_nodes {name folder process temperature command} {
     set sizes [sizes $name]
     set vgs [vgs_axis $name]
     set vds [vds_axis $name]
     set sign [sign $name]
+    set count [llength $vgs]
     set columns [expr {1 + 2 * [llength $sizes]}]
-    set expected [expr {[llength [vsb_axis]] * [llength $vds] * [llength $vgs]}]
+    set expected [expr {[llength [vsb_axis]] * [llength $vds] * $count}]
 
     set path [file join $folder sweep.txt]
     if {![file readable $path]} {
@@ -235,48 +275,72 @@ proc ::rainlight::tables::table_rows {name folder} {
         error "$folder: sweep.txt holds [llength $lines] points, not $expected"
     }
 
-    set rows {}
+    set gates [lmap gate $vgs {expr {$sign * $gate}}]
+    set floats [rainlight::store::floats $vgs]
+    $command eval {INSERT INTO sweeps VALUES($name, $process, $temperature, @floats)}
+    set squares {}
+    foreach {width length} $sizes {
+        lappend squares [expr {double($length) / $width}]
+    }
+
     set line 0
     foreach source [vsb_axis] {
         foreach drain $vds {
-            foreach gate $vgs {
-                set values [lindex $lines $line]
+            array unset sweep
+            foreach gate $gates {
+                set text [lindex $lines $line]
                 incr line
-                if {[llength $values] != $columns} {
-                    error "$folder: sweep.txt line $line has [llength $values] values, not $columns"
-                }
-                foreach value $values {
-                    if {![rainlight::ngspice::number? $value]} {
-                        error "$folder: sweep.txt line $line holds '$value'"
+                if {![numbers? $text]} {
+                    foreach value $text {
+                        if {![rainlight::ngspice::number? $value]} {
+                            error "$folder: sweep.txt line $line holds '$value'"
+                        }
                     }
+                    error "$folder: sweep.txt line $line is not a line of numbers"
                 }
-                if {abs([lindex $values 0] - $sign * $gate) > 1e-6} {
-                    error "$folder: sweep.txt line $line is at VGS [lindex $values 0], not [expr {$sign * $gate}]"
+                if {[llength $text] != $columns} {
+                    error "$folder: sweep.txt line $line has [llength $text] values, not $columns"
                 }
-                foreach {width length} $sizes {id gm gmb gds} [lrange $values 1 end] {
+                if {abs([lindex $text 0] - $gate) > 1e-6} {
+                    error "$folder: sweep.txt line $line is at VGS [lindex $text 0], not $gate"
+                }
+                set index 0
+                foreach {id gm gmb gds} [lrange $text 1 end] {
                     set id [expr {abs($id)}]
                     if {$id == 0} {
-                        set ratios {0 0 0 0}
+                        foreach quantity {id gm gms gmb gds} {
+                            lappend sweep($quantity,$index) 0
+                        }
                     } else {
-                        set ratios [list [expr {$gm / $id}] [expr {($gm + $gmb + $gds) / $id}] \
-                            [expr {$gmb / $id}] [expr {$gds / $id}]]
+                        lappend sweep(id,$index) [expr {$id * [lindex $squares $index]}]
+                        lappend sweep(gm,$index) [expr {$gm / $id}]
+                        lappend sweep(gms,$index) [expr {($gm + $gmb + $gds) / $id}]
+                        lappend sweep(gmb,$index) [expr {$gmb / $id}]
+                        lappend sweep(gds,$index) [expr {$gds / $id}]
                     }
-                    lappend rows [list $width $length $drain $source $gate [expr {$id * $length / $width}] {*}$ratios]
+                    incr index
                 }
+            }
+
+            set vds_key [rainlight::store::microvolts $drain]
+            set vsb_key [rainlight::store::microvolts $source]
+            set index 0
+            foreach {width length} $sizes {
+                set width [rainlight::grid::count $width]
+                set length [rainlight::grid::count $length]
+                foreach quantity {id gm gms gmb gds} {
+                    set $quantity [rainlight::store::floats $sweep($quantity,$index)]
+                }
+                $command eval {INSERT INTO nodes VALUES($name, $process, $temperature, $width, $length,
+                    $vds_key, $vsb_key, @id, @gm, @gms, @gmb, @gds)}
+                incr index
             }
         }
     }
-    return $rows
-}
-
-# Sorted so that the reader finds each (W, L, VDS, VSB) node as one run of rows
-proc ::rainlight::tables::sort_rows {rows} {
-    lsort -real -index 0 [lsort -real -index 1 [lsort -real -index 2 [lsort -real -index 3 $rows]]]
 }
 
 proc ::rainlight::tables::characterise {name process temperature folder runs} {
     variable junctions
-    variable table_columns
     check_corner $process $temperature
     set run [file join $runs [corner_name $process $temperature]]
     set target [table_path $folder $name $process $temperature]
@@ -290,41 +354,59 @@ proc ::rainlight::tables::characterise {name process temperature folder runs} {
     if {[dict get $figures sweeps] != $sweeps} {
         error "$run: [dict get $figures sweeps] sweeps ran, not $sweeps"
     }
-    set rows [sort_rows [table_rows $name $run]]
-    write_csv $target $table_columns $rows
+    rainlight::store::fragment $target [list ::rainlight::tables::table_nodes $name $run $process $temperature]
     file delete [file join $run sweep.txt]
     return $target
 }
 
-# Mismatch: each group is `samples` instances of one W and L whose gates settle where the
-# drain current equals the group's share of one master current. The master is set to a
-# current density and each instance draws density x W/L, at VDS 0.6 V and VSB 0.
-proc ::rainlight::tables::mismatch_deck {name process temperature seed} {
+# The conditions of a mismatch deck, each {VDS VSB density}: saturation, then the triode
+# column of a device with a triode axis, from low to high density
+proc ::rainlight::tables::mismatch_conditions {name} {
     variable densities
     variable mismatch_vds
+    variable triode_vds
+    variable triode_vsb
+    variable triode_densities
+    set spec [device $name]
+    set saturation $densities
+    if {[dict exists $spec mismatch_densities]} {
+        set saturation [dict get $spec mismatch_densities]
+    }
+    set result [lmap density $saturation {list $mismatch_vds 0 $density}]
+    if {[dict get $spec triode]} {
+        lappend result {*}[lmap density $triode_densities {list $triode_vds $triode_vsb $density}]
+    }
+    return $result
+}
+
+# Mismatch: each group is `samples` instances of one W and L whose gates settle where the
+# drain current equals the group's share of one master current. The master is set to a
+# current density and each instance draws density x W/L, at the condition's VDS and VSB.
+proc ::rainlight::tables::mismatch_deck {name process temperature seed sizes conditions} {
     set sign [sign $name]
 
     set deck [header "rainlight mismatch $name $process $temperature" $process $temperature _mm]
     append deck ".option seed=$seed\n"
-    append deck [servo_supplies $sign [lindex $densities 0] $mismatch_vds 0]
-    set groups {}
+    lassign [lindex $conditions 0] vds vsb density
+    append deck [servo_supplies $sign $density $vds $vsb]
     set group 0
-    foreach {width length} [sizes $name] {
-        lappend groups $width $length
+    foreach {width length} $sizes {
         append deck [servo_group g$group $name $sign $width $length dd s vref]
         incr group
     }
 
-    # One raw file for each density: looking up thousands of vectors by name in ngspice
+    # One raw file for each condition: looking up thousands of vectors by name in ngspice
     # (wrdata, let) takes longer than the whole simulation.
     append deck "[control]set filetype=ascii\n"
     set index 0
-    foreach density $densities {
+    foreach condition $conditions {
+        lassign $condition vds vsb density
+        append deck "alter vs dc = [expr {$sign * $vsb}]\nalter vd dc = [expr {$sign * $vds}]\n"
         append deck "alter iref dc = $density\nop\nwrite mismatch_$index.raw\ndestroy all\n"
         incr index
     }
     append deck "echo \"groups = $group\"\n.endc\n.end\n"
-    return [list $deck $groups]
+    return $deck
 }
 
 # Instances whose gate is solved so that each carries `ratio` times the current in `sense`.
@@ -385,38 +467,64 @@ proc ::rainlight::tables::statistics {values} {
 }
 
 proc ::rainlight::tables::mismatch {name process temperature folder runs} {
-    variable densities
-    variable mismatch_columns
+    variable samples
+    variable deck_instances
     check_corner $process $temperature
     set sign [sign $name]
-    set run [file join $runs [corner_name $process $temperature].mismatch]
-    set seed [seed $name $process $temperature]
-    lassign [mismatch_deck $name $process $temperature $seed] deck groups
+    set sizes [sizes $name mismatch]
+    set step [expr {2 * max(1, $deck_instances / $samples)}]
 
-    set figures [rainlight::ngspice::run $run $deck {groups}]
-    if {[dict get $figures groups] != [llength $groups] / 2} {
-        error "$run: [dict get $figures groups] groups, not [expr {[llength $groups] / 2}]"
+    set jobs {}
+    set share 0
+    for {set first 0} {$first < [llength $sizes]} {incr first $step} {
+        set part [lrange $sizes $first [expr {$first + $step - 1}]]
+        set seed [seed $name $process $temperature $share]
+        set conditions [mismatch_conditions $name]
+        lappend jobs [dict create folder [file join $runs [corner_name $process $temperature].mismatch.$share] \
+            expected {groups} sizes $part conditions $conditions \
+            deck [mismatch_deck $name $process $temperature $seed $part $conditions]]
+        incr share
     }
+    set results [rainlight::ngspice::run_all $jobs 1]
+
     set rows {}
-    set index 0
-    foreach density $densities {
-        set path [file join $run mismatch_$index.raw]
-        set raw [rainlight::ngspice::read_raw $path]
-        set g 0
-        foreach {width length} $groups {
-            set gates [gate_voltages $raw g$g $path]
-            lassign [statistics $gates] mean sigma
-            lappend rows [list $width $length $density [expr {$sign * $mean}] $sigma \
-                [expr {$sigma * sqrt($width * $length)}]]
-            incr g
+    foreach job $jobs figures $results {
+        set run [dict get $job folder]
+        set groups [expr {[llength [dict get $job sizes]] / 2}]
+        if {[dict get $figures groups] != $groups} {
+            error "$run: [dict get $figures groups] groups, not $groups"
         }
-        incr index
-    }
-    foreach path [glob -nocomplain -directory $run *.raw] {
-        file delete $path
+        set index 0
+        foreach condition [dict get $job conditions] {
+            lassign $condition vds vsb density
+            set path [file join $run mismatch_$index.raw]
+            set raw [rainlight::ngspice::read_raw $path]
+            set g 0
+            foreach {width length} [dict get $job sizes] {
+                set gates [gate_voltages $raw g$g $path]
+                lassign [statistics $gates] mean sigma
+                lappend rows [list [rainlight::grid::count $width] [rainlight::grid::count $length] \
+                    [rainlight::store::microvolts $vds] [rainlight::store::microvolts $vsb] $density \
+                    [expr {$sign * ($mean - [lindex [dict get $raw v(s)] 0])}] $sigma \
+                    [expr {$sigma * sqrt($width * $length)}]]
+                incr g
+            }
+            incr index
+        }
     }
     set target [table_path $folder $name $process $temperature mismatch]
-    write_csv $target $mismatch_columns [lsort -real -index 2 [lsort -real -index 1 [lsort -real -index 0 $rows]]]
+    rainlight::store::fragment $target [list apply {{name process temperature rows command} {
+        foreach row $rows {
+            lassign $row w l vds vsb density vgs sigma area
+            $command eval {INSERT INTO mismatch VALUES($name, $process, $temperature, $w, $l, $vds, $vsb,
+                $density, $vgs, $sigma, $area)}
+        }
+    }} $name $process $temperature $rows]
+    foreach job $jobs {
+        foreach path [glob -nocomplain -directory [dict get $job folder] *.raw] {
+            file delete $path
+        }
+    }
     return $target
 }
 
@@ -486,7 +594,6 @@ proc ::rainlight::tables::junction {name process temperature target run} {
     variable junction_square
     variable junction_strip
     variable reverse_biases
-    variable junction_columns
     set expected {}
     for {set index 0} {$index < [llength $reverse_biases]} {incr index} {
         foreach quantity {leak g cap} {
@@ -498,15 +605,175 @@ proc ::rainlight::tables::junction {name process temperature target run} {
     set rows {}
     set index 0
     foreach bias $reverse_biases {
-        set row [list $bias]
+        set row [list [rainlight::store::microvolts $bias]]
         foreach quantity {leak g cap} {
             lappend row {*}[split_geometry [dict get $figures ${quantity}_a_$index] \
-                [dict get $figures ${quantity}_b_$index] $junction_square $junction_strip]
+                [dict get $figures ${quantity}_b_$index] $junction_square $junction_strip] 0.0
         }
         lappend rows $row
         incr index
     }
-    return [write_csv $target $junction_columns $rows]
+    write_junctions $target $name $process $temperature $rows
+}
+
+proc ::rainlight::tables::write_junctions {target name process temperature rows} {
+    rainlight::store::fragment $target [list apply {{name process temperature rows command} {
+        foreach row $rows {
+            lassign $row vr leak_area leak_perimeter leak_width g_area g_perimeter g_width \
+                cap_area cap_perimeter cap_width
+            $command eval {INSERT INTO junctions VALUES($name, $process, $temperature, $vr,
+                $leak_area, $leak_perimeter, $leak_width, $g_area, $g_perimeter, $g_width,
+                $cap_area, $cap_perimeter, $cap_width)}
+        }
+    }} $name $process $temperature $rows]
+}
+
+# The source junction of a transistor's own card: off devices of four geometries with source
+# and drain at the reverse bias, read from the junction's own figures (ibs, gbs, capbs), less
+# the gmin that BSIM4 puts across it
+proc ::rainlight::tables::source_deck {name process temperature} {
+    variable source_geometries
+    variable source_length
+    variable reverse_biases
+    variable gmin
+    set sign [sign $name]
+    set deck [header "rainlight source $name $process $temperature" $process $temperature]
+    append deck "vr c 0 0\n"
+    set index 0
+    foreach geometry $source_geometries {
+        lassign $geometry area perimeter width
+        append deck "x$index c 0 c 0 sky130_fd_pr__$name w=$width l=$source_length as=$area ps=$perimeter ad=0 pd=0\n"
+        incr index
+    }
+    append deck [control]
+    set bias_index 0
+    foreach bias $reverse_biases {
+        append deck "alter vr dc = [expr {$sign * $bias}]\nop\n"
+        for {set index 0} {$index < [llength $source_geometries]} {incr index} {
+            set suffix ${index}_$bias_index
+            append deck "let leak_$suffix = [expr {-$sign}] * [vector x$index $name ibs] - $gmin * $bias\n"
+            append deck "let g_$suffix = [vector x$index $name gbs] - $gmin\n"
+            append deck "let cap_$suffix = [vector x$index $name capbs]\n"
+            foreach quantity {leak g cap} {
+                append deck "echo \"${quantity}_$suffix = \$&${quantity}_$suffix\"\n"
+            }
+        }
+        append deck "destroy all\n"
+        incr bias_index
+    }
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+proc ::rainlight::tables::source {name process temperature folder runs} {
+    variable sources
+    variable source_geometries
+    variable reverse_biases
+    variable gmin
+    check_corner $process $temperature
+    if {$name ni $sources} {
+        error "no source junction is tabulated for '$name'; it is for [join $sources {, }]"
+    }
+    set run [file join $runs [corner_name $process $temperature].source]
+    set expected {}
+    for {set bias 0} {$bias < [llength $reverse_biases]} {incr bias} {
+        for {set index 0} {$index < [llength $source_geometries]} {incr index} {
+            foreach quantity {leak g cap} {
+                lappend expected ${quantity}_${index}_$bias
+            }
+        }
+    }
+    set figures [rainlight::ngspice::run $run [source_deck $name $process $temperature] $expected]
+
+    set matrix [lmap geometry $source_geometries {list {*}$geometry 1.0}]
+    set rows {}
+    set bias_index 0
+    foreach bias $reverse_biases {
+        set row [list [rainlight::store::microvolts $bias]]
+        foreach quantity {leak g cap} {
+            set values {}
+            for {set index 0} {$index < [llength $source_geometries]} {incr index} {
+                lappend values [dict get $figures ${quantity}_${index}_$bias_index]
+            }
+            # The constant part stands for a gate edge that BSIM4 narrows; it must stay small,
+            # down to the tenth digit of gmin that the figures are taken less
+            lassign [solve $matrix $values] area perimeter width constant
+            if {abs($constant) > max(1e-3 * abs([lindex $values 0]), 1e-9 * $gmin)} {
+                error "$run: the $quantity of the source junction at $bias V holds a constant part of\
+                    $constant, more than a thousandth of the smallest geometry's [lindex $values 0]"
+            }
+            lappend row $area $perimeter $width
+        }
+        lappend rows $row
+        incr bias_index
+    }
+    write_junctions [table_path $folder $name $process $temperature source] $name.source \
+        $process $temperature $rows
+}
+
+# Gaussian elimination with partial pivoting of a square system given as rows
+proc ::rainlight::tables::solve {matrix values} {
+    set size [llength $matrix]
+    set rows {}
+    foreach row $matrix value $values {
+        lappend rows [concat $row [list $value]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {[lindex $rows $pivot $column] == 0} {
+            error "the geometries do not tell the parts apart"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} continue
+            set factor [expr {[lindex $rows $row $column] / double([lindex $rows $column $column])}]
+            set updated {}
+            foreach a [lindex $rows $row] b [lindex $rows $column] {
+                lappend updated [expr {$a - $factor * $b}]
+            }
+            lset rows $row $updated
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $rows $row end] / double([lindex $rows $row $row])}]
+    }
+    return $result
+}
+
+# Every run's fragment, merged into the store with the bins of every transistor
+proc ::rainlight::tables::store {folder} {
+    variable devices
+    variable junctions
+    variable sources
+    variable processes
+    variable temperatures
+    set fragments {}
+    foreach process $processes {
+        foreach temperature $temperatures {
+            foreach name [concat [dict keys $devices] $junctions] {
+                lappend fragments [table_path $folder $name $process $temperature]
+            }
+            foreach name [dict keys $devices] {
+                lappend fragments [table_path $folder $name $process $temperature mismatch]
+            }
+            foreach name $sources {
+                lappend fragments [table_path $folder $name $process $temperature source]
+            }
+        }
+    }
+    set bins {}
+    foreach name [dict keys $devices] {
+        dict set bins $name [bins $name]
+    }
+    rainlight::store::merge [store_path $folder] $fragments $bins
 }
 
 # A figure of two junctions, each given as {area perimeter}, split into its part per um2 and
@@ -521,155 +788,6 @@ proc ::rainlight::tables::split_geometry {first second first_size second_size} {
     set per_area [expr {($first * $perimeter_b - $second * $perimeter_a) / $determinant}]
     set per_edge [expr {($area_a * $second - $area_b * $first) / $determinant}]
     return [list $per_area $per_edge]
-}
-
-# Reading
-
-proc ::rainlight::tables::read_csv {path columns} {
-    if {![file readable $path]} {
-        error "$path: table not found (make tables builds it)"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    if {[llength $lines] < 2} {
-        error "$path: table has no rows"
-    }
-    set header [csv::split [lindex $lines 0]]
-    if {$header ne $columns} {
-        error "$path: columns are '[join $header ,]', not '[join $columns ,]'"
-    }
-    set count [llength $columns]
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set cells [csv::split $line]
-        if {[llength $cells] != $count} {
-            error "$path: line $number has [llength $cells] cells, not $count"
-        }
-        foreach cell $cells column $columns {
-            if {![rainlight::ngspice::number? $cell]} {
-                error "$path: line $number, column $column: '$cell' is not a number"
-            }
-        }
-        lappend rows $cells
-    }
-    return $rows
-}
-
-# A transistor table as a dict: the axes w, l, vds and vsb (ascending), and for each node
-# "h,i,j,k" of those axes the lists vgs, id_wl, gm_id, gms_id, gmb_id and gds_id along VGS
-proc ::rainlight::tables::read_table {path} {
-    variable table_columns
-    set rows [read_csv $path $table_columns]
-
-    set nodes {}
-    foreach row $rows {
-        dict lappend nodes [lrange $row 0 3] $row
-    }
-    set table [dict merge [dict create path $path] [axes $rows {w l vds vsb}]]
-    set expected 1
-    foreach name {w l vds vsb} {
-        set expected [expr {$expected * [llength [dict get $table $name]]}]
-    }
-    if {[dict size $nodes] != $expected} {
-        error "$path: [dict size $nodes] grid nodes of W, L, VDS and VSB, not the full $expected"
-    }
-
-    set gates {}
-    foreach h [range [dict get $table w]] {
-        foreach i [range [dict get $table l]] {
-            foreach j [range [dict get $table vds]] {
-                foreach k [range [dict get $table vsb]] {
-                    set key {}
-                    foreach name {w l vds vsb} index [list $h $i $j $k] {
-                        lappend key [lindex [dict get $table $name] $index]
-                    }
-                    set node {}
-                    foreach row [lsort -real -index 4 [dict get $nodes $key]] {
-                        lassign $row - - - - vgs id_wl gm_id gms_id gmb_id gds_id
-                        foreach name {vgs id_wl gm_id gms_id gmb_id gds_id} {
-                            dict lappend node $name [set $name]
-                        }
-                    }
-                    if {$gates eq ""} {
-                        set gates [dict get $node vgs]
-                    } elseif {[dict get $node vgs] ne $gates} {
-                        error "$path: the VGS sweep at W, L, VDS and VSB of $key differs from the first node's"
-                    }
-                    dict set table nodes $h,$i,$j,$k $node
-                }
-            }
-        }
-    }
-    return $table
-}
-
-# The distinct values of the leading columns of rows, each sorted, as a dict by name
-proc ::rainlight::tables::axes {rows names} {
-    set result {}
-    set column 0
-    foreach name $names {
-        set values {}
-        foreach row $rows {
-            dict set values [lindex $row $column] 1
-        }
-        dict set result $name [lsort -real [dict keys $values]]
-        incr column
-    }
-    return $result
-}
-
-proc ::rainlight::tables::range {list} {
-    set result {}
-    for {set i 0} {$i < [llength $list]} {incr i} {
-        lappend result $i
-    }
-    return $result
-}
-
-# A mismatch table as a dict: the axes w, l and density, and sigma_area (V um) at "i,j,k"
-proc ::rainlight::tables::read_mismatch {path} {
-    variable mismatch_columns
-    set rows [read_csv $path $mismatch_columns]
-    set values {}
-    foreach row $rows {
-        lassign $row w l density vgs sigma sigma_area
-        if {!($sigma_area > 0)} {
-            error "$path: sigma at W $w L $l and $density A is '$sigma_area', not positive"
-        }
-        dict set values [list $w $l $density] $sigma_area
-    }
-    set table [dict merge [dict create path $path] [axes $rows {w l density}]]
-    foreach i [range [dict get $table w]] {
-        foreach j [range [dict get $table l]] {
-            foreach k [range [dict get $table density]] {
-                set key [list [lindex [dict get $table w] $i] [lindex [dict get $table l] $j] \
-                    [lindex [dict get $table density] $k]]
-                if {![dict exists $values $key]} {
-                    error "$path: no row for W [lindex $key 0], L [lindex $key 1] and [lindex $key 2] A"
-                }
-                dict set table sigma_area $i,$j,$k [dict get $values $key]
-            }
-        }
-    }
-    return $table
-}
-
-proc ::rainlight::tables::read_junction {path} {
-    variable junction_columns
-    set rows [read_csv $path $junction_columns]
-    set table [dict create path $path]
-    foreach row [lsort -real -index 0 $rows] {
-        foreach name $junction_columns value $row {
-            dict lappend table $name $value
-        }
-    }
-    return $table
 }
 
 package provide rainlight::tables 0.1

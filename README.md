@@ -7,7 +7,7 @@ rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on
     make         # device tables, then schematics, netlists and the layout of rl_pixel, rl_colbias and rl_tile from design/pixel.sizing
     make test    # the Tcl test suites, the prediction check, then signoff run signoff/logpixel.toml, then the open rows
 
-`make tables` characterises the kit's transistors and the photodiode junction at the 15 corners into build/tables (about 4 minutes on 8 cores). `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the tables, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps and with the tool's own Monte Carlo of 200 pixels in one netlist. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
+`make tables` characterises the kit's transistors, the photodiode junction and the lvt load's own source junction at the 15 corners. Each run writes its own small SQLite file under build/tables, and the runs are merged into one store, build/tables/tables.db, which the predictor reads a node at a time. `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the store, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps (the shipped record and the records in tests/cases/records) and with the tool's own Monte Carlo of 200 pixels in one netlist. `make bench-predict` times the pixel predictor against the direct dc sweep of the same record at the same corners, one after the other on one core, and prints the ratio. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
 
 The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The layout is drawn by layout/tile.tcl from those sizes into build/gds and build/mag, and the schematics in xschem/ are written from them by `bin/rainlight schematic`.
 
@@ -22,20 +22,20 @@ The testbenches in benches/ are written by `bin/rainlight benches design/pixel.s
 
 ## Tools
 
-The project needs Tcl 8.6 with tcllib, GNU Make, ngspice 45, gnuplot for the plots in doc/, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
+The project needs Tcl 8.6 with its sqlite3 package (Debian's libsqlite3-tcl), GNU Make, ngspice 45, gnuplot for the plots in doc/, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | design/pixel.sizing | the sizes of every device |
-| lib/rainlight/ | the Tcl package: sizing reader, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, characterisation tables, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
+| lib/rainlight/ | the Tcl package: sizing reader, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, the 5 nm grid and the reader of the kit's model bins, characterisation tables and their SQLite store, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
 | bin/rainlight | the command-line front end |
 | xschem/ | schematics and symbols, written by `rainlight schematic` |
 | layout/ | Magic Tcl for the pixel, the column bias and the tile |
 | lef/ | the tile's LEF abstract, written by layout/tile.tcl |
 | benches/ | ngspice decks that signoff runs on the extracted tile, written by `bin/rainlight benches` |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
-| tests/ | tcltest suites, own cases in tests/cases (the untabulated devices of the prediction check among them), planted faults in tests/faults |
+| tests/ | tcltest suites, own cases in tests/cases (the untabulated devices and the extra sizing records of the prediction check among them), planted faults in tests/faults |
 | doc/ | the design review, the first tile's report, the characterisation report and the pixel prediction report |
 | study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out |

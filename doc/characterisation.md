@@ -1,45 +1,73 @@
 # Characterisation
 
-The sizer works from tables of the kit's devices rather than from hand formulas, so that the slope, headroom and offset budgets of the pixel come from the same models that signoff simulates. We tabulate the four transistors of the pixel and its column bias and the n+ junction of the photodiode at the 15 corners of the specification (tt, ss, ff, sf and fs at -20, 27 and 85 C), from the kit's combined library (`libs.tech/combined/sky130.lib.spice`, sections tt to fs, and tt_mm to fs_mm for mismatch). Every table is built by `make tables` under build/tables and is never committed.
+The sizer works from tables of the kit's devices rather than from hand formulas, so that the slope, headroom and offset budgets of the pixel come from the same models that signoff simulates. We tabulate the four transistors of the pixel and its column bias, the n+ junction of the photodiode and the lvt load's own source junction at the 15 corners of the specification (tt, ss, ff, sf and fs at -20, 27 and 85 C), from the kit's combined library (`libs.tech/combined/sky130.lib.spice`, sections tt to fs, and tt_mm to fs_mm for mismatch). Every table is built by `make tables` under build/tables and is never committed.
 
 ## Tables
 
-Each transistor table holds one DC sweep of VGS for every combination of W, L, VDS and VSB. All four terminals are stacked on the source, so VDS and VSB stay fixed along the sweep. The pfet is tabulated in magnitudes (VSG, VSD and VBS).
+Each transistor table holds one DC sweep of VGS for every combination of W, L, VDS and VSB. All four terminals are stacked on the source, so VDS and VSB stay fixed along the sweep. The pfet is tabulated in magnitudes (VSG, VSD and VBS). Widths are those of one instance (nf = 1), and the predictor reads a device of nf fingers at the width of one finger.
 
 | Device | Used as | Finger widths (um) | Lengths (um) | VGS (V) |
 |---|---|---|---|---|
-| nfet_01v8_lvt | M1, the load | 8 | 0.15, 0.25, 0.35, 0.5, 0.7, 1, 2, 4 | -0.3 to 1.2 |
-| pfet_01v8_lvt | the pfet load option | 2 | 0.35, 0.5, 1, 2, 4 | -0.3 to 1.2 |
-| nfet_03v3_nvt | M2 and M3 | 0.42, 1, 4, 8 | 0.5, 0.6, 0.7, 0.8, 0.9 | -0.9 to 1.2 |
+| nfet_01v8_lvt | M1, the load | 1, 3, 5, 7, 40 | 0.15, 0.25, 0.35, 0.5, 0.7, 1, 2, 4 | -0.3 to 1.2 |
+| pfet_01v8_lvt | the pfet load option | 0.42, 0.55, 1, 3, 5, 7, 20 | 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 | -0.3 to 1.2 |
+| nfet_03v3_nvt | M2 and M3 | 0.42, 0.695, 0.7, 0.995, 1, 2, 3.995, 4, 8 | 0.5, 0.595, 0.6, 0.7, 0.8, 0.9, 0.905 | -0.9 to 1.2 |
 | nfet_01v8 | M4, the column source | 4 | 0.5, 1, 2, 4, 8 | -0.3 to 1.2 |
 
 | Axis | Points |
 |---|---|
 | VGS | 25 mV steps |
-| VDS | 0.05 to 0.15 V in 10 mV steps, then 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0 and 1.2 V. The native device also has 0.5 mV to 50 mV at four points a decade |
+| VDS | 0.05 to 0.15 V in 10 mV steps, then 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0 and 1.2 V. The lvt nfet also has 20 to 45 mV in 5 mV steps, and the native device 0.5 mV to 50 mV at four points a decade |
 | VSB | 0 to 1.2 V in 0.2 V steps |
 
-M1 sits at VDS 0.10 V and VSB 1.10 V at the dark, hot end, where gds/ID bends sharply, so the VDS axis is fine below 0.15 V and VSB reaches 1.2 V. The selected row switch M3 sits near 1.3 mV of VDS, hence the native device's log-spaced low end.
+M1 sits at VDS 0.10 V and VSB 1.10 V at the dark, hot end, where gds/ID bends sharply, so the VDS axis is fine below 0.15 V and VSB reaches 1.2 V. A load about 3.5 times wider than the first tile's sits near 50 mV there, hence the lvt's points down to 20 mV. The selected row switch M3 sits at a few millivolts of VDS, hence the native device's log-spaced low end.
 
-The native device is the only one with a width axis. The kit's native model adds 0.26/W and 0.0058/W terms to its threshold. In one-off runs of check-prediction's op deck at M3's bias (tt, 27 C, 150 nA a square, VDS 1.3 mV, VSB 0.82 V), VGS moved by 84 mV between W 1 and W 8. A table taken at W 4 alone predicted M3's gm 12 % high. The other devices change far less with width and are tabulated at one finger width, with W scaling the current.
+### Model bins
 
-The junction is tabulated on two diodes of equal area, a 100 um square (10000 um2, 400 um) and a 1 um by 10000 um strip (20002 um), so that the difference between them is edge alone. Leakage and conductance are taken less gmin, which ngspice puts across every junction.
+The kit's transistors are binned BSIM4 cards, one `.model NAME.N` card for each range of L and W. lib/rainlight/bins.tcl reads the ranges (lmin, lmax, wmin and wmax) from the kit's `continuous/models_fet.spice` and picks a card as ngspice 45 does. The kit's start-up file sets `ngbehavior=hsa`, under which ngspice bins on the width of one finger, and a size belongs to a card when min <= size < max. A size exactly on an edge therefore belongs to the upper card, and the native device's top length edge (0.908 um) is refused. Sizes are held as whole counts of the 5 nm grid (lib/rainlight/grid.tcl) and compared with the edges in picometres, so a size stepped in floating point, such as 0.30000000000000004, lands on its grid point. tests/bins.test compares the card picked for twelve native sizes on and beside the edges with the card that ngspice's `showmod` names.
 
-| File | Columns |
-|---|---|
-| build/tables/DEVICE/CORNER_TEMP.csv, transistors | w, l (um), vds, vsb, vgs (V), id_wl (ID over W/L, A), gm_id, gms_id, gmb_id, gds_id (1/V) |
-| build/tables/DEVICE/CORNER_TEMP.mismatch.csv | w, l (um), density (A a square), vgs (mean, V), sigma_vgs (V), sigma_area (sigma x sqrt(WL), V um) |
-| build/tables/diode_pw2nd_05v5/CORNER_TEMP.csv | vr (reverse bias, 0.1 to 1.2 V), leak_area (A/um2), leak_perimeter (A/um), g_area, g_perimeter (S/um2, S/um), cap_area, cap_perimeter (F/um2, F/um) |
+| Device | Model | L edges (um) | W edges (um) |
+|---|---|---|---|
+| nfet_03v3_nvt | ntvnative_model, 8 cards | 0.5, 0.6, 0.908 | 0.42, 0.7, 1, 4, 101 |
+| nfet_01v8_lvt | nlowvt_model, 40 cards | 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 20.2 | 0.42, 1, 3, 5, 7, 1010 |
+| pfet_01v8_lvt | plowvt_model, 42 cards | 0.35, 0.5, 1, 1.5, 2, 4, 8, 20.2 | 0.42, 0.55, 1, 3, 5, 7, 1010 |
+| nfet_01v8 | nshort_model, 48 cards | 0.15, 0.18, 0.25, 0.5, 1, 2, 4, 8, 20.2 | 0.42, 0.55, 1, 3, 5, 7, 1010 |
 
-CORNER_TEMP follows signoff's corner names, for example tt_27 or sf_m20. gms is gm + gmb + gds, the conductance seen from the source.
+The native cards were converted from discrete models and do not join. Across its length edge at 0.6 um the threshold steps by about 0.3 V, and inside the short bin the weak-inversion gm/ID is 25 per volt against 34. The native table therefore has a node a grid step either side of every edge (a node on the edge belongs to the upper card), and the predictor blends only the nodes of the size's own card. A card without nodes of its own stops the predictor rather than borrowing a neighbour's. The nodes follow from the cards, so a change of kit shows up as a change of nodes.
+
+The lvt cards join. In one-off runs of the gate servo below (W 8, VDS 0.3 V, VSB 0.5 V, tt 27 C and sf 85 C, 0.1 nA and 100 nA a square), VGS at L 0.245 and 0.495 um differed from L 0.25 and 0.5 um by at most 0.7 mV, and gm/ID by 0.3 %. Inside each width card the lvt threshold moves linearly in 1/W and it is flat above 7 um. A finger of W 6 sits 1.1 to 2.7 mV above W 8 in VGS, with gms/ID up to 1.4 % apart at the dark end (sf 85 C, 1 pA a square), which enters the slope there directly. The lvt devices therefore have nodes on their width edges, interpolated in 1/W, but blend across their cards.
+
+### The store
+
+Every run writes its rows into a small SQLite file of its own (`DEVICE/CORNER.db`, `.mismatch.db` and `.source.db`), because runs side by side must not share a database. `rainlight store` then merges them into build/tables/tables.db with Tcl's own sqlite3 package (Debian's libsqlite3-tcl), together with the bins of every transistor. The merge fails, naming the file, when a table is missing or empty, a key repeats, a transistor table lacks a node of its full grid, or a sweep is not as long as its VGS axis. The predictor opens the store read-only and reads only the nodes around the point it is asked for, and keeps them for the rest of the run.
+
+| Table | Key | Holds |
+|---|---|---|
+| sweeps | device, process, temperature | the VGS axis |
+| nodes | device, process, temperature, w, l, vds, vsb | id_wl (ID over W/L, A), gm_id, gms_id, gmb_id and gds_id (1/V), each along VGS |
+| mismatch | device, process, temperature, w, l, vds, vsb, density | vgs (mean, V), sigma_vgs (V), sigma_area (sigma x sqrt(WL), V um) |
+| junctions | device, process, temperature, vr | leakage, conductance and capacitance per um2, per um of perimeter and per um of gate width |
+| bins | device, card | lmin, lmax, wmin and wmax (pm) |
+
+Lengths are counts of the 5 nm grid, voltages whole microvolts and temperatures whole degrees, so every key compares exactly and one corner's rows never mix with another's. A node's sweeps are blobs of little-endian 32-bit floats, which keep about seven digits. Reading a node checks that each blob is whole and holds no NaN or infinity, and names the device, corner and node where one does. gms is gm + gmb + gds, the conductance seen from the source. The store is about 720 MB and build/tables 1.4 GB in all.
 
 ## Mismatch
 
-The mismatch tables come from 200 instances of each size in one netlist, because the kit draws an independent threshold for every instance. Each instance carries a fixed share of one master current (W/L times a current density) at VDS 0.6 V and VSB 0. Its gate has no other path than a current-controlled source that returns the drain current, so the operating point sets VGS exactly where the drain carries that share. One op at each of 1 pA, 1 nA, 1 uA and 10 uA a square gives 200 gate voltages a size. The last reaches the column source M4 at 1.3 uA (2.6 uA a square). The seed is fixed in the deck (`.option seed`), 3000 plus the index of the device, corner and temperature.
+The mismatch tables come from 200 instances of each size in one netlist, because the kit draws an independent threshold for every instance. Each instance carries a fixed share of one master current (W/L times a current density) at the condition's VDS and VSB. Its gate has no other path than a current-controlled source that returns the drain current, so the operating point sets VGS exactly where the drain carries that share.
 
-The native device's spread follows the kit's width factor. At tt, 27 C and 1 nA a square, sigma x sqrt(WL) at L 0.5 um is 14.3 mV um at W 0.42 and 9.1 at W 8 (build/tables/nfet_03v3_nvt/tt_27.mismatch.csv), so the predictor interpolates it in 1/W.
+| Device | Widths (um) | Lengths (um) | Conditions |
+|---|---|---|---|
+| nfet_01v8_lvt | 1, 5, 40 | as its DC table | VDS 0.6 V, VSB 0 at 0.1 pA, 1 pA, 1 nA, 1 uA and 10 uA a square |
+| pfet_01v8_lvt | 0.42, 1, 20 | as its DC table | VDS 0.6 V, VSB 0 at 1 pA, 1 nA, 1 uA and 10 uA a square |
+| nfet_03v3_nvt | 0.42, 0.695, 0.7, 0.995, 1, 3.995, 4, 8 | 0.5, 0.595, 0.6, 0.75, 0.905 | the same four, then the triode column |
+| nfet_01v8 | 4 | as its DC table | the same four |
 
-One run of 200 instances is much faster than 200 runs of one (`rainlight mismatch-speed nfet_03v3_nvt tt 27 20`, W 0.42, L 0.5, one op at 1 nA a square, runs one after another on one core):
+A wide load reaches about 0.5 pA a square at 50 pA, so the lvt starts a decade lower. The nfet_01v8 at fs, 27 C failed its op there in both orders we tried (gmin and source stepping both fail), and M4 never works there, so it keeps the four densities.
+
+The triode column serves the selected row switch M3. In deep triode the spread of VGS grows with the current over VDS. At W 1, L 0.5, tt 27 C and VSB 0.8 V it is 15.7 mV in saturation, 18.8 mV at 300 nA and 2 mV, 25.0 mV at 300 nA and 1 mV. A one-off study of 200 instances at 84 bias points (VDS 0.5 to 20 mV, VSB 0, 0.4 and 0.8 V, 30 nA to 3 uA, and two more sizes) found that the spread depends on the current over VDS alone, within 0.3 % for points of equal ratio, and that VSB moves it by at most 2 % where M3 works. The kit draws mismatch as a threshold shift only, and in triode VGS moves by up to 2.7 times that shift. The column is therefore one VDS and one VSB (2 mV, 0.8 V) at seven densities from 17.8 nA to 562 nA a square, and the predictor reads it at the density scaled by 2 mV over the point's VDS. Against the study's 159 reachable points over M3's range the column's interpolation is within 1.6 %. Below its lowest density the spread is within 2 % of saturation's, and the column's lowest value is taken.
+
+An op of the servoed instances takes time that grows faster than their count (about 30 s an op for 8000 native instances against about 5 s for 4000), so the sizes are shared among decks of at most 2000 instances. The conditions run in one deck from low to high density, because an op at a high triode density fails from a cold start. Each deck has its own fixed seed (`.option seed`), 30000 plus 1000 times the device's index, 100 times the corner's, 10 times the temperature's and the deck's share.
+
+One run of 200 instances is much faster than 200 runs of one (`rainlight mismatch-speed nfet_03v3_nvt tt 27 20`, W 0.42, L 0.5, one op at 1 nA a square, runs one after another on one core, run of 2026-12-23):
 
 | Way | Runs | Wall time |
 |---|---|---|
@@ -47,63 +75,84 @@ One run of 200 instances is much faster than 200 runs of one (`rainlight mismatc
 | one instance a run | 20 | 86.3 s, so 863 s for 200 |
 | ratio | | 151 |
 
-Most of a single run is spent loading the kit's library.
+## Junctions
+
+The photodiode junction is tabulated on two diodes of equal area, a 100 um square (10000 um2, 400 um) and a 1 um by 10000 um strip (20002 um), so that the difference between them is edge alone. Leakage and conductance are taken less gmin, which ngspice puts across every junction.
+
+M1's source stripe on PD is an n+ junction of the lvt card itself, whose leakage differs from the diode card's (about half of it for the stripe). It is tabulated from the card's own source-junction figures (ibs, gbs and capbs) of four off devices (as, ps and W of 10, 20, 8; 30, 40, 8; 10, 40, 16; 20, 60, 12, in um2 and um, L 0.35 um), with source and drain at the reverse bias. BSIM4 with perMod 1 takes the sidewall as ps less the gate width, so each figure splits into parts per um2 of as, per um of ps and per um of W, and a constant part that must stay under a thousandth of the figure (or under the tenth digit of the gmin taken off it). At tt, 85 C and 1 V the card gives 0.837 pA/um2 and 0.183 pA/um of field edge. For one finger of W 6 as Magic extracts it (as 0.84 um2, ps 6.28 um) that is 0.75 pA.
 
 ## Runs
 
-`make tables` starts one ngspice run per table, side by side under `make -j`. Each run has its own folder under build/runs/characterise, one thread (`set num_threads=1`) and every input written before it starts. A run fails on any error or failed-measure line in its log, a missing or non-numeric value, a sweep or raw file with the wrong count of points, or a non-zero exit, and the error names its folder. Where gmin and source stepping fail, ngspice 45 would take the last point of a short transient as the operating point; every deck turns that off with `optran 1 1 1 0 1u 0`, so such an op fails instead.
+`make tables` starts one ngspice run per table under `make -j`, the native mismatch runs first because they are the longest. Each run has its own folder under build/runs/characterise, one thread (`set num_threads=1`) and every input written before it starts. A run fails on any error or failed-measure line in its log, a missing or non-numeric value, a sweep or raw file with the wrong count of points, or a non-zero exit, and the error names its folder. Where gmin and source stepping fail, ngspice 45 would take the last point of a short transient as the operating point; every deck turns that off with `optran 1 1 1 0 1u 0`, so such an op fails instead.
 
 | Tables | Runs |
 |---|---|
 | Transistor DC tables | 60 (4 devices at 15 corners) |
 | Junction tables | 15 |
-| Mismatch tables | 60 (4 devices at 15 corners) |
-
-The plan asked for the three pixel transistors and the junction (60 tables and 45 mismatch sets). We added nfet_01v8 for the column source M4, whose current spread enters the pixel's offset.
-
-On this machine (8 cores) a clean `make tables` took 180 s and wrote 469 MB under build/tables (run of 2026-12-23). One run alone takes 4.6 s for a junction table, 6.2 s for the lvt table, 16.1 s for the native table (20 sizes), 13.3 s for the lvt mismatch set and 27.4 s for the native one (4000 instances). The native mismatch deck writes its gate voltages with `write` to an ASCII raw file, because looking up thousands of vectors by name in ngspice (`wrdata`, `let`) took longer than the simulation itself (103 s against 27 s for the whole run, in a one-off timing of the two decks).
+| Source junction tables of the lvt | 15 |
+| Mismatch tables | 60 (4 devices at 15 corners), the native ones in four decks each |
 
 ## Prediction
 
-`rainlight predict DEVICE W L ID CORNER TEMP [VDS VSB]` gives gm, gms, gmb, gds, VGS and sigma(VGS). At every neighbouring node of W, L, VDS and VSB it finds the current density ID L / W along the VGS sweep, interpolating in log density, and then blends the nodes with weights taken in 1/W, log L, log VDS and VSB. The conductance ratios are blended in log, VGS in volts. sigma(VGS) is the tabulated sigma x sqrt(WL), interpolated in log density, log L and (for the native device) 1/W, over sqrt(WL). A point off any axis, or a density outside a node's sweep, stops the predictor with the axis named. Nothing is extrapolated.
+`rainlight predict DEVICE W L ID CORNER TEMP [VDS VSB [NF]]` gives gm, gms, gmb, gds, VGS and sigma(VGS). It picks the size's card, and at every neighbouring node of W, L, VDS and VSB that the card allows it finds the current density ID L / W along the VGS sweep, interpolating in log density. It then blends the nodes with weights taken in 1/W (of one finger), log L, log VDS and VSB. The conductance ratios are blended in log, VGS in volts. Below 50 mV of VDS the native device is read at each VDS node at the density scaled by that node's VDS over the point's, because in deep triode its current is proportional to VDS. sigma(VGS) is the tabulated sigma x sqrt(WL), interpolated in log density, log L and 1/W, over sqrt(WL). A point off any axis, a density outside a node's sweep or a size in no card stops the predictor with the axis or size named. Nothing is extrapolated.
 
-As a hand check, in deep weak inversion and at a length where DIBL is small, gm/ID should be 1/(n UT) with n = 1 + gmb/gm. For the lvt nfet at W 10, L 1.5, 1 pA a square, VDS 0.6 V and VSB 0 at tt, 27 C the predictor gives gm/ID 31.12 per volt and gmb/gm 0.238, and 1/(n UT) with UT 25.865 mV is 31.23 per volt, 0.4 % apart (tests/predict.test, hand-1). The relation is a long-channel one. At L 0.35 the same point gives gm/ID 28.25 against 31.01 (-8.9 %), and gms/ID is 35.7 per volt rather than 1/UT = 38.7, so M1's source-driven slope must be read from the table and not from 1/UT.
+As a hand check, in deep weak inversion and at a length where DIBL is small, gm/ID should be 1/(n UT) with n = 1 + gmb/gm. For the lvt nfet at W 10, L 1.5, 1 pA a square, VDS 0.6 V and VSB 0 at tt, 27 C the predictor gives gm/ID within 5 % of 1/(n UT) with UT 25.865 mV (tests/predict.test, hand-1). The relation is a long-channel one. At L 0.35 gms/ID is 35.7 per volt rather than 1/UT = 38.7, so M1's source-driven slope must be read from the table and not from 1/UT.
 
 ## Prediction against ngspice
 
-`make check-prediction` runs every case of tests/cases/untabulated.tcl directly in ngspice and compares. The op run holds the case's VDS and VSB and solves the gate for the case's drain current, the same way as the mismatch bench, and fails if the drain current is more than a part in a thousand off. The sigma run uses 200 instances at the same bias under the mismatch library, with seed 5000 plus the case's index, so it shares no draws with the tables. Bounds are 10 % for gm, leakage and capacitance and 25 % for sigma, gds, gm/gds and the junction conductance. VGS is printed in mV and not bounded.
+`make check-prediction` runs every case of tests/cases/untabulated.tcl directly in ngspice and compares. The op run holds the case's VDS and VSB and solves the gate for the case's drain current, the same way as the mismatch decks, and fails if the drain current is more than a part in a thousand off. The sigma run uses 200 instances at the same bias under the mismatch library, with seed 5000 plus the case's index, so it shares no draws with the tables. A source case runs the lvt card's junction alone at its bias. Bounds are 10 mV for VGS on every transistor case (our own bound), 10 % for gm, leakage and capacitance and 25 % for sigma, gds, gm/gds and the junction conductance.
 
-Results of `bin/rainlight check-prediction -j 8` on 2026-12-23 (checked figures only):
+The cases hold the load at its dark, hot point and in two fingers of W 6, the lvt a grid step either side of its L edge at 0.25 um and at 32 mV of VDS, one native size inside each of the eight native cards, a grid step either side of each native width edge, the follower at W 4 and the switch at W 1, L 0.5 (both exactly on edges), the selected switch in deep triode, the pfet option, the column source, M1's stripe and D1. Results of `make check-prediction` on 2026-12-24 (run folders build/runs/check):
 
-| Case | Device, W/L (um) | Corner | Bias | gm | sigma | Other |
-|---|---|---|---|---|---|---|
-| m1_dark | lvt, 16/0.35 in 2 fingers | sf_85 | 50 pA, VDS 0.10, VSB 1.10 | -0.0 % | -3.2 % | gds +0.0 % |
-| m3_triode | native, 1/0.5 | tt_27 | 300 nA, VDS 1.3 mV, VSB 0.82 | +0.0 % | -27.6 %, miss | gm/gds +0.0 % (0.00222 direct) |
-| lvt_l030 | lvt, 12/0.3 | tt_27 | 5 nA, VDS 0.3, VSB 0.85 | -0.1 % | +0.1 % | |
-| lvt_vsb060 | lvt, 3/0.6 | ss_m20 | 100 nA, VDS 0.6, VSB 0.6 | +1.4 % | -1.5 % | |
-| lvt_long | lvt, 20/1.5 | ff_85 | 1 uA, VDS 0.2, VSB 0 | -0.4 % | -5.1 % | |
-| lvt_bright | lvt, 5/0.45 | fs_27 | 500 nA, VDS 0.12, VSB 0.5 | +0.3 % | -5.0 % | |
-| nvt_w042 | native, 0.42/0.9 | tt_27 | 100 nA, VDS 0.4, VSB 0.4 | -0.1 % | +10.5 % | |
-| nvt_w8 | native, 8/0.9 | sf_85 | 1.3 uA, VDS 0.25, VSB 0.9 | -0.1 % | +6.8 % | |
-| nvt_l075 | native, 6/0.75 | fs_m20 | 300 nA, VDS 0.3, VSB 0.6 | -0.0 % | +1.6 % | |
-| nvt_l055 | native, 2/0.55 | ss_27 | 10 nA, VDS 0.08, VSB 0.3 | +2.2 % | +8.2 % | |
-| pfet_option | pfet, 1/2 | tt_27 | 50 pA, VSD 0.15, VBS 0 | -0.2 % | -0.6 % | |
-| pfet_mid | pfet, 3/0.75 | ss_85 | 10 nA, VSD 0.5, VBS 0.2 | +3.1 % | -1.5 % | |
-| pfet_strong | pfet, 0.8/3 | ff_m20 | 200 nA, VSD 0.8, VBS 0 | +0.3 % | -2.2 % | |
-| m4_source | nfet_01v8, 6/6 | ss_m20 | 300 nA, VDS 0.3, VSB 0 | -0.8 % | +5.3 % | |
-| d1_hot | junction, 1.44 um2, 4.8 um | sf_85 | 1.1 V reverse | | | leakage +0.0 %, capacitance -0.0 %, conductance +0.0 % |
-| d1_warm | junction, 4 um2, 8 um | tt_27 | 0.55 V reverse | | | leakage -0.0 %, capacitance +0.0 %, conductance +1.7 % |
+| Case | Device, W/L (um) | Corner | Bias | VGS | gm | sigma | Other |
+|---|---|---|---|---|---|---|---|
+| m1_dark | lvt, 16/0.35 in 2 fingers | sf_85 | 50 pA, VDS 0.10, VSB 1.10 | -0.8 mV | -0.0 % | +5.5 % | gds +0.0 % |
+| m1_fingers | lvt, 12/0.35 in 2 fingers | ff_85 | 200 pA, VDS 0.15, VSB 1.0 | -0.5 mV | -0.0 % | -8.6 % | gds +0.0 % |
+| lvt_l0245 | lvt, 8/0.245 | tt_27 | 1 nA, VDS 0.3, VSB 0.5 | -1.5 mV | -0.2 % | +3.3 % | |
+| lvt_l0255 | lvt, 8/0.255 | tt_27 | 1 nA, VDS 0.3, VSB 0.5 | -0.2 mV | -0.1 % | -3.5 % | |
+| lvt_low_vds | lvt, 30/0.3 in 2 fingers | sf_85 | 50 pA, VDS 32 mV, VSB 1.15 | +0.2 mV | -0.2 % | +4.3 % | gds +0.1 % |
+| lvt_l030 | lvt, 12/0.3 | tt_27 | 5 nA, VDS 0.3, VSB 0.85 | +1.0 mV | -0.2 % | +3.5 % | |
+| lvt_vsb060 | lvt, 3/0.6 | ss_m20 | 100 nA, VDS 0.6, VSB 0.6 | +0.5 mV | -0.1 % | +5.1 % | |
+| lvt_long | lvt, 20/1.5 | ff_85 | 1 uA, VDS 0.2, VSB 0 | +2.1 mV | -0.4 % | -1.1 % | |
+| lvt_bright | lvt, 5/0.45 | fs_27 | 500 nA, VDS 0.12, VSB 0.5 | +1.1 mV | -0.1 % | +7.8 % | |
+| m3_triode | native, 1/0.5 | tt_27 | 300 nA, VDS 1.3 mV, VSB 0.82 | +0.1 mV | +0.0 % | -4.4 % | gm/gds +0.0 % |
+| m3_edges | native, 1/0.5 | tt_27 | 100 nA, VDS 0.5, VSB 0.3 | -0.2 mV | -0.2 % | -2.7 % | |
+| m2_follower | native, 4/0.9 | sf_85 | 1.3 uA, VDS 0.3, VSB 0.8 | +0.2 mV | -0.1 % | +8.5 % | |
+| nvt_w042 | native, 0.42/0.9 | tt_27 | 100 nA, VDS 0.4, VSB 0.4 | +0.2 mV | -0.1 % | -5.6 % | |
+| nvt_w8 | native, 8/0.9 | sf_85 | 1.3 uA, VDS 0.25, VSB 0.9 | -0.0 mV | -0.1 % | +2.9 % | |
+| nvt_l075 | native, 6/0.75 | fs_m20 | 300 nA, VDS 0.3, VSB 0.6 | -0.1 mV | -0.0 % | -3.4 % | |
+| nvt_l055 | native, 2/0.55 | ss_27 | 10 nA, VDS 0.08, VSB 0.3 | -3.9 mV | -0.7 % | -2.2 % | |
+| nvt_bin_narrow_short | native, 0.55/0.55 | tt_27 | 30 nA, VDS 0.3, VSB 0.5 | -3.4 mV | -1.3 % | -5.7 % | |
+| nvt_bin_narrow_long | native, 0.6/0.65 | ff_85 | 100 nA, VDS 0.2, VSB 0.7 | -0.5 mV | -0.1 % | -1.7 % | |
+| nvt_bin_mid_short | native, 0.85/0.58 | sf_m20 | 200 nA, VDS 0.4, VSB 0.3 | -1.0 mV | -1.4 % | +9.7 % | |
+| nvt_bin_mid_long | native, 0.8/0.9 | tt_27 | 100 nA, VDS 0.3, VSB 0.5 | -0.1 mV | -0.1 % | +1.0 % | |
+| nvt_bin_wide_short | native, 2.5/0.52 | fs_85 | 1 uA, VDS 0.15, VSB 0.9 | -2.9 mV | -1.2 % | +18.3 % | |
+| nvt_bin_wide_long | native, 3/0.85 | ss_m20 | 3 nA, VDS 0.5, VSB 0.4 | -0.1 mV | -0.0 % | -2.5 % | |
+| nvt_bin_widest_short | native, 4/0.58 | tt_27 | 1 uA, VDS 0.3, VSB 0.5 | -1.6 mV | -1.1 % | +0.3 % | |
+| nvt_bin_widest_long | native, 5.5/0.62 | sf_85 | 500 nA, VDS 0.25, VSB 0.8 | -0.1 mV | -0.0 % | -0.8 % | |
+| nvt_w069, nvt_w071 | native, 0.69 and 0.71/0.75 | tt_27 | 50 nA, VDS 0.3, VSB 0.5 | -0.4 mV, -0.4 mV | -0.1 % | -3.8 %, -3.5 % | |
+| nvt_w099, nvt_w101 | native, 0.99 and 1.01/0.75 | tt_27 | 50 nA, VDS 0.3, VSB 0.5 | -0.3 mV, -0.3 mV | -0.1 % | +17.8 %, +17.0 % | |
+| nvt_w399, nvt_w401 | native, 3.99 and 4.01/0.75 | tt_27 | 300 nA, VDS 0.3, VSB 0.5 | -0.4 mV, -0.4 mV | -0.0 % | +3.4 %, -3.2 % | |
+| pfet_option | pfet, 1/2 | tt_27 | 50 pA, VSD 0.15, VBS 0 | +0.1 mV | -0.0 % | -4.8 % | |
+| pfet_mid | pfet, 3/0.75 | ss_85 | 10 nA, VSD 0.5, VBS 0.2 | +0.1 mV | -0.0 % | -5.5 % | |
+| pfet_strong | pfet, 0.8/3 | ff_m20 | 200 nA, VSD 0.8, VBS 0 | +1.3 mV | -0.2 % | -11.6 % | |
+| m4_source | nfet_01v8, 6/6 | ss_m20 | 300 nA, VDS 0.3, VSB 0 | +5.1 mV | -0.8 % | -1.2 % | |
+| m1_stripe_hot | lvt source junction, as 0.84, ps 6.28, W 6 | sf_85 | 0.95 V reverse | | | | leakage -1.2 %, capacitance +0.3 % |
+| m1_stripe_wide | lvt source junction, as 1.4, ps 10.28, W 10 | tt_27 | 0.65 V reverse | | | | leakage -0.8 %, capacitance +0.2 % |
+| d1_hot | junction, 1.44 um2, 4.8 um | sf_85 | 1.1 V reverse | | | | leakage +0.0 %, capacitance -0.0 %, conductance +0.0 % |
+| d1_warm | junction, 4 um2, 8 um | tt_27 | 0.55 V reverse | | | | leakage -0.0 %, capacitance +0.0 %, conductance +1.7 % |
 
-The largest gm error is +3.1 % (pfet_mid) and the largest sigma error that holds is +10.5 % (nvt_w042). The unchecked gds of the pfet and of the short lvt devices is off by up to 28 % (pfet_option, +28 %), which the sizer must keep in mind for the pfet option's output conductance.
+The largest errors are 5.1 mV in VGS (m4_source, a W 6 column source read from the W 4 table), 1.4 % in gm (nvt_bin_mid_short), 18.3 % in sigma (nvt_bin_wide_short), 1.2 % in leakage and 1.7 % in the junction conductance. Every case holds. The two issue probes that read the old tables across the native edges now agree: nvt_bin_widest_short (W 4, L 0.58, 1 uA) was -0.3 mV against -63.8 mV direct and is 1.6 mV off, and nvt_bin_mid_long (W 0.8, L 0.9, 100 nA) was 57.1 mV against 45.5 mV and is 0.1 mV off. m3_triode's sigma, a listed miss at -27.6 % while the tables held saturation only, is -4.4 % with the triode column.
 
-One case misses and is listed in signoff/pending as brief:prediction:m3_triode.sigma. The mismatch tables are taken in saturation, and M3 in deep triode carries 300 nA at about 0.5 V of overdrive, where the spread of VGS grows with overdrive. One-off runs of the check's mismatch deck for M3 at VDS 1.3 mV and VSB 0.82 V gave 15.7, 15.9, 16.8 and 22.1 mV at 10, 30, 100 and 300 nA, and 15.9 mV at VDS 0.6 V and VSB 0. M3's threshold reaches the output only through gm3/gds3, 0.0022 here, so the miss moves the pixel's predicted offset by about 0.05 mV. Below 50 mV of VDS the predictor now reads each VDS node at the current density scaled by that node's VDS, because a device in deep triode carries a current proportional to VDS. Read at equal density, M3's VGS was 42 mV off, and at the pixel's 1.3 uA the lower VDS node of a bracket could not carry the current at any tabulated VGS. With the scaling the same case gives VGS 0.1 mV off and gm/gds 0.00222 against 0.00222 (make check-prediction, after the column current became 1.3 uA).
+The largest sigma errors (+17 % to +18 %) are native sizes in moderate inversion with VSB 0.5 to 0.9 V (nvt_w099, nvt_w101, nvt_bin_wide_short), where the saturation rows at VSB 0 stand for them. The follower at its own bias (m2_follower) is 8.5 % high, and the pixel's output sigma agrees with the Monte Carlo within 1 % (doc/prediction.md). The unchecked gds of the short lvt at L 0.3 is 8.9 % high, between nodes at 0.25 and 0.35 um.
 
 ## Findings for the sizer
 
 - The native model's short bin (L from 0.5 to 0.6 um) is a different device. At tt, 27 C and 1 pA a square its VGS is about 0.29 V more negative than at L 0.6, and its weak-inversion gm/ID is 25 per volt against 34 (see the plot). M3 at L 0.5 sits in that bin.
-- The lvt nfet's source junction in its BSIM4 card leaks less than the diode table says. In a one-off op deck (W 8, L 0.35, as 2.32 um2, ps 8.58 um, ad and pd 0, gate off, source and drain 1 V above the body, tt, 85 C) the card's source junction gives 2.06 pA, while the diode table's 0.42 pA/um2 and 0.40 pA/um give 4.4 pA. The dark current of M1's inner stripe should be taken from the MOS card, not from the junction table.
+- The lvt card's own source junction leaks differently from the diode card. At tt, 85 C and 1 V it gives 0.837 pA/um2 and 0.183 pA/um of field edge, against 0.42 pA/um2 and 0.39 pA/um for the diode, and the stripe's edges under the gates do not count. The pixel predictor takes M1's stripe from the card's table.
 - The junction table agrees with the kit's diode parameters by hand. js 2.75e-15 with xti 2, eg 1.05 and n 1.2928 scales from 30 C to 4.217e-13 A/um2 at 85 C, and the table gives 4.215e-13 at 1 V (tt_85).
+- A load whose current density falls under 0.1 pA a square at 50 pA (W/L above about 500) leaves the lvt's mismatch table, so such a candidate is off the tables.
 
 ![gm/ID against current density of the four transistors at tt, 27 C](gmid_tt_27.png)
 
-The plot is drawn from the tables by `rainlight plot-gmid tt 27 doc/gmid_tt_27.png` (gnuplot), at VDS 0.6 V and VSB 0, with the native device at W 4.
+The plot is drawn from the tables by `rainlight plot-gmid tt 27 doc/gmid_tt_27.png` (gnuplot), at VDS 0.6 V and VSB 0, each device at its width nearest 4 um. The committed picture was drawn from the tables of 2026-12-23, which held the lvt at W 8 and the pfet at W 2; gnuplot is not on this machine today, so it was not drawn again.

@@ -1,10 +1,10 @@
 # Pixel prediction
 
-The pixel predictor in lib/rainlight/predict.tcl works out a selected pixel's operating point, its output slope against the photocurrent and its output offset sigma from the characterisation tables and the sizing record. `bin/rainlight predict-pixel design/pixel.sizing CORNER TEMP [VDD]` prints them, and `make check-prediction` compares them with direct ngspice runs.
+The pixel predictor in lib/rainlight/predict.tcl works out a selected pixel's operating point, its output slope against the photocurrent and its output offset sigma from the table store and the sizing record. `bin/rainlight predict-pixel design/pixel.sizing CORNER TEMP [VDD]` prints them, `make check-prediction` compares them with direct ngspice runs, and `make bench-predict` times them against the direct dc sweep.
 
 ## Operating point
 
-Each node is found by bisection between the ends of the tables' axes, from PD down to COL:
+Each node is found from PD down to COL, by a root search (Brent's method, to 0.1 uV) between the ends of the tables' axes:
 
 | Node | Device | Equation |
 |---|---|---|
@@ -12,15 +12,15 @@ Each node is found by bisection between the ends of the tables' axes, from PD do
 | FS | M2, drain at VDD | VGS of M2 at the column current, VDS = VDD - FS and VSB = FS, equals PD - FS |
 | COL | M3, gate at VDD | VGS of M3 at the column current, VDS = FS - COL and VSB = COL, equals VDD - COL |
 
-M4 and its reference carry the column current, M4 with VDS = COL. Idark and its conductance gj come from the junction table for D1 (its area and perimeter) and for M1's inner source stripe (0.28 um times the finger width, with only its two ends as perimeter, because its long edges lie under the gates). For M1 at W 12 at sf, 85 C and 0.95 V that gives 0.93 pA for the stripe, where the lvt card's own source junction leaks 1.55 pA. The full extracted perimeter (12.56 um) would give 5.75 pA. M3 sits at a few millivolts of VDS, in deep triode. There each VDS node of the native table is read at the current density scaled by that node's VDS, since the current is proportional to VDS.
+M4 and its reference carry the column current, M4 with VDS = COL. M1 is read at the width of one finger. Idark and its conductance gj are the leakage of every junction on PD at the PD voltage. D1 comes from the diode table with its area and perimeter. M1's inner source stripe comes from the lvt card's own source junction, finger by finger with the as and ps that Magic extracts (half the 0.28 um stripe times the finger width, and the finger width plus 0.28 um), less the gate edges that the card takes out of ps. For M1 at W 12 in two fingers that is 0.765 pA a finger at the dark end of sf_85, 1.08 V (PD at 0.98 V, one-off op of the pixel deck), where the diode table with the stripe's two ends as edge gave 0.47 pA a finger at 0.95 V. The shipped record carries 4.04 pA of dark current at the dark end of sf_85, 1.08 V. M3 sits at a few millivolts of VDS, in deep triode, and there each VDS node of the native table is read at the current density scaled by that node's VDS, since the current is proportional to VDS.
 
 ## Slope and offset
 
 The local output slope in V/dec is
 
-    S = ln 10 x Iph / (gms1 + gj) x A,    A = gm2 / (gm2 + gmb2 + gds2 + gds4)
+    S = ln 10 x Iph / (gms1 + gj) x A,    A = k x gm2 / (gm2 + gmb2 + gds2 + k gds4),    k = gds3 / (gms3 + gds4)
 
-with gms1 = gm1 + gmb1 + gds1 of M1 at Iph + Idark. Only Iph of M1's current moves with the light, which is why the numerator holds Iph and the dark current only enters through M1's bias and gj. The follower's body effect enters through gmb2. The secants of the dc bench's grid (50 pA x 10^(k/4)) are integrated from S at every grid point and half point by Simpson's rule, and slope_mid and slope_dev follow as the bench takes them.
+with gms = gm + gmb + gds of each device and M1 taken at Iph + Idark. Only Iph of M1's current moves with the light, which is why the numerator holds Iph and the dark current only enters through M1's bias and gj. The follower's body effect enters through gmb2. k is the share of a step at FS that the selected switch passes on to COL. M3 carries a fixed current with its gate at the supply, so where COL falls its gate drive and body effect rise and its VDS shrinks. At 1.3 uA per column and 1.08 V its gate drive at the dark end is only 0.16 V, and k is 0.979 there against 0.992 at tt, 27 C and 1 nA, so leaving k out read slope_dev 0.8 points low at sf_85, 1.08 V. The secants of the dc bench's grid (50 pA x 10^(k/4)) are integrated from S at every grid point and half point by Simpson's rule, and slope_mid and slope_dev follow as the bench takes them.
 
 The offset sigma adds in quadrature each device's threshold spread from the mismatch tables, times its sensitivity at the operating point:
 
@@ -28,47 +28,73 @@ The offset sigma adds in quadrature each device's threshold spread from the mism
 |---|---|
 | M1 | gm1 / (gms1 + gj) x A |
 | M2 | A |
-| M3 | gm3 / gds3 |
+| M3 | gm3 / gds3, its spread read from the triode column |
 | M4 and its reference | gm4 / (gms2 + gds4), each |
 
-Divided by S it gives the offset in decades. At tt, 27 C and 1 nA (`bin/rainlight predict-pixel design/pixel.sizing tt 27`) the parts are 1.98 mV from M1, 3.56 mV from M2, 0.11 mV from M3 and 0.28 mV each from M4 and the reference, 4.09 mV in all.
+Divided by S it gives the offset in decades. At tt, 27 C and 1 nA (`bin/rainlight predict-pixel design/pixel.sizing tt 27`) the parts are 1.85 mV from M1, 3.74 mV from M2, 0.16 mV from M3 and 0.28 mV each from M4 and the reference, 4.19 mV or 0.0767 decade in all, a signal-to-offset ratio of 13.0. With the quarter-area load of the planted fault (M1 W 6, L 0.175) the predictor gives 5.47 mV, 0.0900 decade, a ratio of 11.1.
 
 ## Hand calculation of the follower's gain
 
-A one-off op of check-prediction's pixel deck at tt, 27 C, 1.2 V and 1 nA (build/runs/probe/gain) gave for M2 gm 27.03 uS, gmb 3.84 uS and gds 1.59 uS, and gds 0.042 uS for M4. By hand
+A one-off op of check-prediction's pixel deck at tt, 27 C, 1.2 V and 1 nA gave for M2 gm 27.03 uS, gmb 3.84 uS and gds 1.59 uS, for M3 gm 1.89 uS, gmb 0.24 uS and gds 268.07 uS, and gds 0.042 uS for M4. By hand
 
-    A = 27.03 / (27.03 + 3.84 + 1.59 + 0.04) = 0.8315
+    k = 268.07 / (1.89 + 0.24 + 268.07 + 0.04) = 0.9920
+    A = 0.9920 x 27.03 / (27.03 + 3.84 + 1.59 + 0.9920 x 0.04) = 0.8248
 
-The predictor gives 0.8315 at the same point. The same run moved COL by 6.825 mV for 8.275 mV at PD between 10^(-1/8) nA and 10^(1/8) nA, a ratio of 0.825. The 0.8 % between the two is the triode resistance of M3 and the curvature over the step. Without gmb the gain would read 0.995, which is the planted fault slope_factor.
+The predictor gives k 0.9920 and A 0.8248 at the same point. The same runs moved COL by 13.650 mV for 16.550 mV at PD between 10^(-1/8) nA and 10^(1/8) nA, a ratio of 0.8248, and FS by 13.761 mV, so COL over FS is 0.9919. Without gmb the gain would read 0.9931 x k, which is the planted fault slope_factor.
 
 ## Against simulation
 
-The direct dc sweeps are op points of one pixel with its own column source and reference, written by check-prediction from the record with M1 as two fingers and the diffusions that Magic extracts. The sigma comes from the tool's own Monte Carlo of 200 pixels in one netlist (lib/rainlight/montecarlo.tcl), each with its own column source and reference, at tt, 27 C with seed 7000. The kit draws every instance's mismatch independently, so one op gives 200 samples. Figures from `make check-prediction` on 2026-12-24:
+The direct dc sweeps are op points of one pixel with its own column source and reference, written by check-prediction from a record, with M1 as two fingers and the diffusions that Magic extracts. The shipped record is checked at tt 27 C, ss -20 C and ff 85 C for slope_mid and at ff and sf, 85 C, at 1.2 V and 1.08 V for slope_dev. Three records of our own in tests/cases/records are checked for both at the four hot points: wide_d1 (M1 W 20 in two fingers, D1 a 3 um square), short_m1 (M1 W 8, L 0.25 at 400 nA) and small_m2 (M2 W 1, L 0.7 at 300 nA). The sigma comes from the tool's own Monte Carlo of 200 pixels in one netlist (lib/rainlight/montecarlo.tcl), each with its own column source and reference, at tt, 27 C with seed 7000. The kit draws every instance's mismatch independently, so one op gives 200 samples. Bounds are 10 % on slope_mid, 0.5 points on slope_dev and 25 % on sigma. Figures from `make check-prediction` on 2026-12-24 (run folders build/runs/check/pixel):
 
-| Row | Figure | Predicted | Simulated | Error | Bound |
+| Record | Point | slope_mid predicted / simulated (mV/dec) | Error | slope_dev predicted / simulated (%) | Error |
 |---|---|---|---|---|---|
-| tt_27 | slope_mid | 55.60 mV/dec | 55.30 mV/dec | +0.5 % | 10 % |
-| ss_m20 | slope_mid | 47.47 mV/dec | 47.30 mV/dec | +0.4 % | 10 % |
-| ff_85 | slope_mid | 65.25 mV/dec | 64.73 mV/dec | +0.8 % | 10 % |
-| ff_85 | slope_dev | 8.92 % | 9.73 % | -0.81 points | 2 points |
-| sf_85 | slope_dev | 9.21 % | 10.47 % | -1.26 points | 2 points |
-| ff_85, 1.08 V | slope_dev | 9.19 % | 10.47 % | -1.27 points | 2 points |
-| sf_85, 1.08 V | slope_dev | 10.30 % | 11.62 % | -1.32 points | 2 points |
-| tt_27, 100 pA | sigma | 4.090 mV | 4.210 mV | -2.9 % | 25 % |
-| tt_27, 1 nA | sigma | 4.094 mV | 4.219 mV | -3.0 % | 25 % |
-| tt_27, 100 nA | sigma | 4.097 mV | 4.226 mV | -3.0 % | 25 % |
-| tt_27, 100 pA | sigma in decades | 0.0751 | 0.0780 | -3.7 % | printed |
-| tt_27, 1 nA | sigma in decades | 0.0745 | 0.0772 | -3.6 % | printed |
-| tt_27, 100 nA | sigma in decades | 0.0703 | 0.0728 | -3.4 % | printed |
+| shipped | tt_27 | 55.30 / 55.30 | -0.0 % | | |
+| shipped | ss_m20 | 47.31 / 47.30 | +0.0 % | | |
+| shipped | ff_85 | 64.72 / 64.73 | -0.0 % | 9.78 / 9.73 | +0.05 pt |
+| shipped | sf_85 | | | 10.50 / 10.47 | +0.03 pt |
+| shipped | ff_85, 1.08 V | | | 10.53 / 10.47 | +0.07 pt |
+| shipped | sf_85, 1.08 V | | | 11.69 / 11.62 | +0.07 pt |
+| wide_d1 | ff_85 | 64.19 / 64.21 | -0.0 % | 18.24 / 18.20 | +0.04 pt |
+| wide_d1 | sf_85 | 63.89 / 63.91 | -0.0 % | 19.20 / 19.14 | +0.06 pt |
+| wide_d1 | ff_85, 1.08 V | 63.72 / 63.75 | -0.0 % | 19.25 / 19.19 | +0.06 pt |
+| wide_d1 | sf_85, 1.08 V | 63.41 / 63.45 | -0.1 % | 20.86 / 20.79 | +0.07 pt |
+| short_m1 | ff_85 | 66.78 / 66.76 | +0.0 % | 8.73 / 8.72 | +0.01 pt |
+| short_m1 | sf_85 | 66.67 / 66.65 | +0.0 % | 9.35 / 9.32 | +0.03 pt |
+| short_m1 | ff_85, 1.08 V | 66.23 / 66.22 | +0.0 % | 9.27 / 9.25 | +0.02 pt |
+| short_m1 | sf_85, 1.08 V | 66.09 / 66.08 | +0.0 % | 10.52 / 10.47 | +0.05 pt |
+| small_m2 | ff_85 | 63.66 / 63.65 | +0.0 % | 10.00 / 9.94 | +0.06 pt |
+| small_m2 | sf_85 | 63.37 / 63.36 | +0.0 % | 10.76 / 10.73 | +0.03 pt |
+| small_m2 | ff_85, 1.08 V | 63.16 / 63.16 | +0.0 % | 10.73 / 10.68 | +0.06 pt |
+| small_m2 | sf_85, 1.08 V | 62.87 / 62.86 | +0.0 % | 12.08 / 11.98 | +0.10 pt |
 
-The predicted slope_dev is 0.8 to 1.3 points low at the hot corners. About half of that is the stripe's leakage, which the junction table gives 0.6 pA lower than the lvt card does. With the dark current left out the predictor reads 9.28 % at sf_85 and 1.08 V (one-off run with the junction terms set to zero), 2.34 points from the sweep, so the 2-point bound catches it. At the first tile's sizes the dark current weighed more (4.6 pA on PD with a follower headroom of about 2 UT), and the mend to M1 W 12 and 1.3 uA took much of its effect away.
+| Point | Figure | Predicted | Simulated | Error |
+|---|---|---|---|---|
+| tt_27, 100 pA | sigma | 4.177 mV | 4.210 mV | -0.8 % |
+| tt_27, 1 nA | sigma | 4.191 mV | 4.219 mV | -0.7 % |
+| tt_27, 100 nA | sigma | 4.204 mV | 4.226 mV | -0.5 % |
+| tt_27, 100 pA | sigma in decades | 0.0774 | 0.0780 | -0.7 % |
+| tt_27, 1 nA | sigma in decades | 0.0767 | 0.0772 | -0.7 % |
+| tt_27, 100 nA | sigma in decades | 0.0724 | 0.0728 | -0.5 % |
 
-The direct sweep agrees with the extracted tile. At sf_85 and 1.08 V it gives 11.62 %, where signoff's dc bench on the RC-extracted tile gives 11.65 %.
+The largest errors are +0.10 points on slope_dev (small_m2 at sf_85, 1.08 V), -0.1 % on slope_mid and -0.8 % on sigma. Before this version the stripe's leakage came from the diode table and k was left out, and the shipped record read slope_dev 1.32 points low at sf_85, 1.08 V (10.30 % against 11.62 %). The stripe from the lvt card took that to -0.80 points and k to +0.07. wide_d1 breaks row 2 at every hot point (18 to 21 %), which both ways agree on; it is there to load PD with four times the dark current. With the dark current set to zero the predictor reads 9.73 % for the shipped record at sf_85, 1.08 V (a one-off run), 1.89 points under the sweep, so the 0.5-point bound cannot pass a predictor that drops it.
+
+The direct sweep agrees with the extracted tile. At sf_85 and 1.08 V it gives 11.62 %, where signoff's dc bench on the RC-extracted tile gave 11.65 % in the last landed run.
+
+## Speed
+
+`make bench-predict` predicts slope_mid and slope_dev of the shipped record at the 15 corners and at ss -20 C, ff and sf 85 C at 1.08 V from a cold start on the store, then runs the direct dc sweep of the same record at the same 18 points, one ngspice run after another on one core, and prints both times and their ratio. The predictor reads about 130 nodes a corner from the store. Each op point costs about 7 root evaluations for PD, 9 for FS and 11 for M3's VDS.
+
+| Version | Predictor | ngspice | Ratio | Run |
+|---|---|---|---|---|
+| CSV tables read whole, bisection to 2^-32 | 257.71 s | 79.06 s | 0.31 | the same timing as a one-off script on the code before the store (commit 5938619 and its own tables), 2026-12-24 |
+| SQLite store read by node, Brent's method | 3.16 s | 83.10 s | 26.3 | `make bench-predict`, 2026-12-24, run right after the one above |
+
+The old predictor read each corner's CSV tables whole, about 13 s a corner for the native table alone, and took 32 bisection steps for every node of every op point.
 
 ## Sigma against photocurrent
 
-check-prediction asserts that the simulated sigma in mV falls from each photocurrent to the next. It stays flat in millivolts (4.210, 4.219 and 4.226 mV at 100 pA, 1 nA and 100 nA), because the kit models mismatch as a threshold shift alone, and in weak inversion a threshold step moves PD by the same VT/n at any current. check-prediction prints the row as a miss, and signoff/pending lists it as brief:sigma_falls with these figures. In decades the spread does fall (0.0780, 0.0772 and 0.0728), because the local slope rises toward the top end, and the predictor follows it (0.0751, 0.0745 and 0.0703).
+check-prediction asserts that the simulated sigma in mV falls from each photocurrent to the next. It stays flat in millivolts (4.210, 4.219 and 4.226 mV at 100 pA, 1 nA and 100 nA), because the kit models mismatch as a threshold shift alone, and in weak inversion a threshold step moves PD by the same VT/n at any current. check-prediction prints the row as a miss, and signoff/pending lists it as brief:sigma_falls with these figures. In decades the spread does fall (0.0780, 0.0772 and 0.0728), because the local slope rises toward the top end, and the predictor follows it (0.0774, 0.0767 and 0.0724).
 
 ## Tests
 
-tests/pixel.test solves PD on made-up tables with an exact subthreshold law and compares it with a bisection on the law itself (0.8379 V, within 1 mV). It also checks the gain and slope formulas against hand values with and without gmb and the dark current, the Simpson secants, the worst-corner pick in both orders, the quadrature sum, a size off the tables and a garbled table. tests/check.test holds the pixel rows' bounds just inside and just past each limit, the secants of the direct sweep and the trend test, and tests/montecarlo.test the Monte Carlo's statistics and its raw-file reader.
+tests/pixel.test solves PD on made-up tables with an exact subthreshold law, with D1 and both fingers of M1's stripe on PD, and compares it with a bisection on the law itself (0.8204 V, within 1 mV). It also checks the root search against bisection on the tables, the dark current by hand, the gain, the switch's share and the slope against hand values with and without gmb and the dark current, the Simpson secants, the worst-corner pick in both orders, the quadrature sum, a size off the tables and a garbled row of the store. tests/predict.test holds the bin rule on a made-up card with a step at its edge, the triode column, and every axis just past both ends. tests/check.test holds the pixel rows' bounds just inside and just past each limit, the VGS bound, the secants of the direct sweep and the trend test, and tests/montecarlo.test the Monte Carlo's statistics and its raw-file reader.
