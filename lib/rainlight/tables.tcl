@@ -576,18 +576,26 @@ proc ::rainlight::tables::junction_deck {name process temperature} {
         append deck "alter va dc = $bias\nalter vb dc = $bias\nop\n"
         foreach diode {a b} {
             set device "@d.x$diode.dsky130_fd_pr__$name"
-            append deck "let leak_${diode}_$index = -i(v$diode) - $gmin * $bias\n"
-            append deck "let g_${diode}_$index = $device\[gd\] - $gmin\n"
-            append deck "let cap_${diode}_$index = $device\[cd\]\n"
-            foreach quantity {leak g cap} {
-                append deck "echo \"${quantity}_${diode}_$index = \$&${quantity}_${diode}_$index\"\n"
-            }
+            append deck [junction_lines ${diode}_$index "-i(v$diode) - $gmin * $bias" \
+                "$device\[gd\] - $gmin" "$device\[cd\]"]
         }
         append deck "destroy all\n"
         incr index
     }
     append deck ".endc\n.end\n"
     return $deck
+}
+
+# Leakage, conductance and capacitance of one junction at one bias, as figures the log prints
+proc ::rainlight::tables::junction_lines {suffix leak g cap} {
+    set text ""
+    foreach quantity {leak g cap} expression [list $leak $g $cap] {
+        append text "let ${quantity}_$suffix = $expression\n"
+    }
+    foreach quantity {leak g cap} {
+        append text "echo \"${quantity}_$suffix = \$&${quantity}_$suffix\"\n"
+    }
+    return $text
 }
 
 proc ::rainlight::tables::junction {name process temperature target run} {
@@ -650,13 +658,9 @@ proc ::rainlight::tables::source_deck {name process temperature} {
     foreach bias $reverse_biases {
         append deck "alter vr dc = [expr {$sign * $bias}]\nop\n"
         for {set index 0} {$index < [llength $source_geometries]} {incr index} {
-            set suffix ${index}_$bias_index
-            append deck "let leak_$suffix = [expr {-$sign}] * [vector x$index $name ibs] - $gmin * $bias\n"
-            append deck "let g_$suffix = [vector x$index $name gbs] - $gmin\n"
-            append deck "let cap_$suffix = [vector x$index $name capbs]\n"
-            foreach quantity {leak g cap} {
-                append deck "echo \"${quantity}_$suffix = \$&${quantity}_$suffix\"\n"
-            }
+            append deck [junction_lines ${index}_$bias_index \
+                "[expr {-$sign}] * [vector x$index $name ibs] - $gmin * $bias" \
+                "[vector x$index $name gbs] - $gmin" [vector x$index $name capbs]]
         }
         append deck "destroy all\n"
         incr bias_index
