@@ -233,32 +233,38 @@ proc ::rainlight::predict::size {table w l nf} {
     }
     set bin [rainlight::bins::select [dict get $table bins] $w_count $l_count $nf]
     set finger [expr {$nf == 1 ? [rainlight::grid::um $w_count] : [rainlight::grid::pm $w_count] * 1e-6 / $nf}]
-    set widths [indices [llength [dict get $table w]]]
-    set lengths [indices [llength [dict get $table l]]]
-    set scope ""
-    if {[dict get $table binned]} {
-        set scope " of bin [dict get $bin name]"
-        set widths [lmap h $widths {
-            expr {[rainlight::bins::holds $bin w [lindex [dict get $table w_counts] $h]] ? $h : [continue]}}]
-        set lengths [lmap i $lengths {
-            expr {[rainlight::bins::holds $bin l [lindex [dict get $table l_counts] $i]] ? $i : [continue]}}]
-    }
-    set result [dict create bin [dict get $bin name] finger $finger scope $scope]
-    if {[llength [dict get $table w]] == 1} {
-        dict set result widths {0 1.0}
-    } else {
-        set axis [lmap h $widths {lindex [dict get $table w] $h}]
-        dict set result widths [lmap {index weight} [weights [bracket $axis $finger W um inverse $scope]] {
-            list [lindex $widths $index] $weight}]
-        dict set result widths [concat {*}[dict get $result widths]]
-    }
-    set axis [lmap i $lengths {lindex [dict get $table l] $i}]
-    set pairs {}
-    foreach {index weight} [weights [bracket $axis [rainlight::grid::um $l_count] L um log $scope]] {
-        lappend pairs [lindex $lengths $index] $weight
-    }
-    dict set result lengths $pairs
+    set scope [expr {[dict get $table binned] ? " of bin [dict get $bin name]" : ""}]
+    set result [dict create bin $bin binned [dict get $table binned] finger $finger \
+        length [rainlight::grid::um $l_count] scope $scope]
+    dict set result widths [axis_weights $result [dict get $table w_counts] w]
+    dict set result lengths [axis_weights $result [dict get $table l_counts] l]
     dict set cache $key $result
+    return $result
+}
+
+# Weights over the nodes of one axis (w or l, as grid counts) for a size, as {position weight}
+# pairs into the list of counts: in 1/W of one finger or in log L, over the nodes of the size's
+# own bin for a binned device. A single width stands for every width.
+proc ::rainlight::predict::axis_weights {size counts axis} {
+    if {$axis eq "w" && [llength $counts] == 1} {
+        return {0 1.0}
+    }
+    set bin [dict get $size bin]
+    set positions [indices [llength $counts]]
+    if {[dict get $size binned]} {
+        set positions [lmap position $positions {
+            expr {[rainlight::bins::holds $bin $axis [lindex $counts $position]] ? $position : [continue]}}]
+    }
+    set values [lmap position $positions {rainlight::grid::um [lindex $counts $position]}]
+    if {$axis eq "w"} {
+        set bracket [bracket $values [dict get $size finger] W um inverse [dict get $size scope]]
+    } else {
+        set bracket [bracket $values [dict get $size length] L um log [dict get $size scope]]
+    }
+    set result {}
+    foreach {index weight} [weights $bracket] {
+        lappend result [lindex $positions $index] $weight
+    }
     return $result
 }
 
@@ -344,7 +350,7 @@ proc ::rainlight::predict::device {name w l id process temperature {vds 0.6} {vs
     }
 
     set result [dict create device $name w $w l $l nf $nf id $id vds $vds vsb $vsb density $density \
-        process $process temperature $temperature bin [dict get $size bin]]
+        process $process temperature $temperature bin [dict get $size bin name]]
     set vgs 0.0
     foreach point $points factor $factors {
         set vgs [expr {$vgs + $factor * [dict get $point vgs]}]
@@ -405,38 +411,20 @@ proc ::rainlight::predict::mismatch_table {name process temperature} {
 proc ::rainlight::predict::sigma {name w l density process temperature {vds 0.6} {vsb 0} {nf 1}} {
     set table [mismatch_table $name $process $temperature]
     set spec [rainlight::tables::device $name]
-    set dc [table $name $process $temperature]
-    set w_count [rainlight::grid::count $w W]
-    set l_count [rainlight::grid::count $l L]
-    set bin [rainlight::bins::select [dict get $dc bins] $w_count $l_count $nf]
-    set scope ""
-    set widths [dict get $table w_keys]
-    set lengths [dict get $table l_keys]
-    if {[dict get $spec binned]} {
-        set scope " of bin [dict get $bin name]"
-        set widths [lmap count $widths {expr {[rainlight::bins::holds $bin w $count] ? $count : [continue]}}]
-        set lengths [lmap count $lengths {expr {[rainlight::bins::holds $bin l $count] ? $count : [continue]}}]
-    }
-    set finger [expr {$nf == 1 ? [rainlight::grid::um $w_count] : [rainlight::grid::pm $w_count] * 1e-6 / $nf}]
-    if {[llength $widths] == 1} {
-        set width_pairs [list [lindex $widths 0] 1.0]
-    } else {
-        set width_pairs {}
-        set axis [lmap count $widths {rainlight::grid::um $count}]
-        foreach {index weight} [weights [bracket $axis $finger W um inverse $scope]] {
-            lappend width_pairs [lindex $widths $index] $weight
+    set size [size [table $name $process $temperature] $w $l $nf]
+    foreach axis {w l} {
+        set keys [dict get $table ${axis}_keys]
+        set pairs($axis) {}
+        foreach {position weight} [axis_weights $size $keys $axis] {
+            lappend pairs($axis) [lindex $keys $position] $weight
         }
-    }
-    set length_pairs {}
-    set axis [lmap count $lengths {rainlight::grid::um $count}]
-    foreach {index weight} [weights [bracket $axis [rainlight::grid::um $l_count] L um log $scope]] {
-        lappend length_pairs [lindex $lengths $index] $weight
     }
 
     # The rows of the saturation condition, or of the triode column
+    set triode [expr {[dict get $spec triode] && $vds < 0.05}]
     set condition [list [rainlight::store::microvolts $rainlight::tables::mismatch_vds] 0]
     set read $density
-    if {[dict get $spec triode] && $vds < 0.05} {
+    if {$triode} {
         set condition [list [rainlight::store::microvolts $rainlight::tables::triode_vds] \
             [rainlight::store::microvolts $rainlight::tables::triode_vsb]]
         set read [expr {$density * $rainlight::tables::triode_vds / $vds}]
@@ -446,14 +434,14 @@ proc ::rainlight::predict::sigma {name w l density process temperature {vds 0.6}
             has no rows at VDS [rainlight::store::volts [lindex $condition 0]] V"
     }
     set densities [dict get $table densities $condition]
-    if {[dict get $spec triode] && $vds < 0.05} {
+    if {$triode} {
         set read [expr {max($read, [lindex $densities 0])}]
     }
     set density_pairs [weights [bracket $densities $read "current density" "A a square" log]]
     set values {}
     set factors {}
-    foreach {width wh} $width_pairs {
-        foreach {length wl} $length_pairs {
+    foreach {width wh} $pairs(w) {
+        foreach {length wl} $pairs(l) {
             foreach {k wk} $density_pairs {
                 set key [list $width $length {*}$condition [lindex $densities $k]]
                 if {![dict exists $table values $key]} {
