@@ -293,8 +293,8 @@ proc ::rainlight::check::figures {case predicted simulated} {
     # A source junction's conductance under reverse bias is at the noise of the gmin taken off
     # it (1e-22 S), so only its leakage and capacitance are shown
     if {[dict get $case kind] in {junction source}} {
-        set shown [expr {[dict get $case kind] eq "source" ? {leak cap} : {leak g cap}}]
-        foreach figure $shown unit [expr {[dict get $case kind] eq "source" ? {A F} : {A S F}}] {
+        set units [expr {[dict get $case kind] eq "source" ? {leak A cap F} : {leak A g S cap F}}]
+        foreach {figure unit} $units {
             dict set result $figure [list [dict get $predicted $figure] [dict get $simulated $figure] $unit]
         }
         return $result
