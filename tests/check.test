@@ -69,6 +69,11 @@ test cases-15 {a source junction case without its perimeter is refused} -body {
         "case s {device nfet_01v8_lvt as 0.84 w 6 vr 0.95 corner sf temp 85}"]
 } -returnCodes error -match glob -result "*case s: missing key 'ps'"
 
+test cases-16 {a source junction case that asks for its conductance is refused} -body {
+    rainlight::check::read_cases [cases_file source-g \
+        "case s {device nfet_01v8_lvt as 0.84 ps 6.28 w 6 vr 0.95 corner sf temp 85 checks {leak g}}"]
+} -returnCodes error -match glob -result "*case s: key checks: a source junction is checked on leak and cap only, not 'g'"
+
 test cases-3 {a missing case file is refused} -body {
     rainlight::check::read_cases [file join $work none.tcl]
 } -returnCodes error -match glob -result "*none.tcl: case file not found"

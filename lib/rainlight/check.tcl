@@ -128,6 +128,9 @@ proc ::rainlight::check::collect {path name body} {
         if {![dict exists $limits $figure]} {
             error "case $name: key checks: unknown figure '$figure'"
         }
+        if {$kind eq "source" && $figure ni {leak cap}} {
+            error "case $name: key checks: a source junction is checked on leak and cap only, not '$figure'"
+        }
     }
     dict set cases $name $case
     return
