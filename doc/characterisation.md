@@ -92,6 +92,8 @@ M1's source stripe on PD is an n+ junction of the lvt card itself, whose leakage
 | Source junction tables of the lvt | 15 |
 | Mismatch tables | 60 (4 devices at 15 corners), the native ones in four decks each |
 
+In CI's run on a clean clone (.ci/run at commit 9165b02, 8 cores, 2026-12-24) `make tables` took 10 min 21 s of the 26 min 13 s in all, and check-prediction 70 s. A corner's runs take about 5 min of one core, of which the mismatch decks of the native device, the lvt and the pfet take 93 s, 78 s and 74 s. A deck of 2000 instances takes 22 to 37 s and one of 800 instances 7 s, so smaller decks would be quicker still.
+
 ## Prediction
 
 `rainlight predict DEVICE W L ID CORNER TEMP [VDS VSB [NF]]` gives gm, gms, gmb, gds, VGS and sigma(VGS). It picks the size's card, and at every neighbouring node of W, L, VDS and VSB that the card allows it finds the current density ID L / W along the VGS sweep, interpolating in log density. It then blends the nodes with weights taken in 1/W (of one finger), log L, log VDS and VSB. The conductance ratios are blended in log, VGS in volts. Below 50 mV of VDS the native device is read at each VDS node at the density scaled by that node's VDS over the point's, because in deep triode its current is proportional to VDS. sigma(VGS) is the tabulated sigma x sqrt(WL), interpolated in log density, log L and 1/W, over sqrt(WL). A point off any axis, a density outside a node's sweep or a size in no card stops the predictor with the axis or size named. Nothing is extrapolated.
