@@ -598,17 +598,27 @@ proc ::rainlight::tables::junction_lines {suffix leak g cap} {
     return $text
 }
 
+# The figures that junction_lines prints for each suffix
+proc ::rainlight::tables::junction_names {suffixes} {
+    set result {}
+    foreach suffix $suffixes {
+        foreach quantity {leak g cap} {
+            lappend result ${quantity}_$suffix
+        }
+    }
+    return $result
+}
+
 proc ::rainlight::tables::junction {name process temperature target run} {
     variable junction_square
     variable junction_strip
     variable reverse_biases
-    set expected {}
+    set suffixes {}
     for {set index 0} {$index < [llength $reverse_biases]} {incr index} {
-        foreach quantity {leak g cap} {
-            lappend expected ${quantity}_a_$index ${quantity}_b_$index
-        }
+        lappend suffixes a_$index b_$index
     }
-    set figures [rainlight::ngspice::run $run [junction_deck $name $process $temperature] $expected]
+    set figures [rainlight::ngspice::run $run [junction_deck $name $process $temperature] \
+        [junction_names $suffixes]]
 
     set rows {}
     set index 0
@@ -679,15 +689,14 @@ proc ::rainlight::tables::source {name process temperature folder runs} {
         error "no source junction is tabulated for '$name'; it is for [join $sources {, }]"
     }
     set run [file join $runs [corner_name $process $temperature].source]
-    set expected {}
+    set suffixes {}
     for {set bias 0} {$bias < [llength $reverse_biases]} {incr bias} {
         for {set index 0} {$index < [llength $source_geometries]} {incr index} {
-            foreach quantity {leak g cap} {
-                lappend expected ${quantity}_${index}_$bias
-            }
+            lappend suffixes ${index}_$bias
         }
     }
-    set figures [rainlight::ngspice::run $run [source_deck $name $process $temperature] $expected]
+    set figures [rainlight::ngspice::run $run [source_deck $name $process $temperature] \
+        [junction_names $suffixes]]
 
     set matrix [lmap geometry $source_geometries {list {*}$geometry 1.0}]
     set rows {}
