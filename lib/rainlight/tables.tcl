@@ -279,8 +279,10 @@ proc ::rainlight::tables::table_nodes {name folder process temperature command} 
     set floats [rainlight::store::floats $vgs]
     $command eval {INSERT INTO sweeps VALUES($name, $process, $temperature, @floats)}
     set squares {}
+    set counts {}
     foreach {width length} $sizes {
         lappend squares [expr {double($length) / $width}]
+        lappend counts [rainlight::grid::count $width] [rainlight::grid::count $length]
     }
 
     set line 0
@@ -325,9 +327,7 @@ proc ::rainlight::tables::table_nodes {name folder process temperature command} 
             set vds_key [rainlight::store::microvolts $drain]
             set vsb_key [rainlight::store::microvolts $source]
             set index 0
-            foreach {width length} $sizes {
-                set width [rainlight::grid::count $width]
-                set length [rainlight::grid::count $length]
+            foreach {width length} $counts {
                 foreach quantity {id gm gms gmb gds} {
                     set $quantity [rainlight::store::floats $sweep($quantity,$index)]
                 }
@@ -474,14 +474,14 @@ proc ::rainlight::tables::mismatch {name process temperature folder runs} {
     set sizes [sizes $name mismatch]
     set step [expr {2 * max(1, $deck_instances / $samples)}]
 
+    set conditions [mismatch_conditions $name]
     set jobs {}
     set share 0
     for {set first 0} {$first < [llength $sizes]} {incr first $step} {
         set part [lrange $sizes $first [expr {$first + $step - 1}]]
         set seed [seed $name $process $temperature $share]
-        set conditions [mismatch_conditions $name]
         lappend jobs [dict create folder [file join $runs [corner_name $process $temperature].mismatch.$share] \
-            expected {groups} sizes $part conditions $conditions \
+            expected {groups} sizes $part \
             deck [mismatch_deck $name $process $temperature $seed $part $conditions]]
         incr share
     }
@@ -495,7 +495,7 @@ proc ::rainlight::tables::mismatch {name process temperature folder runs} {
             error "$run: [dict get $figures groups] groups, not $groups"
         }
         set index 0
-        foreach condition [dict get $job conditions] {
+        foreach condition $conditions {
             lassign $condition vds vsb density
             set path [file join $run mismatch_$index.raw]
             set raw [rainlight::ngspice::read_raw $path]
