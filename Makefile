@@ -111,12 +111,23 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
 # Layout
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/pixel.tcl layout/colbias.tcl layout/tile.tcl layout/common.tcl $(SIZING)
+$(LAYOUTS) &: layout/pixel.tcl layout/colbias.tcl layout/tile.tcl layout/common.tcl $(SIZING) \
+    lib/rainlight/geometry.tcl lib/rainlight/rules.tcl lib/rainlight/grid.tcl lib/rainlight/sizing.tcl
 	@mkdir -p build/gds build/mag build/runs/magic
 	cd build/runs/magic && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(CURDIR)/layout/tile.tcl < /dev/null > magic.log 2>&1 || { tail -30 magic.log; exit 1; }
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell" >&2; exit 1; }; done
 	@test -s build/lef/rl_tile.lef || { echo "no LEF for rl_tile" >&2; exit 1; }
+
+# The committed LEF view, refreshed by hand from a fresh layout
+.PHONY: lef
+lef: build/gds/rl_tile.gds
+	cp build/lef/rl_tile.lef lef/rl_tile.lef
+
+# The tile of each record in tests/cases/layout drawn and judged in a scratch copy; not a test
+.PHONY: layout-records
+layout-records:
+	study/layout_records.sh
 
 # Tests
 unit: tables

@@ -318,7 +318,7 @@ Review of the sizing stage
 The third review read the plan amended for the predictor repairs, the shared
 geometry and the sizer, and worked cases through it by reading. Its findings
 join this table as the parts they concern are built. The predictor repairs
-cover the three below.
+cover 24 to 26, and the shared pixel geometry 27.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +374,18 @@ cover the three below.
        beside the edges with the card ngspice names. tests/grid.test takes
        0.30000000000000004 as 60 grid steps, and tests/sizing.test accepts
        it as a length and refuses a width a nanometre off the grid.
+   * - 27
+     - The fill bench was planned in KLayout Python, outside the Tcl tool,
+       with no hand check, and would run once for every corner.
+     - moderate
+     - The bench is a Tcl command of the tool, ``bin/rainlight fill``, with
+       no_corners. It reads D1's area from signoff's Magic extraction of
+       rl_pixel and the pixel's box from its GDS. signoff still runs the
+       command at each of the 15 corners, which costs a fraction of a
+       second each.
+     - The bench fill in signoff/logpixel.toml (2.3447 % on the shipped
+       pixel, against 2.345 % from ``bin/rainlight pitch``, see the layout
+       report). tests/fill.test fill-1.1 is the hand check (1.44 um2 in a
+       10 um square is 1.44 %), fill-1.2 sums two diodes and passes over
+       another cell's, and fill-2.1 to fill-2.11 fail on a missing or
+       garbled netlist or GDS.

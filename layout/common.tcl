@@ -3,50 +3,50 @@
 set rl_root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $rl_root lib rainlight]
 package require rainlight::sizing
+package require rainlight::geometry
 
-# Coordinates are in um on Magic's internal grid
 snap internal
 
 namespace eval rl {
     variable root $::rl_root
-    variable sizing {}
+    variable geometry {}
 }
 
-proc rl::sizing {} {
-    variable sizing
+# The tile's geometry from the committed record, worked out once for all three cells
+proc rl::geometry {} {
+    variable geometry
     variable root
-    if {$sizing eq ""} {
-        set sizing [rainlight::sizing::read [file join $root design pixel.sizing]]
+    if {$geometry eq ""} {
+        set record [rainlight::sizing::read [file join $root design pixel.sizing]]
+        set geometry [rainlight::geometry::tile $record]
     }
-    return $sizing
-}
-
-proc rl::size {args} {
-    return [dict get [sizing] {*}$args]
-}
-
-# Magic works on a 5 nm grid; round every edge to it
-proc rl::grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
+    return $geometry
 }
 
 # Magic dispatches on the command's name as typed, so its box is never called as ::box
 proc rl::area {x1 y1 x2 y2} {
-    foreach name {x1 y1 x2 y2} {
-        set $name [format %.3f [grid [set $name]]]
+    set corners {}
+    foreach count [list $x1 $y1 $x2 $y2] {
+        lappend corners [rainlight::grid::um $count]um
     }
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+    box {*}$corners
 }
 
-proc rl::rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    paint $layer
+proc rl::paint_shapes {shapes} {
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        area $x1 $y1 $x2 $y2
+        paint $layer
+    }
 }
 
-proc rl::pin {name layer index x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
+proc rl::ports {ports} {
+    foreach port $ports {
+        lassign $port name layer index x1 y1 x2 y2
+        area $x1 $y1 $x2 $y2
+        label $name c $layer
+        port make $index
+    }
 }
 
 proc rl::new_cell {name} {
@@ -55,6 +55,10 @@ proc rl::new_cell {name} {
     erase *
     catch {erase labels}
     property FIXED_BBOX {}
+}
+
+proc rl::fixed_box {x1 y1 x2 y2} {
+    property FIXED_BBOX "$x1 $y1 $x2 $y2"
 }
 
 proc rl::save_cell {name} {
@@ -66,14 +70,4 @@ proc rl::save_cell {name} {
     save $name
     cd $here
     gds write [file join $root build gds $name.gds]
-}
-
-# VSS rail over a substrate tap along the bottom, VDD rail along the top
-proc rl::supply_rails {width height} {
-    rect metal1 0 0.07 $width 0.55
-    rect psd 0.3 0.15 [expr {$width - 0.3}] 0.47
-    rect psc 0.45 0.225 [expr {$width - 0.45}] 0.395
-    rect li 0.35 0.225 [expr {$width - 0.35}] 0.395
-    rect mcon 0.5 0.225 [expr {$width - 0.5}] 0.395
-    rect metal1 0 [expr {$height - 0.62}] $width [expr {$height - 0.07}]
 }

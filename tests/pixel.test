@@ -63,9 +63,9 @@ test pixel-1.1 {PD from the solver within 1 mV of the hand calculation} -body {
     list [format %.4f $hand] [expr {abs($solved - $hand) < 1e-3}]
 } -result {0.8204 1}
 
-test pixel-1.2 {M1's diffusions for one of two fingers of W 12: half the 0.28 um inner stripe} -body {
+test pixel-1.2 {M1's diffusions for one of two fingers of W 12: half the 0.28 um inner stripe, the whole 0.29 um outer one} -body {
     lmap {key value} [rainlight::predict::m1_diffusions {m1 {w 12 l 0.35 nf 2}}] {format "%s %.6g" $key $value}
-} -result {{finger 6} {as 0.84} {ps 6.28} {ad 2.16} {pd 12.72}}
+} -result {{finger 6} {as 0.84} {ps 6.28} {ad 1.74} {pd 12.58}}
 
 test pixel-1.3 {a size outside the tables stops the solver, naming the device and axis} -body {
     rainlight::predict::pd_voltage [dict replace $record m1 {w 4 l 0.4 nf 2}] 1e-9 tt 27 1.0

@@ -321,27 +321,30 @@ proc ::rainlight::check::corner_label {process temperature vdd} {
     return $label
 }
 
-# One selected pixel with its own column source and reference, M1 drawn as two fingers with the
-# diffusions that Magic extracts, at op points on the dc bench's grid, k = 0 to 16
+# One selected pixel with its own column source and reference, every device with the junctions
+# that the layout draws, at op points on the dc bench's grid, k = 0 to 16
 proc ::rainlight::check::pixel_deck {record process temperature vdd} {
-    set m1 [dict get $record m1]
-    set nf [dict get $m1 nf]
-    set diffusions [rainlight::predict::m1_diffusions $record]
-    set finger [dict get $diffusions finger]
-    set inner [format "as=%.6g ps=%.6g" [dict get $diffusions as] [dict get $diffusions ps]]
-    set outer [format "ad=%.6g pd=%.6g" [dict get $diffusions ad] [dict get $diffusions pd]]
+    set junctions [rainlight::geometry::junctions $record]
     set current [dict get $record column current_na]
 
     set deck [rainlight::tables::header "rainlight check-prediction pixel [corner_label $process $temperature $vdd]" \
         $process $temperature]
     append deck "vdd vdd 0 $vdd\niphoto pd 0 50p\n"
-    append deck "xd1 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=[dict get $record d1 area] perim=[dict get $record d1 perimeter]\n"
-    for {set index 0} {$index < $nf} {incr index} {
-        append deck "xm1_$index vdd vdd pd 0 sky130_fd_pr__nfet_01v8_lvt w=[format %.6g $finger] l=[dict get $m1 l] $inner $outer\n"
+    set d1 [dict get $junctions d1]
+    append deck "xd1 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=[format %.6g [dict get $d1 area]]\
+        perim=[format %.6g [dict get $d1 perimeter]]\n"
+    set finger [rainlight::grid::um [dict get [rainlight::geometry::m1 $record] finger]]
+    set index 0
+    foreach diffusions [dict get $junctions m1] {
+        append deck "xm1_$index vdd vdd pd 0 sky130_fd_pr__nfet_01v8_lvt w=$finger l=[dict get $record m1 l]\
+            [diffusions $diffusions]\n"
+        incr index
     }
-    append deck "xm2 vdd pd fs 0 sky130_fd_pr__nfet_03v3_nvt w=[dict get $record m2 w] l=[dict get $record m2 l]\n"
-    append deck "xm3 fs vdd col 0 sky130_fd_pr__nfet_03v3_nvt w=[dict get $record m3 w] l=[dict get $record m3 l]\n"
-    set m4 "w=[dict get $record m4 w] l=[dict get $record m4 l]"
+    append deck "xm2 vdd pd fs 0 sky130_fd_pr__nfet_03v3_nvt w=[dict get $record m2 w] l=[dict get $record m2 l]\
+        [diffusions [dict get $junctions m2]]\n"
+    append deck "xm3 fs vdd col 0 sky130_fd_pr__nfet_03v3_nvt w=[dict get $record m3 w] l=[dict get $record m3 l]\
+        [diffusions [dict get $junctions m3]]\n"
+    set m4 "w=[dict get $record m4 w] l=[dict get $record m4 l] [diffusions [dict get $junctions m4]]"
     append deck "iref vdd nb ${current}n\nxref nb nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
     append deck "xm4 col nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
     append deck [rainlight::tables::control]
@@ -349,6 +352,11 @@ proc ::rainlight::check::pixel_deck {record process temperature vdd} {
     append deck "  alter iphoto dc = $::rainlight::predict::grid_base * 10^(k / 4)\n  op\n"
     append deck "  echo \"col_\$&k = \$&v(col)\"\n  destroy\n  let k = k + 1\nend\n.endc\n.end\n"
     return $deck
+}
+
+# A device's as, ad, ps and pd for its instance line
+proc ::rainlight::check::diffusions {junctions} {
+    join [lmap key {as ad ps pd} {format "%s=%.6g" $key [dict get $junctions $key]}]
 }
 
 # slope_mid and slope_dev of the COL voltages on the grid, as the dc bench takes them

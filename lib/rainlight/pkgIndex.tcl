@@ -11,3 +11,6 @@ package ifneeded rainlight::montecarlo 0.1 [list source [file join $dir montecar
 package ifneeded rainlight::grid 0.1 [list source [file join $dir grid.tcl]]
 package ifneeded rainlight::bins 0.1 [list source [file join $dir bins.tcl]]
 package ifneeded rainlight::store 0.1 [list source [file join $dir store.tcl]]
+package ifneeded rainlight::rules 0.1 [list source [file join $dir rules.tcl]]
+package ifneeded rainlight::geometry 0.1 [list source [file join $dir geometry.tcl]]
+package ifneeded rainlight::fill 0.1 [list source [file join $dir fill.tcl]]

@@ -4,6 +4,7 @@ package require rainlight::tables
 package require rainlight::store
 package require rainlight::grid
 package require rainlight::bins
+package require rainlight::geometry
 
 namespace eval ::rainlight::predict {
     namespace export device gate bracket junction source
@@ -522,11 +523,6 @@ namespace eval ::rainlight::predict {
         d1 diode_pw2nd_05v5
     }
 
-    # M1's stripes across each finger as layout/pixel.tcl draws them (um): the inner source
-    # stripe on PD, shared by the two fingers, and the two outer drain stripes
-    variable m1_source 0.28
-    variable m1_drain 0.36
-
     # The dc bench's grid: 50 pA x 10^(k/4), secants from k = 0 to 16, slope_mid over k = 6 to 10
     variable grid_base 50e-12
     variable grid_last 16
@@ -534,15 +530,11 @@ namespace eval ::rainlight::predict {
     variable mid_last 10
 }
 
-# M1's diffusions for one finger as Magic extracts them (um2, um): the inner source stripe on
-# PD is shared by two fingers, so each finger has half its area and a perimeter of the finger
-# width plus the stripe's width; the outer drain stripes are each a finger's own
+# M1's diffusions for one finger as the layout draws them (um2, um). Every finger has the same
+# PD side, half of an inner stripe, so the first finger stands for all.
 proc ::rainlight::predict::m1_diffusions {record} {
-    variable m1_source
-    variable m1_drain
-    set finger [expr {double([dict get $record m1 w]) / [dict get $record m1 nf]}]
-    dict create finger $finger as [expr {$m1_source / 2.0 * $finger}] ps [expr {$finger + $m1_source}] \
-        ad [expr {$m1_drain * $finger}] pd [expr {2.0 * ($finger + $m1_drain)}]
+    set m1 [rainlight::geometry::m1 $record]
+    dict merge [dict create finger [rainlight::grid::um [dict get $m1 finger]]] [lindex [dict get $m1 fingers] 0]
 }
 
 # Dark current (A) and junction conductance (S) on PD at the voltage pd: D1 from the diode

@@ -9,7 +9,7 @@ rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on
 
 `make tables` characterises the kit's transistors, the photodiode junction and the lvt load's own source junction at the 15 corners. Each run writes its own small SQLite file under build/tables, and the runs are merged into one store, build/tables/tables.db, which the predictor reads a node at a time. `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the store, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps (the shipped record and the records in tests/cases/records) and with the tool's own Monte Carlo of 200 pixels in one netlist. `make bench-predict` times the pixel predictor against the direct dc sweep of the same record at the same corners, one after the other on one core, and prints the ratio. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
 
-The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The layout is drawn by layout/tile.tcl from those sizes into build/gds and build/mag, and the schematics in xschem/ are written from them by `bin/rainlight schematic`.
+The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The placement of every device, strap and rail of the three cells is worked out from those sizes by lib/rainlight/geometry.tcl, with the kit's layout rules taken by name from lib/rainlight/rules.tcl, and layout/tile.tcl has Magic paint it into build/gds and build/mag. The pixel is as large as its devices need, up to the 15 um pitch, and a record that does not fit stops the layout with the device named. `bin/rainlight pitch design/pixel.sizing` prints the pixel's width and height, D1's drawn area and the fill factor without running Magic, and the same geometry gives the junction areas and perimeters that check-prediction's pixel deck uses. The schematics in xschem/ are written from the sizes by `bin/rainlight schematic`. doc/layout.md describes the drawing.
 
 The testbenches in benches/ are written by `bin/rainlight benches design/pixel.sizing benches` (or `make benches`), which takes the column current and capacitance from the sizing record and the limits of rows 1 and 2 from signoff/logpixel.limits.toml. The same command writes tests/faults/quarter_load.patch, the planted fault that halves M1's W and L in the record. signoff holds the committed decks and the patch equal to a fresh write under build/views.
 
@@ -19,6 +19,7 @@ The testbenches in benches/ are written by `bin/rainlight benches design/pixel.s
 | step | 1 nA to 10 nA, 10 nA to 1 nA and 100 pA to 1 nA steps of every photocurrent, row 0, 40 us each | settle_us, settle_10n_1n_us, settle_100p_1n_us |
 | mc | op points of all 16 pixels, one row selected at a time, at 100 pA, 1 nA, 100 nA and a quarter decade either side of 1 nA | offset_dec_1n, dev_100p, dev_1n, dev_100n, slope_1n |
 | mc_low | the dc sweep of R0C0 under mismatch | slope_mid, slope_dev, keeps |
+| fill | `bin/rainlight fill`: D1's area in signoff's extraction of rl_pixel over the pixel's box in its GDS | fill_pct, d1_area_um2, width_um, height_um |
 
 ## Tools
 
@@ -29,13 +30,13 @@ The project needs Tcl 8.6 with its sqlite3 package (Debian's libsqlite3-tcl), GN
 | Path | Contents |
 |---|---|
 | design/pixel.sizing | the sizes of every device |
-| lib/rainlight/ | the Tcl package: sizing reader, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, the 5 nm grid and the reader of the kit's model bins, characterisation tables and their SQLite store, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
+| lib/rainlight/ | the Tcl package: sizing reader, the layout rules and the geometry of the three cells, the fill bench, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, the 5 nm grid and the reader of the kit's model bins, characterisation tables and their SQLite store, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
 | bin/rainlight | the command-line front end |
 | xschem/ | schematics and symbols, written by `rainlight schematic` |
-| layout/ | Magic Tcl for the pixel, the column bias and the tile |
-| lef/ | the tile's LEF abstract, written by layout/tile.tcl |
+| layout/ | Magic Tcl that paints the pixel, the column bias and the tile from lib/rainlight/geometry.tcl |
+| lef/ | the tile's LEF abstract, written by layout/tile.tcl and copied here by `make lef` |
 | benches/ | ngspice decks that signoff runs on the extracted tile, written by `bin/rainlight benches` |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
-| tests/ | tcltest suites, own cases in tests/cases (the untabulated devices and the extra sizing records of the prediction check among them), planted faults in tests/faults |
-| doc/ | the design review, the first tile's report, the characterisation report and the pixel prediction report |
-| study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out |
+| tests/ | tcltest suites, own cases in tests/cases (the untabulated devices, the extra sizing records of the prediction check and the layout records in tests/cases/layout among them), planted faults in tests/faults |
+| doc/ | the design review, the layout report, the first tile's report, the characterisation report and the pixel prediction report |
+| study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out, and `make layout-records`, which draws the tile of each record in tests/cases/layout in a scratch copy and has signoff judge its DRC, LVS and pitch |

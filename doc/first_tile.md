@@ -1,5 +1,7 @@
 # First tile
 
+This report is of the first drawing, a 10 um square pixel with hand-set offsets. The tile has since been redrawn from the shared geometry, and doc/layout.md gives the drawing and the figures of the tile as it is now.
+
 The first tile is drawn from the hand-set sizes in design/pixel.sizing. The pixel is 10 um square. M1 (nfet_01v8_lvt, W 12 L 0.35) is two 6 um fingers laid across the top of the cell as drain, source, drain, so that PD is only the inner stripe (0.28 um by 6 um). The native follower M2 (W 4 L 0.9) and the row switch M3 (W 1 L 0.5) share one thick-oxide region below it, and D1 is a 1.2 um square on the left with nothing over it but its own contact. Each pixel has its own substrate tap under the VSS rail. Each column is biased with 1.3 uA.
 
 | Layer | Runs | Carries |

@@ -12,7 +12,7 @@ Each node is found from PD down to COL, by a root search (Brent's method, to 0.1
 | FS | M2, drain at VDD | VGS of M2 at the column current, VDS = VDD - FS and VSB = FS, equals PD - FS |
 | COL | M3, gate at VDD | VGS of M3 at the column current, VDS = FS - COL and VSB = COL, equals VDD - COL |
 
-M4 and its reference carry the column current, M4 with VDS = COL. M1 is read at the width of one finger. Idark and its conductance gj are the leakage of every junction on PD at the PD voltage. D1 comes from the diode table with its area and perimeter. M1's inner source stripe comes from the lvt card's own source junction, finger by finger with the as and ps that Magic extracts (half the 0.28 um stripe times the finger width, and the finger width plus 0.28 um), less the gate edges that the card takes out of ps. For M1 at W 12 in two fingers that is 0.765 pA a finger at the dark end of sf_85, 1.08 V (PD at 0.98 V, one-off op of the pixel deck), where the diode table with the stripe's two ends as edge gave 0.47 pA a finger at 0.95 V. The shipped record carries 4.04 pA of dark current at the dark end of sf_85, 1.08 V. M3 sits at a few millivolts of VDS, in deep triode, and there each VDS node of the native table is read at the current density scaled by that node's VDS, since the current is proportional to VDS.
+M4 and its reference carry the column current, M4 with VDS = COL. M1 is read at the width of one finger. Idark and its conductance gj are the leakage of every junction on PD at the PD voltage. D1 comes from the diode table with its area and perimeter. M1's inner source stripe comes from the lvt card's own source junction, finger by finger with the as and ps that the layout geometry gives and Magic extracts (half the 0.28 um stripe times the finger width, and the finger width plus 0.28 um), less the gate edges that the card takes out of ps. For M1 at W 12 in two fingers that is 0.765 pA a finger at the dark end of sf_85, 1.08 V (PD at 0.98 V, one-off op of the pixel deck), where the diode table with the stripe's two ends as edge gave 0.47 pA a finger at 0.95 V. The shipped record carries 4.04 pA of dark current at the dark end of sf_85, 1.08 V. M3 sits at a few millivolts of VDS, in deep triode, and there each VDS node of the native table is read at the current density scaled by that node's VDS, since the current is proportional to VDS.
 
 ## Slope and offset
 
@@ -44,7 +44,7 @@ The predictor gives k 0.9920 and A 0.8248 at the same point. The same runs moved
 
 ## Against simulation
 
-The direct dc sweeps are op points of one pixel with its own column source and reference, written by check-prediction from a record, with M1 as two fingers and the diffusions that Magic extracts. The shipped record is checked at tt 27 C, ss -20 C and ff 85 C for slope_mid and at ff and sf, 85 C, at 1.2 V and 1.08 V for slope_dev. Three records of our own in tests/cases/records are checked for both at the four hot points: wide_d1 (M1 W 20 in two fingers, D1 a 3 um square), short_m1 (M1 W 8, L 0.25 at 400 nA) and small_m2 (M2 W 1, L 0.7 at 300 nA). The sigma comes from the tool's own Monte Carlo of 200 pixels in one netlist (lib/rainlight/montecarlo.tcl), each with its own column source and reference, at tt, 27 C with seed 7000. The kit draws every instance's mismatch independently, so one op gives 200 samples. Bounds are 10 % on slope_mid, 0.5 points on slope_dev and 25 % on sigma. Figures from `make check-prediction` on 2026-12-24 (run folders build/runs/check/pixel):
+The direct dc sweeps are op points of one pixel with its own column source and reference, written by check-prediction from a record, with M1 in its fingers and every device's junction areas and perimeters taken from the layout geometry (lib/rainlight/geometry.tcl), which are the ones Magic extracts. The junctions of M2, M3 and M4 joined the deck with the redraw of the tile and moved no figure of the table below by more than 0.01. The shipped record is checked at tt 27 C, ss -20 C and ff 85 C for slope_mid and at ff and sf, 85 C, at 1.2 V and 1.08 V for slope_dev. Three records of our own in tests/cases/records are checked for both at the four hot points: wide_d1 (M1 W 20 in two fingers, D1 a 3 um square), short_m1 (M1 W 8, L 0.25 at 400 nA) and small_m2 (M2 W 1, L 0.7 at 300 nA). The sigma comes from the tool's own Monte Carlo of 200 pixels in one netlist (lib/rainlight/montecarlo.tcl), each with its own column source and reference, at tt, 27 C with seed 7000. The kit draws every instance's mismatch independently, so one op gives 200 samples. Bounds are 10 % on slope_mid, 0.5 points on slope_dev and 25 % on sigma. Figures from `make check-prediction` on 2026-12-24 (run folders build/runs/check/pixel):
 
 | Record | Point | slope_mid predicted / simulated (mV/dec) | Error | slope_dev predicted / simulated (%) | Error |
 |---|---|---|---|---|---|
