@@ -84,9 +84,8 @@ proc ::rainlight::geometry::contact_column {shapes contact x1 y1 x2 y2} {
 # is the least that Magic draws one cut in (via.1a with via.4a on both sides).
 proc ::rainlight::geometry::via_stack {shapes x1 x2 y {li_x1 ""} {li_x2 ""}} {
     upvar 1 $shapes list
-    set via [expr {[rule via.1a] + 2 * [rule via.4a]}]
-    set via_half [half $via]
-    set pad_half [expr {$via_half + [rule via.5a] - [rule via.4a]}]
+    set via_half [via_half]
+    set pad_half [pad_half]
     set mcon_half [half [rule mcon.1]]
     set centre [expr {($x1 + $x2) / 2}]
     if {$li_x1 eq ""} {
@@ -101,9 +100,13 @@ proc ::rainlight::geometry::via_stack {shapes x1 x2 y {li_x1 ""} {li_x2 ""}} {
         [list via1 [expr {$centre - $via_half}] [expr {$y - $via_half}] [expr {$centre + $via_half}] [expr {$y + $via_half}]]
 }
 
-# Half the height of a via stack's metal 1 pad
+# Half the side of a via1 area, and half the height of a via stack's metal 1 pad
+proc ::rainlight::geometry::via_half {} {
+    half [expr {[rule via.1a] + 2 * [rule via.4a]}]
+}
+
 proc ::rainlight::geometry::pad_half {} {
-    expr {[half [expr {[rule via.1a] + 2 * [rule via.4a]}]] + [rule via.5a] - [rule via.4a]}
+    expr {[via_half] + [rule via.5a] - [rule via.4a]}
 }
 
 # Stripes across a transistor: the outer stripe has a gate on one side and holds a contact
@@ -416,7 +419,7 @@ proc ::rainlight::geometry::pixel {record} {
     via_stack shapes $vdd_x1 $vdd_x2 $m2_middle "" $vdd_contact_x2
     lassign [dict get $rails vdd] rail_y1 rail_y2
     set rail_middle [expr {($rail_y1 + $rail_y2) / 2}]
-    set via_half [half [expr {[rule via.1a] + 2 * [rule via.4a]}]]
+    set via_half [via_half]
     set strap_middle [expr {($vdd_x1 + $vdd_x2) / 2}]
     lappend shapes [list metal2 $vdd_x1 0 $vdd_x2 $height] \
         [list via1 [expr {$strap_middle - $via_half}] [expr {$rail_middle - $via_half}] \
@@ -602,7 +605,7 @@ proc ::rainlight::geometry::colbias {record {pixel ""}} {
     set ports {}
     lassign [dict get $rails vdd] rail_y1 rail_y2
     set rail_middle [expr {($rail_y1 + $rail_y2) / 2}]
-    set via_half [half [expr {[rule via.1a] + 2 * [rule via.4a]}]]
+    set via_half [via_half]
     for {set column 0} {$column < $columns} {incr column} {
         set x0 [expr {$reference + $column * $px}]
         set lowest [expr {$x0 + $x1}]

@@ -523,6 +523,9 @@ namespace eval ::rainlight::predict {
         d1 diode_pw2nd_05v5
     }
 
+    # M1's diffusions by its sizes
+    variable diffusions {}
+
     # The dc bench's grid: 50 pA x 10^(k/4), secants from k = 0 to 16, slope_mid over k = 6 to 10
     variable grid_base 50e-12
     variable grid_last 16
@@ -531,10 +534,17 @@ namespace eval ::rainlight::predict {
 }
 
 # M1's diffusions for one finger as the layout draws them (um2, um). Every finger has the same
-# PD side, half of an inner stripe, so the first finger stands for all.
+# PD side, half of an inner stripe, so the first finger stands for all. The root search asks
+# for them at every step, so they are kept by M1's sizes.
 proc ::rainlight::predict::m1_diffusions {record} {
-    set m1 [rainlight::geometry::m1 $record]
-    dict merge [dict create finger [rainlight::grid::um [dict get $m1 finger]]] [lindex [dict get $m1 fingers] 0]
+    variable diffusions
+    set sizes [dict get $record m1]
+    if {![dict exists $diffusions $sizes]} {
+        set m1 [rainlight::geometry::m1 $record]
+        dict set diffusions $sizes [dict merge [dict create finger [rainlight::grid::um [dict get $m1 finger]]] \
+            [lindex [dict get $m1 fingers] 0]]
+    }
+    dict get $diffusions $sizes
 }
 
 # Dark current (A) and junction conductance (S) on PD at the voltage pd: D1 from the diode
