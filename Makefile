@@ -19,14 +19,15 @@ JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
 all: tables netlists layout build/views/xschem/rl_tile.sym benches
 
-# Characterisation tables, one ngspice run each, side by side, merged into one SQLite store.
-# The native device's mismatch runs are the longest, so they are listed first.
+# Characterisation tables, one run each, side by side, merged into one SQLite store. The
+# mismatch runs are the longest, so they are listed first.
 TRANSISTORS := nfet_03v3_nvt nfet_01v8_lvt pfet_01v8_lvt nfet_01v8
 JUNCTIONS := diode_pw2nd_05v5
 SOURCES := nfet_01v8_lvt
 CORNER_NAMES := $(foreach process,tt ss ff sf fs,$(foreach temperature,m20 27 85,$(process)_$(temperature)))
 TABLES := $(foreach device,$(TRANSISTORS) $(JUNCTIONS),$(CORNER_NAMES:%=build/tables/$(device)/%.db))
-MISMATCH_TABLES := $(foreach device,$(TRANSISTORS),$(CORNER_NAMES:%=build/tables/$(device)/%.mismatch.db))
+# A mismatch run serves the three temperatures of its process
+MISMATCH_TABLES := $(foreach device,$(TRANSISTORS),$(foreach process,tt ss ff sf fs,build/tables/$(device)/$(process).mismatch.db))
 SOURCE_TABLES := $(foreach device,$(SOURCES),$(CORNER_NAMES:%=build/tables/$(device)/%.source.db))
 TABLE_SOURCES := bin/rainlight lib/rainlight/tables.tcl lib/rainlight/ngspice.tcl lib/rainlight/store.tcl \
     lib/rainlight/bins.tcl lib/rainlight/grid.tcl
@@ -38,12 +39,14 @@ table_arguments = $(patsubst %/,%,$(dir $(1))) $(subst _, ,$(subst _m,_-,$(notdi
 tables:
 	@$(MAKE) --no-print-directory -j$(JOBS) $(STORE)
 
+# The wall time of each run, summed by device and kind, goes to build/tables/profile.txt
 $(STORE): $(MISMATCH_TABLES) $(TABLES) $(SOURCE_TABLES)
 	bin/rainlight store > /dev/null
+	bin/rainlight profile > build/tables/profile.txt
 
 # The shorter stem wins, so mismatch and source tables take their own rules
 build/tables/%.mismatch.db: $(TABLE_SOURCES)
-	bin/rainlight mismatch $(call table_arguments,$*) > /dev/null
+	bin/rainlight mismatch $(subst /, ,$*) > /dev/null
 
 build/tables/%.source.db: $(TABLE_SOURCES)
 	bin/rainlight source $(call table_arguments,$*) > /dev/null
@@ -53,6 +56,11 @@ build/tables/%.db: $(TABLE_SOURCES)
 
 check-prediction: tables build/xschem/rl_pixel.spice
 	bin/rainlight check-prediction -j $(JOBS)
+
+# The shipped record's pixel rows alone, which the slope_factor fault runs
+.PHONY: check-prediction-pixel
+check-prediction-pixel: tables build/xschem/rl_pixel.spice
+	bin/rainlight check-prediction -j $(JOBS) --pixel
 
 # The pixel predictor against the direct dc sweep, timed side by side on one core; not a test
 .PHONY: bench-predict

@@ -297,4 +297,20 @@ test listed-pixel-1 {brief:sigma_falls is read as sigma_falls} -body {
     rainlight::check::read_listed $path
 } -result {sigma_falls flat pixel_sf_85.slope_dev off}
 
+test row-owner-1 {a row of another record is told from the shipped pixel's, at either supply} -body {
+    set names {short_m1 small_m2}
+    list [rainlight::check::row_owner short_m1_ff_85_1v08 $names] [rainlight::check::row_owner small_m2_sf_85 $names] \
+        [rainlight::check::row_owner pixel_tt_27 $names] [rainlight::check::row_owner short_m1_ss_m20 $names]
+} -result {short_m1 small_m2 {} short_m1}
+
+test row-owner-2 {a row without a corner, or of a record not given, has no owner} -body {
+    list [rainlight::check::row_owner short_m1 {short_m1}] [rainlight::check::row_owner wide_d1_ff_85 {short_m1}] \
+        [rainlight::check::row_owner short_m1_ff_85x {short_m1}]
+} -result {{} {} {}}
+
+test pixel-only-1 {the pixel rows alone cannot be asked for without a sizing record} -body {
+    set path [cases_file pending "brief:sizer   not built"]
+    rainlight::check::main [file join $root tests cases untabulated.tcl] [file join $work pixel-only] $path 1 "" "" {} 1
+} -returnCodes error -result {only the pixel rows were asked for, and no sizing record was given}
+
 cleanupTests

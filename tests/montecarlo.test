@@ -218,10 +218,10 @@ test deck-3 {every photocurrent is a copy of the master} -body {
 test deck-4 {the seed, the mismatch section, the corner and the supply} -body {
     set deck [rainlight::montecarlo::deck $record ss 85 7001 1.08]
     list [regexp -line {^\.option seed=7001$} $deck] \
-        [regexp -line "^\\.lib [rainlight::ngspice::library] ss_mm$" $deck] \
+        [regexp -line "^\\* section ss_mm of [rainlight::ngspice::library]$" $deck] \
         [regexp -line {^\.temp 85$} $deck] [regexp -line {^Vdd vdd 0 1.08$} $deck] \
-        [regexp -line {^\.include rl_pixel.spice$} $deck]
-} -result {1 1 1 1 1}
+        [regexp -line {^\.include rl_pixel.spice$} $deck] [regexp -line {^\.param MC_MM_SWITCH=1$} $deck]
+} -result {1 1 1 1 1 1}
 
 test deck-5 {no column capacitance} -body {
     deck_lines {^[Cc]}

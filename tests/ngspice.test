@@ -124,4 +124,132 @@ test raw-4 {a missing raw file is refused} -body {
     rainlight::ngspice::read_raw [file join $runs raw none.raw]
 } -returnCodes error -match glob -result "*raw: ngspice wrote no none.raw"
 
+# The library section written out in the deck
+
+set library [file join $cases library test.lib]
+
+test section-1 {a section's parameters and includes, each include made absolute} -body {
+    rainlight::ngspice::section $library one
+} -result ".param a=1\n.param b=2\n.include \"[file join $cases library sub one.spice]\"\n"
+
+test section-2 {comments are dropped and a quoted .inc is read as an include} -body {
+    rainlight::ngspice::section $library two
+} -result ".include \"[file join $cases library sub two.spice]\"\n"
+
+test section-3 {a section that is not there is refused} -body {
+    rainlight::ngspice::section $library nokit
+} -returnCodes error -result "$library: no section nokit"
+
+test section-4 {an element inside a section is refused, naming the line} -body {
+    rainlight::ngspice::section $library element
+} -returnCodes error -result "$library line 16: section element holds 'r1 a 0 1k', which is not a comment, .param or .include"
+
+test section-5 {a section without its .endl, or ended under another name, is refused} -body {
+    list [catch {rainlight::ngspice::section $library unended} message] $message \
+        [catch {rainlight::ngspice::section $library mislabelled} message] $message
+} -result [list 1 "$library: section unended has no .endl" 1 "$library line 25: section mislabelled ends with '.endl other'"]
+
+test section-6 {an include that is not there is refused} -body {
+    rainlight::ngspice::section $library missing
+} -returnCodes error -result "$library line 20: [file join $cases library sub none.spice] not found"
+
+test section-7 {a missing library is refused} -body {
+    rainlight::ngspice::section [file join $cases library nokit.lib] tt
+} -returnCodes error -result "[file join $cases library nokit.lib]: model library not found"
+
+# The kit's section written out against `.lib`: a native device at tt, and two instances
+# under tt_mm with one seed, whose drawn thresholds must come out the same to the last digit
+proc kit_pair {name section body} {
+    global runs
+    set kit [rainlight::ngspice::library]
+    set results {}
+    foreach way {lib lines} {
+        if {$way eq "lib"} {
+            set head ".lib $kit $section\n"
+        } else {
+            set head [rainlight::ngspice::section $kit $section]
+        }
+        set deck "* section against .lib\n$head.temp 27\n.option seed=4242\n$body"
+        lappend results [rainlight::ngspice::run [file join $runs $name-$way] $deck {current}]
+    }
+    return $results
+}
+
+test section-8 {the kit's section gives what ngspice's .lib gives, digit for digit} -body {
+    lassign [kit_pair section-tt tt "vd d 0 0.6\nvg g 0 0.3\nx1 d g 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5\n.control\nop\necho \"current = \$&i(vd)\"\n.endc\n.end\n"] lib lines
+    list [expr {$lib eq $lines}] [expr {abs([dict get $lib current]) > 1e-9}]
+} -result {1 1}
+
+test section-9 {under the mismatch section one seed draws the same thresholds both ways} -body {
+    set body "vd d 0 0.6\nvg g 0 0.3\nx1 d g 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5\nx2 d g 0 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5\n"
+    append body ".control\nop\necho \"current = \$&i(vd)\"\necho \"one = \$&@m.x1.msky130_fd_pr__nfet_03v3_nvt\[vth\]\"\n"
+    append body "echo \"two = \$&@m.x2.msky130_fd_pr__nfet_03v3_nvt\[vth\]\"\n.endc\n.end\n"
+    lassign [kit_pair section-mm tt_mm $body] lib lines
+    set one [rainlight::ngspice::check [file join $runs section-mm-lines] 0 {one two}]
+    list [expr {$lib eq $lines}] [expr {[dict get $one one] != [dict get $one two]}] \
+        [expr {[rainlight::ngspice::check [file join $runs section-mm-lib] 0 {one two}] eq $one}]
+} -result {1 1 1}
+
+# Binary raw files: a dc sweep of 1 kohm written twice by ngspice, in binary with appendwrite
+# and in text, so the reader is held to ngspice's own numbers and to Ohm's law
+
+test binary-1 {two binary plots of a sweep read as ngspice wrote them in text, and as I = V / R} -body {
+    set folder [file join $runs binary-good]
+    set deck "* binary raw\nv1 a 0 0\nr1 a 0 1k\n.control\nset filetype=binary\nset appendwrite\n"
+    append deck "dc v1 0 1 0.25\nwrite sweep.raw\ndestroy all\ndc v1 0 2 0.5\nwrite sweep.raw\n"
+    append deck "set filetype=ascii\nwrite text.raw\necho \"done = 1\"\n.endc\n.end\n"
+    rainlight::ngspice::run $folder $deck {done}
+    set plots [rainlight::ngspice::read_binary [file join $folder sweep.raw]]
+    set text [rainlight::ngspice::read_raw [file join $folder text.raw]]
+    set second [lindex $plots 1]
+    set names [dict get $second names]
+    set current [lsearch -exact $names i(v1)]
+    set sweep [lsearch -exact $names v(v-sweep)]
+    set columns [llength $names]
+    set amps {}
+    set volts {}
+    for {set point 0} {$point < [dict get $second points]} {incr point} {
+        lappend volts [lindex [dict get $second values] [expr {$point * $columns + $sweep}]]
+        lappend amps [lindex [dict get $second values] [expr {$point * $columns + $current}]]
+    }
+    list [llength $plots] [dict get [lindex $plots 0] points] $volts \
+        [lmap volt $volts amp $amps {expr {abs($amp + $volt / 1000.0) < 1e-12}}] \
+        [expr {[lmap value [dict get $text i(v1)] {expr {double($value)}}] eq $amps}]
+} -result {2 5 {0.0 0.5 1.0 1.5 2.0} {1 1 1 1 1} 1}
+
+proc binary_file {name text} {
+    global runs
+    file mkdir $runs
+    set path [file join $runs $name.raw]
+    set channel [open $path wb]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set binary_head "Title: t\nFlags: real\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\ti(v1)\tcurrent\n"
+
+test binary-2 {a plot without its Binary section, one that is not real and one cut short are refused} -body {
+    set results {}
+    set path [binary_file no-data $binary_head]
+    lappend results [catch {rainlight::ngspice::read_binary $path} message] [string match "*no-data.raw: plot 1 has no Binary section" $message]
+    set path [binary_file complex "[string map {real complex} $binary_head]Binary:\n[binary format q4 {1 2 3 4}]"]
+    lappend results [catch {rainlight::ngspice::read_binary $path} message] [string match "*complex.raw: plot 1 is not real" $message]
+    set path [binary_file cut "${binary_head}Binary:\n[binary format q2 {1 2}]${binary_head}Binary:\n[binary format q 1]"]
+    lappend results [catch {rainlight::ngspice::read_binary $path} message] [string match "*cut.raw: plot 2 is cut short" $message]
+} -result {1 1 1 1 1 1}
+
+test binary-3 {a variable count that disagrees with the list, and a missing or empty file, are refused} -body {
+    set results {}
+    set path [binary_file count "[string map {{Variables: 2} {Variables: 3}} $binary_head]Binary:\n[binary format q3 {1 2 3}]"]
+    lappend results [catch {rainlight::ngspice::read_binary $path} message] [string match "*count.raw: plot 1: 2 variables listed, not 3" $message]
+    lappend results [catch {rainlight::ngspice::read_binary [file join $runs nothing.raw]} message] [string match "*: ngspice wrote no nothing.raw" $message]
+    set path [binary_file empty ""]
+    lappend results [catch {rainlight::ngspice::read_binary $path} message] [string match "*empty.raw: no plot" $message]
+} -result {1 1 1 1 1 1}
+
+test binary-4 {a plot's vectors come apart by name, point after point} -body {
+    rainlight::ngspice::plot_vectors [dict create names {v(a) i(b)} points 3 values {1 10 2 20 3 30}]
+} -result {v(a) {1 2 3} i(b) {10 20 30}}
+
 cleanupTests

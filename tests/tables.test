@@ -92,31 +92,75 @@ test store-12 {a store that is not there is refused} -body {
     rainlight::store::open [file join $work nowhere tables.db]
 } -returnCodes error -match glob -result "*nowhere/tables.db: table store not found (make tables builds it)"
 
-# Sweep conversion: one ngspice data line a VGS point, the scale and then ID, gm, gmbs and gds
-# of each size. Hand values for the first size (W 4, L 0.5): ID 2 nA, gm 50 nS, gmbs 10 nS,
-# gds 2 nS give ID/(W/L) 0.25 nA, gm/ID 25, gms/ID 31, gmb/ID 5 and gds/ID 1 per volt.
-proc fake_sweep {folder {change {}}} {
+# Sweep conversion: one plot of a binary raw file a sweep, its VGS points each holding the scale
+# and the gds, gm, gmbs and ID of each size, in ngspice's order. Hand values for the first
+# size (W 4, L 0.5): ID 2 nA, gm 50 nS, gmbs 10 nS, gds 2 nS give ID/(W/L) 0.25 nA, gm/ID 25,
+# gms/ID 31, gmb/ID 5 and gds/ID 1 per volt.
+proc fake_plots {} {
     set sizes [rainlight::tables::sizes nfet_01v8]
-    set lines {}
+    set names {v(v-sweep)}
+    set index 0
+    foreach {w l} $sizes {
+        foreach quantity {gds gm gmbs} {
+            lappend names [rainlight::tables::vector x$index nfet_01v8 $quantity]
+        }
+        lappend names i([rainlight::tables::vector x$index nfet_01v8 id])
+        incr index
+    }
+    set vgs [rainlight::tables::vgs_axis nfet_01v8]
+    set plots {}
     foreach vsb [rainlight::tables::vsb_axis] {
         foreach vds [rainlight::tables::vds_axis nfet_01v8] {
-            foreach vgs [rainlight::tables::vgs_axis nfet_01v8] {
-                set line [list $vgs]
+            set values {}
+            foreach gate $vgs {
+                lappend values $gate
                 foreach {w l} $sizes {
-                    lappend line 2e-9 5e-8 1e-8 2e-9
+                    lappend values 2e-9 5e-8 1e-8 2e-9
                 }
-                lappend lines $line
             }
+            lappend plots [dict create names $names points [llength $vgs] values $values]
         }
     }
+    return $plots
+}
+
+# Plots as ngspice writes them with filetype binary and appendwrite
+proc write_raw {path plots {tail ""}} {
+    set channel [open $path wb]
+    foreach plot $plots {
+        set head "Title: * fake sweep\nDate: today\nPlotname: DC transfer characteristic\nFlags: real\n"
+        append head "No. Variables: [llength [dict get $plot names]]\nNo. Points: [dict get $plot points]\nVariables:\n"
+        set index 0
+        foreach name [dict get $plot names] {
+            append head "\t$index\t$name\tvoltage\n"
+            incr index
+        }
+        append head "Binary:\n"
+        puts -nonewline $channel [encoding convertto ascii $head]
+        set data ""
+        foreach value [dict get $plot values] {
+            if {$value eq "nan"} {
+                append data [binary format w 0x7FF8000000000000]
+            } elseif {$value eq "inf"} {
+                append data [binary format w 0x7FF0000000000000]
+            } else {
+                append data [binary format q $value]
+            }
+        }
+        puts -nonewline $channel $data
+    }
+    puts -nonewline $channel $tail
+    close $channel
+}
+
+proc fake_sweep {folder {change {}}} {
+    set plots [fake_plots]
     if {$change ne ""} {
-        set lines [{*}$change $lines]
+        set plots [{*}$change $plots]
     }
     file delete -force $folder
     file mkdir $folder
-    set channel [open [file join $folder sweep.txt] w]
-    puts $channel [join $lines \n]
-    close $channel
+    write_raw [file join $folder sweep.raw] $plots
     return $folder
 }
 
@@ -128,7 +172,15 @@ proc sweep_nodes {name change} {
     return $path
 }
 
-test sweep-1 {a sweep line becomes a node of ratios, checked by hand} -body {
+# Sets value `index` of plot `plot`
+proc set_value {plot index value plots} {
+    set values [dict get [lindex $plots $plot] values]
+    lset values $index $value
+    lset plots $plot [dict replace [lindex $plots $plot] values $values]
+    return $plots
+}
+
+test sweep-1 {a sweep point becomes a node of ratios, checked by hand} -body {
     set path [sweep_nodes sweep-good {}]
     sqlite3 nodes $path
     set count [nodes onecolumn {SELECT count(*) FROM nodes}]
@@ -138,24 +190,48 @@ test sweep-1 {a sweep line becomes a node of ratios, checked by hand} -body {
         [lmap name {id_wl gm_id gms_id gmb_id gds_id} {format %.6g [lindex [dict get $node $name] 0]}]
 } -result [list [expr {7 * 21 * 5}] 61 {2.5e-10 25 31 5 1}]
 
-test sweep-2 {a sweep with a point missing is refused} -body {
-    sweep_nodes sweep-short {apply {{lines} {lrange $lines 0 end-1}}}
-} -returnCodes error -match glob -result "*sweep-short: sweep.txt holds 8966 points, not 8967"
+test sweep-2 {a run with a sweep missing is refused} -body {
+    sweep_nodes sweep-short {apply {{plots} {lrange $plots 0 end-1}}}
+} -returnCodes error -match glob -result "*sweep-short/sweep.raw: 146 sweeps, not 147"
 
 test sweep-3 {a sweep out of VGS order is refused} -body {
-    sweep_nodes sweep-order {apply {{lines} {lset lines 1 0 -0.3; return $lines}}}
-} -returnCodes error -match glob -result "*sweep-order: sweep.txt line 2 is at VGS -0.3, not -0.275"
+    sweep_nodes sweep-order {apply {{plots} {set_value 0 21 -0.3 $plots}}}
+} -returnCodes error -match glob -result "*sweep-order/sweep.raw: sweep 1 is at VGS -0.3, not -0.275"
 
-test sweep-4 {a sweep value that is not a number is refused} -body {
-    sweep_nodes sweep-nan {apply {{lines} {lset lines 5 3 nan; return $lines}}}
-} -returnCodes error -match glob -result "*sweep-nan: sweep.txt line 6 holds 'nan'"
+test sweep-4 {a sweep value that is not finite is refused} -body {
+    sweep_nodes sweep-nan {apply {{plots} {set_value 5 3 nan $plots}}}
+} -returnCodes error -match glob -result "*sweep-nan/sweep.raw: sweep 6 (VSB 0, VDS 0.10) holds a value that is not finite"
 
-test sweep-5 {a sweep line with a value missing is refused} -body {
-    sweep_nodes sweep-cut {apply {{lines} {lset lines 7 [lrange [lindex $lines 7] 0 end-1]; return $lines}}}
-} -returnCodes error -match glob -result "*sweep-cut: sweep.txt line 8 has 20 values, not 21"
+test sweep-9 {an infinite value, late in a sweep, is refused} -body {
+    sweep_nodes sweep-inf {apply {{plots} {set_value 7 [expr {21 * 60 + 18}] inf $plots}}}
+} -returnCodes error -match glob -result "*sweep-inf/sweep.raw: sweep 8 (VSB 0, VDS 0.12) holds a value that is not finite"
+
+test sweep-5 {a raw file cut short is refused} -body {
+    set folder [fake_sweep [file join $work sweep-cut]]
+    set path [file join $folder sweep.raw]
+    set size [file size $path]
+    set channel [open $path r+]
+    chan truncate $channel [expr {$size - 8}]
+    close $channel
+    rainlight::store::fragment [file join $folder nodes.db] [list ::rainlight::tables::table_nodes nfet_01v8 $folder tt 27]
+} -returnCodes error -match glob -result "*sweep-cut/sweep.raw: plot 147 is cut short"
+
+test sweep-7 {a sweep without one instance's gm is refused, naming the vector and the one in its place} -body {
+    sweep_nodes sweep-vector {apply {{plots} {
+        lmap plot $plots {dict replace $plot names [lreplace [dict get $plot names] 6 6 @m.x1.other\[gm\]]}
+    }}}
+} -returnCodes error -match glob -result "*sweep-vector/sweep.raw: sweep 1 holds '@m.x1.other\\\[gm\\\]' where the deck's order has '@m.x1.msky130_fd_pr__nfet_01v8\\\[gm\\\]'"
+
+test sweep-8 {a sweep with fewer points than VGS has is refused} -body {
+    sweep_nodes sweep-points {apply {{plots} {
+        set plot [lindex $plots 3]
+        lset plots 3 [dict replace $plot points 60 values [lrange [dict get $plot values] 0 end-21]]
+        return $plots
+    }}}
+} -returnCodes error -match glob -result "*sweep-points/sweep.raw: sweep 4 has 60 points, not 61"
 
 test sweep-6 {a fragment that fails leaves no file behind} -body {
-    catch {sweep_nodes sweep-gone {apply {{lines} {lrange $lines 0 end-1}}}}
+    catch {sweep_nodes sweep-gone {apply {{plots} {lrange $plots 0 end-1}}}}
     list [file exists [file join $work sweep-gone nodes.db]] [file exists [file join $work sweep-gone nodes.db.new]]
 } -result {0 0}
 
@@ -265,5 +341,141 @@ test corner-3 {a temperature without tables is refused} -body {
 test device-1 {an unknown transistor is refused} -body {
     rainlight::tables::device nokit_fet
 } -returnCodes error -match glob -result "unknown transistor 'nokit_fet'*"
+
+# The profile of the table runs
+
+# Writes a line for every run of the store, each of `seconds`, started one after another, with
+# the wall times given for some runs as {device kind where seconds}
+proc profile_folder {name seconds {special {}}} {
+    set folder [file join $::work profile-$name]
+    file delete -force $folder
+    set start 1000000
+    foreach run [rainlight::tables::runs] {
+        lassign $run device kind where
+        set wall $seconds
+        foreach entry $special {
+            if {[lrange $entry 0 2] eq $run} {
+                set wall [lindex $entry 3]
+            }
+        }
+        set path [rainlight::tables::profile_path $folder $device $where $kind]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts $channel "$device $kind $where $start [expr {$start + int(1000 * $wall)}]"
+        close $channel
+        incr start 500
+    }
+    return $folder
+}
+
+test profile-1 {the runs are summed by device and kind, with the longest run and the span} -body {
+    set text [rainlight::tables::profile [profile_folder sums 2]]
+    list [llength [rainlight::tables::runs]] \
+        [regexp -line {^nfet_03v3_nvt\s+mismatch\s+5\s+10\.0\s+2\.0\s+tt$} $text] \
+        [regexp -line {^nfet_01v8_lvt\s+source\s+15\s+30\.0\s+2\.0\s+tt_m20$} $text] \
+        [regexp -line {^every run: 220\.0 s; first start to last end: 56\.5 s$} $text]
+} -result {110 1 1 1}
+
+test profile-2 {the longest run is found whichever of two comes first, and the largest sum leads} -body {
+    set first [rainlight::tables::profile [profile_folder first 1 {{nfet_01v8 dc ss_27 9.5} {nfet_01v8 dc ff_85 9.4}}]]
+    set second [rainlight::tables::profile [profile_folder second 1 {{nfet_01v8 dc ss_27 9.4} {nfet_01v8 dc ff_85 9.5}}]]
+    list [lindex [split $first \n] 1] [lindex [split $second \n] 1]
+} -result {{nfet_01v8          dc           15       31.9        9.5  ss_27} {nfet_01v8          dc           15       31.9        9.5  ff_85}}
+
+test profile-3 {a run without its line stops the profile and is named} -body {
+    set folder [profile_folder missing 1]
+    file delete [rainlight::tables::profile_path $folder pfet_01v8_lvt fs mismatch]
+    rainlight::tables::profile $folder
+} -returnCodes error -match glob -result {*profile/pfet_01v8_lvt/fs.mismatch: no wall time of the mismatch run of pfet_01v8_lvt at fs (make tables writes it)}
+
+test profile-4 {a garbled line, a line of another run and an end before the start are refused} -body {
+    set results {}
+    foreach text {"nfet_01v8 dc tt_27 1000 x" "nfet_01v8 dc tt_85 1000 2000" "nfet_01v8 dc tt_27 2000 1000" ""} {
+        set folder [profile_folder garbled 1]
+        set channel [open [rainlight::tables::profile_path $folder nfet_01v8 tt_27 dc] w]
+        puts $channel $text
+        close $channel
+        lappend results [catch {rainlight::tables::profile $folder} message] \
+            [string match "*tt_27.dc: '$text' is not a line of 'nfet_01v8 dc tt_27 START_MS END_MS'" $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test profile-5 {timed writes the line that the profile reads, and returns the script's result} -body {
+    set folder [file join $work profile-timed]
+    file delete -force $folder
+    set result [rainlight::tables::timed $folder mismatch nfet_01v8 ss {expr {6 * 7}}]
+    set channel [open [rainlight::tables::profile_path $folder nfet_01v8 ss mismatch]]
+    set line [string trim [read $channel]]
+    close $channel
+    list $result [regexp {^nfet_01v8 mismatch ss ([0-9]+) ([0-9]+)$} $line -> start end] [expr {$end >= $start}]
+} -result {42 1 1}
+
+test profile-6 {a run that fails writes no line} -body {
+    set folder [file join $work profile-failed]
+    file delete -force $folder
+    list [catch {rainlight::tables::timed $folder dc nfet_01v8 tt_27 {error "no run"}} message] $message \
+        [file exists [rainlight::tables::profile_path $folder nfet_01v8 tt_27 dc]]
+} -result {1 {no run} 0}
+
+test seed-1 {every deck of every device, process and share has a seed of its own} -body {
+    set seeds {}
+    foreach device [rainlight::tables::devices] {
+        foreach process $rainlight::tables::processes {
+            foreach share {0 1 39 999} {
+                lappend seeds [rainlight::tables::seed $device $process $share]
+            }
+        }
+    }
+    list [llength $seeds] [llength [lsort -unique $seeds]] [rainlight::tables::seed nfet_01v8_lvt ss 2]
+} -result {100 100 101002}
+
+test seed-2 {a share of 1000 or more, below 0 or not whole is refused} -body {
+    set results {}
+    foreach share {1000 -1 1.5} {
+        lappend results [catch {rainlight::tables::seed nfet_01v8 tt $share} message] $message
+    }
+    set results
+} -result {1 {mismatch deck share '1000' of nfet_01v8 is not a whole number from 0 to 999} 1 {mismatch deck share '-1' of nfet_01v8 is not a whole number from 0 to 999} 1 {mismatch deck share '1.5' of nfet_01v8 is not a whole number from 0 to 999}}
+
+test seed-3 {every device's sizes fit in 1000 decks} -body {
+    set largest 0
+    foreach device [dict keys $rainlight::tables::devices] {
+        set largest [expr {max($largest, [llength [rainlight::tables::sizes $device mismatch]] / 2)}]
+    }
+    expr {$largest <= 1000}
+} -result 1
+
+test mismatch-deck-1 {a deck runs every condition at the three temperatures, each into its own raw file} -body {
+    set deck [rainlight::tables::mismatch_deck nfet_03v3_nvt tt 100100 {1 0.5 2 0.9} \
+        [rainlight::tables::mismatch_conditions nfet_03v3_nvt]]
+    list [regexp -all -line {^option temp=(-20|27|85)$} $deck] [regexp -all -line {^op$} $deck] \
+        [regexp -line {^write mismatch_2_7\.raw$} $deck] [regexp -line {^\.temp -20$} $deck] \
+        [regexp -line {^\.option seed=100100$} $deck] [regexp -all -line {^x\S+ .* sky130_fd_pr__nfet_03v3_nvt } $deck]
+} -result {3 24 1 1 1 400}
+
+test mismatch-deck-2 {the deck saves the source and every gate, and writes binary raw files} -body {
+    set deck [rainlight::tables::mismatch_deck nfet_01v8 ss 100100 {4 1 4 2} \
+        [rainlight::tables::mismatch_conditions nfet_01v8]]
+    set saved {}
+    foreach {line names} [regexp -all -inline -line {^\.save (.*)$} $deck] {
+        lappend saved {*}$names
+    }
+    list [llength $saved] [lindex $saved 0] [lindex $saved end] [llength [lsort -unique $saved]] \
+        [regexp -line {^set filetype=binary$} $deck]
+} -result {401 v(s) v(gg1_199) 401 1}
+
+test gates-1 {a gate voltage that is missing or not finite is refused} -body {
+    set raw {}
+    for {set i 0} {$i < 200} {incr i} {
+        dict set raw v(gg0_$i) [list [expr {0.5 + $i * 1e-4}]]
+    }
+    set results [list [llength [rainlight::tables::gate_voltages $raw g0 here]]]
+    foreach value {nan Inf x} {
+        set bad [dict replace $raw v(gg0_7) [list $value]]
+        lappend results [catch {rainlight::tables::gate_voltages $bad g0 here} message] $message
+    }
+    lappend results [catch {rainlight::tables::gate_voltages [dict remove $raw v(gg0_3)] g0 here} message] $message
+} -result {200 1 {here: gate voltage v(gg0_7) is 'nan', not a finite number} 1 {here: gate voltage v(gg0_7) is 'Inf', not a finite number} 1 {here: gate voltage v(gg0_7) is 'x', not a finite number} 1 {here: no gate voltage v(gg0_3)}}
 
 cleanupTests

@@ -518,11 +518,25 @@ proc ::rainlight::check::case_verdict {case figure predicted measured listed} {
     list $error [format "%+.1f %%" [expr {100 * $error}]] $result
 }
 
-proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist ""} {records {}}} {
+# The record of a pixel row named RECORD_CORNER (tt_27, ss_m20, ff_85_1v08), among the names
+# given, or "" where it is none of theirs
+proc ::rainlight::check::row_owner {row names} {
+    if {![regexp {^(.+)_[a-z]+_m?[0-9]+(_[0-9]+v[0-9]+)?$} $row -> owner] || $owner ni $names} {
+        return ""
+    }
+    return $owner
+}
+
+# With pixel_only set, only the shipped record's pixel rows run: the cases and the other records
+# are read and the pending rows are checked against them, but none of them is simulated.
+proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist ""} {records {}} {pixel_only 0}} {
     variable limits
     variable seed_base
     set cases [read_cases $path]
     set listed [read_listed $pending]
+    if {$pixel_only && $sizing eq ""} {
+        error "only the pixel rows were asked for, and no sizing record was given"
+    }
     dict for {item reason} $listed {
         lassign [split $item .] name figure
         if {$item eq "sigma_falls"} {
@@ -538,6 +552,16 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
     }
     if {$parallel eq ""} {
         set parallel [expr {[catch {exec nproc} count] ? 1 : $count}]
+    }
+    set others {}
+    foreach other $records {
+        dict set others [file rootname [file tail $other]] [rainlight::sizing::read $other]
+    }
+    set checked_cases $cases
+    if {$pixel_only} {
+        set cases {}
+        set unchecked [dict keys $others]
+        set others {}
     }
 
     # Predictions first, so that a case or record off the tables stops before any run
@@ -563,10 +587,6 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
             error "case $name: $result"
         }
         dict set predictions $name $result
-    }
-    set others {}
-    foreach other $records {
-        dict set others [file rootname [file tail $other]] [rainlight::sizing::read $other]
     }
 
     # The seed follows the case's place in the file
@@ -649,9 +669,14 @@ proc ::rainlight::check::main {path runs pending parallel {sizing ""} {netlist "
             }
         }
         foreach item [dict keys $listed] {
-            if {$item ne "sigma_falls" && ![dict exists $cases [lindex [split $item .] 0]] && $item ni $names} {
-                error "$pending: brief:prediction:$item names no pixel row"
+            set row [lindex [split $item .] 0]
+            if {$item eq "sigma_falls" || [dict exists $checked_cases $row] || $item in $names} {
+                continue
             }
+            if {$pixel_only && [row_owner $row $unchecked] ne ""} {
+                continue
+            }
+            error "$pending: brief:prediction:$item names no pixel row"
         }
 
         # The trend of the simulated sigma over the three photocurrents

@@ -1,13 +1,16 @@
 # ngspice runs: one folder, one thread and a fixed seed each, every input written beforehand
 
 namespace eval ::rainlight::ngspice {
-    namespace export library prepare check run run_all read_raw number?
+    namespace export library section prepare check run run_all read_raw read_binary plot_vectors number?
 
     # A cluster user sets NGSPICE="srun -n1 ngspice"; every run is one process in its own folder.
     variable program ngspice
     if {[info exists ::env(NGSPICE)] && [string trim $::env(NGSPICE)] ne ""} {
         set program $::env(NGSPICE)
     }
+
+    # Sections of the library already read, by path and name
+    variable sections {}
 
     # Lines that void a run, matched without regard to case. A singular matrix on the way to an
     # operating point is only a warning: ngspice goes on to gmin stepping, and if that fails too
@@ -34,6 +37,80 @@ proc ::rainlight::ngspice::library {} {
         error "PDK_ROOT: no model library at $path"
     }
     return $path
+}
+
+# The lines of one section of a model library (`.lib PATH NAME` to `.endl NAME`), with every
+# include's path made absolute from the library's folder, so that a deck can hold the section
+# itself. ngspice reads every section of the library and all their includes for one `.lib`
+# line (about 8 s for the kit's 19 corners), and a section's own lines take under a second. A
+# section holds only comments, .param lines and includes; anything else, a section that is not
+# there or one that does not end stops the reader, naming the library and the line.
+proc ::rainlight::ngspice::section {path name} {
+    variable sections
+    if {[dict exists $sections $path $name]} {
+        return [dict get $sections $path $name]
+    }
+    if {![file readable $path]} {
+        error "$path: model library not found"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set folder [file dirname [file normalize $path]]
+
+    set inside 0
+    set ended 0
+    set text ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $words 0]]
+        if {!$inside} {
+            if {$keyword eq ".lib" && [llength $words] == 2 && [lindex $words 1] eq $name} {
+                set inside 1
+            }
+            continue
+        }
+        if {$keyword eq ".endl"} {
+            if {[llength $words] > 2 || ([llength $words] == 2 && [lindex $words 1] ne $name)} {
+                error "$path line $number: section $name ends with '[string trim $line]'"
+            }
+            set ended 1
+            break
+        }
+        if {[llength $words] == 0 || [string index $keyword 0] eq "*"} {
+            continue
+        }
+        switch -- $keyword {
+            .param {
+                append text [string trim $line] \n
+            }
+            .include - .inc {
+                if {[llength $words] != 2} {
+                    error "$path line $number: '[string trim $line]' is not an include of one file"
+                }
+                set file [string trim [lindex $words 1] {"'}]
+                set absolute [file join $folder $file]
+                if {![file readable $absolute]} {
+                    error "$path line $number: $absolute not found"
+                }
+                append text ".include \"$absolute\"\n"
+            }
+            default {
+                error "$path line $number: section $name holds '[string trim $line]', which is not\
+                    a comment, .param or .include"
+            }
+        }
+    }
+    if {!$inside} {
+        error "$path: no section $name"
+    }
+    if {!$ended} {
+        error "$path: section $name has no .endl"
+    }
+    dict set sections $path $name $text
+    return $text
 }
 
 # A decimal number that is finite: ngspice prints nan, inf and -nan where a figure is lost
@@ -145,6 +222,23 @@ proc ::rainlight::ngspice::check {folder code expected} {
     return $results
 }
 
+# The vector names of a raw file's Variables section (its heading line first), which must be
+# `count` lines of index, name and type; `where` names the file or plot in an error
+proc ::rainlight::ngspice::variable_names {section count where} {
+    set names {}
+    foreach line [lrange [split $section \n] 1 end] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] < 3 || ![string is integer -strict [lindex $line 0]]} {
+            error "$where: garbled variable line '$line'"
+        }
+        lappend names [lindex $line 1]
+    }
+    if {[llength $names] != $count} {
+        error "$where: [llength $names] variables listed, not $count"
+    }
+    return $names
+}
+
 # An ASCII raw file (`set filetype=ascii`, `write`) as a dict of vector name to its values
 proc ::rainlight::ngspice::read_raw {path} {
     if {![file readable $path]} {
@@ -163,17 +257,7 @@ proc ::rainlight::ngspice::read_raw {path} {
     if {$start < 0 || $values < $start} {
         error "$path: no Variables or Values section"
     }
-    set names {}
-    foreach line [lrange [split [string range $text $start+1 $values-1] \n] 1 end] {
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] < 3 || ![string is integer -strict [lindex $line 0]]} {
-            error "$path: garbled variable line '$line'"
-        }
-        lappend names [lindex $line 1]
-    }
-    if {[llength $names] != $count} {
-        error "$path: [llength $names] variables listed, not $count"
-    }
+    set names [variable_names [string range $text $start+1 $values-1] $count $path]
     set tokens [string range $text $values+8 end]
     if {[llength $tokens] != $points * ($count + 1)} {
         error "$path: [llength $tokens] values, not $points points of $count variables"
@@ -193,6 +277,91 @@ proc ::rainlight::ngspice::read_raw {path} {
             dict lappend result $name $value
             incr position
         }
+    }
+    return $result
+}
+
+# A binary raw file of real plots (`set filetype=binary`, `write`, with appendwrite one plot
+# after another) as a list of plots, each a dict of names (the vectors in file order), points
+# and values (point after point, every vector of a point in turn, as doubles). Given a command
+# prefix, each plot is handed to it as it is read (its number from 1, then the dict) and none
+# is kept, so that a large file never stands in memory as numbers all at once.
+proc ::rainlight::ngspice::read_binary {path {each ""}} {
+    if {![file readable $path]} {
+        error "[file dirname $path]: ngspice wrote no [file tail $path]"
+    }
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+
+    set plots {}
+    set number 0
+    set position 0
+    set length [string length $data]
+    while {$position < $length} {
+        incr number
+        # The header is text; only a window of the bytes is searched, widened until it holds
+        # the marker, so that the file itself stays bytes
+        set span 65536
+        while 1 {
+            set window [string range $data $position [expr {$position + $span - 1}]]
+            set marker [string first "Binary:\n" $window]
+            if {$marker >= 0 || $position + $span >= $length} {
+                break
+            }
+            set span [expr {$span * 16}]
+        }
+        if {$marker < 0} {
+            error "$path: plot $number has no Binary section"
+        }
+        set head [string range $window 0 [expr {$marker - 1}]]
+        if {![regexp -line {^No\. Variables:\s*(\d+)\s*$} $head -> count]
+                || ![regexp -line {^No\. Points:\s*(\d+)\s*$} $head -> points]} {
+            error "$path: plot $number has no variable or point count"
+        }
+        if {![regexp -line {^Flags:\s*real\s*$} $head]} {
+            error "$path: plot $number is not real"
+        }
+        set start [string first "\nVariables:" $head]
+        if {$start < 0} {
+            error "$path: plot $number has no Variables section"
+        }
+        set names [variable_names [string range $head $start+1 end] $count "$path: plot $number"]
+        set first [expr {$position + $marker + 8}]
+        set size [expr {$count * $points}]
+        if {$first + 8 * $size > $length} {
+            error "$path: plot $number is cut short"
+        }
+        binary scan $data @${first}q$size values
+        set plot [dict create names $names points $points values $values]
+        unset values
+        if {$each eq ""} {
+            lappend plots $plot
+        } else {
+            {*}$each $number $plot
+        }
+        set position [expr {$first + 8 * $size}]
+    }
+    if {!$number} {
+        error "$path: no plot"
+    }
+    return $plots
+}
+
+# The vectors of one plot of read_binary as a dict of name to its values, as read_raw gives them
+proc ::rainlight::ngspice::plot_vectors {plot} {
+    set names [dict get $plot names]
+    set count [llength $names]
+    set values [dict get $plot values]
+    set result {}
+    set column 0
+    foreach name $names {
+        set vector {}
+        for {set index $column} {$index < [llength $values]} {incr index $count} {
+            lappend vector [lindex $values $index]
+        }
+        dict set result $name $vector
+        incr column
     }
     return $result
 }

@@ -6,7 +6,7 @@ package require rainlight::bins
 package require rainlight::store
 
 namespace eval ::rainlight::tables {
-    namespace export devices corner_name table_path characterise mismatch junction source store
+    namespace export devices corner_name table_path characterise mismatch junction source store timed profile
 
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -21,14 +21,16 @@ namespace eval ::rainlight::tables {
     # when it is wide, hence its low VDS points.
     variable devices {
         nfet_01v8_lvt {polarity n widths {1 3 5 7 40} lengths {0.15 0.25 0.35 0.5 0.7 1 2 4}
-                       mismatch_widths {1 5 40} mismatch_densities {1e-13 1e-12 1e-9 1e-6 1e-5}
+                       mismatch_widths {1 5 40} mismatch_lengths {0.15 0.25 0.35 0.5 1 4}
+                       mismatch_densities {1e-13 1e-12 1e-9 1e-6 1e-5}
                        vgs {-0.3 1.2} triode 0 binned 0 vds_low {0.02 0.025 0.03 0.035 0.04 0.045}}
         pfet_01v8_lvt {polarity p widths {0.42 0.55 1 3 5 7 20} lengths {0.35 0.5 0.75 1 1.5 2 3 4}
-                       mismatch_widths {0.42 1 20}
+                       mismatch_widths {0.42 1 20} mismatch_lengths {0.35 0.5 1 2 4}
                        vgs {-0.3 1.2} triode 0 binned 0 vds_low {}}
         nfet_03v3_nvt {polarity n widths {0.42 2 8} lengths {0.5 0.7 0.8 0.9 0.905}
                        mismatch_widths {0.42 8} mismatch_lengths {0.5 0.75 0.905}
-                       vgs {-0.9 1.2} triode 1 binned 1 vds_low {}}
+                       vgs {-0.9 1.2} triode 1 binned 1 vds_low {}
+                       vds_skip {0.06 0.07 0.09 0.11 0.13 0.14}}
         nfet_01v8     {polarity n widths {4} lengths {0.5 1 2 4 8}
                        vgs {-0.3 1.2} triode 0 binned 0 vds_low {}}
     }
@@ -60,12 +62,15 @@ namespace eval ::rainlight::tables {
     variable mismatch_vds 0.6
     variable triode_vds 0.002
     variable triode_vsb 0.8
-    variable triode_densities {1.78e-8 3.16e-8 5.62e-8 1e-7 1.78e-7 3.16e-7 5.62e-7}
+    variable triode_densities {1.78e-8 5.62e-8 1.78e-7 5.62e-7}
 
-    # An op of the servoed instances takes time that grows faster than their count (30 s for
-    # 8000 against 4 s for 4000), so the sizes are shared among decks of at most this many
-    # instances, each with its own seed
-    variable deck_instances 2000
+    # A mismatch deck's time is the kit's parse (about 0.4 s), the setting up of its instances
+    # (about 1 ms each) and its ops, and it grows faster than the count of instances: ten native
+    # sizes at 11 conditions took 27 s in one deck of 2000 instances and 10 s in five decks of
+    # 400, side by side with three other such runs. The sizes are therefore shared among decks
+    # of at most this many instances, each with its own seed, and each deck runs its conditions
+    # at the three temperatures in turn, so that its instances are set up once for all three.
+    variable deck_instances 400
 
     # Junction geometries (area um2, perimeter um): a square and a strip of the same area
     variable junction_square {10000 400}
@@ -122,9 +127,25 @@ proc ::rainlight::tables::table_path {folder device process temperature {kind ""
     return [file join $folder $device $name.db]
 }
 
+# The mismatch fragment of one process, which holds its three temperatures
+proc ::rainlight::tables::mismatch_path {folder device process} {
+    return [file join $folder $device $process.mismatch.db]
+}
+
+proc ::rainlight::tables::check_process {process} {
+    variable processes
+    if {$process ni $processes} {
+        error "unknown corner '$process'; the kit's corners are [join $processes {, }]"
+    }
+}
+
 proc ::rainlight::tables::vds_axis {name} {
     variable vds_axis
     set axis [concat [dict get [device $name] vds_low] $vds_axis]
+    if {[dict exists [device $name] vds_skip]} {
+        set skip [dict get [device $name] vds_skip]
+        set axis [lmap vds $axis {if {$vds in $skip} continue; set vds}]
+    }
     if {[dict get [device $name] triode]} {
         # 0.5 mV to 50 mV, four points a decade; 50 mV is the first point of the common axis
         set low {}
@@ -167,13 +188,15 @@ proc ::rainlight::tables::vgs_axis {name} {
     return $axis
 }
 
-# The seed of a mismatch deck: 30000 plus the indices of the device, corner, temperature and
-# the deck's share of the sizes
-proc ::rainlight::tables::seed {name process temperature {share 0}} {
+# The seed of a mismatch deck: 100000 plus 10000 times the device's index, 1000 times the
+# process's, and the deck's share of the sizes, which must stay under 1000 so that no two decks
+# share a seed. A deck serves the three temperatures, so they have no digit of their own.
+proc ::rainlight::tables::seed {name process {share 0}} {
     variable processes
-    variable temperatures
-    return [expr {30000 + [lsearch [devices] $name] * 1000 + [lsearch $processes $process] * 100
-                  + [lsearch $temperatures $temperature] * 10 + $share}]
+    if {![string is integer -strict $share] || $share < 0 || $share > 999} {
+        error "mismatch deck share '$share' of $name is not a whole number from 0 to 999"
+    }
+    return [expr {100000 + [lsearch [devices] $name] * 10000 + [lsearch $processes $process] * 1000 + $share}]
 }
 
 # +1 for an nfet, -1 for a pfet, whose table voltages are magnitudes
@@ -187,10 +210,13 @@ proc ::rainlight::tables::servo_supplies {sign density vds vsb} {
     return "iref 0 ref $density\nvref ref 0 0\nvs s 0 [expr {$sign * $vsb}]\nvd dd s [expr {$sign * $vds}]\n"
 }
 
+# The deck's first lines: the kit's library section of the corner (with _mm for mismatch),
+# written out line by line as ngspice would read it from `.lib`, the temperature and gmin
 proc ::rainlight::tables::header {title process temperature {section ""}} {
     variable gmin
     set library [rainlight::ngspice::library]
-    return "* $title\n.lib $library $process$section\n.temp $temperature\n.option gmin=$gmin\n"
+    set lines [rainlight::ngspice::section $library $process$section]
+    return "* $title\n* section $process$section of $library\n$lines.temp $temperature\n.option gmin=$gmin\n"
 }
 
 # Where gmin and source stepping fail, ngspice 45 takes the last point of a short transient as
@@ -221,13 +247,13 @@ proc ::rainlight::tables::table_deck {name process temperature} {
         incr index
     }
 
-    append deck "[control]set wr_singlescale\nset appendwrite\nsave [join $saved]\nlet sweeps = 0\n"
+    append deck "[control]set filetype=binary\nset appendwrite\nsave [join $saved]\nlet sweeps = 0\n"
     append deck "foreach vsb [join [vsb_axis]]\n  let source = $sign * \$vsb\n  alter vsb dc = \$&source\n"
     append deck "  foreach vds [join [vds_axis $name]]\n    let drain = $sign * \$vds\n    alter vds dc = \$&drain\n"
     variable vgs_step
     append deck "    dc vgs [expr {$sign * [lindex $vgs 0]}] [expr {$sign * [lindex $vgs end]}]\
         [expr {$sign * $vgs_step}]\n"
-    append deck "    wrdata sweep.txt [join $saved]\n    let sweeps = sweeps + 1\n    destroy all\n  end\nend\n"
+    append deck "    write sweep.raw\n    let sweeps = sweeps + 1\n    destroy all\n  end\nend\n"
     append deck "echo \"sweeps = \$&sweeps\"\n.endc\n.end\n"
     return $deck
 }
@@ -248,95 +274,111 @@ proc ::rainlight::tables::vsb_axis {} {
     return $vsb_axis
 }
 
-# A line of numbers as ngspice writes them
-proc ::rainlight::tables::numbers? {line} {
-    regexp {^\s*([-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s+)*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $line
-}
-
 # Turns the sweeps of one run into the nodes of the store: for every instance, VDS and VSB the
-# lists ID/(W/L), gm/ID, gms/ID, gmb/ID and gds/ID along the VGS sweep
+# lists ID/(W/L), gm/ID, gms/ID, gmb/ID and gds/ID along the VGS sweep. ngspice writes each sweep
+# as a plot of a binary raw file (writing text took about a third of the run), and each plot
+# is turned into nodes as it is read.
 proc ::rainlight::tables::table_nodes {name folder process temperature command} {
+    variable converting
     set sizes [sizes $name]
     set vgs [vgs_axis $name]
-    set vds [vds_axis $name]
     set sign [sign $name]
-    set count [llength $vgs]
-    set columns [expr {1 + 2 * [llength $sizes]}]
-    set expected [expr {[llength [vsb_axis]] * [llength $vds] * $count}]
+    set path [file join $folder sweep.raw]
 
-    set path [file join $folder sweep.txt]
-    if {![file readable $path]} {
-        error "$folder: ngspice wrote no sweep.txt"
+    # The vectors as ngspice writes the saved ones: the scale, then each instance in the order
+    # of the deck with its gds, gm, gmbs and ID
+    set names {v(v-sweep)}
+    for {set index 0} {$index < [llength $sizes] / 2} {incr index} {
+        foreach quantity {gds gm gmbs} {
+            lappend names [vector x$index $name $quantity]
+        }
+        lappend names i([vector x$index $name id])
     }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] != $expected} {
-        error "$folder: sweep.txt holds [llength $lines] points, not $expected"
+    set points {}
+    foreach source [vsb_axis] {
+        foreach drain [vds_axis $name] {
+            lappend points [list $source $drain]
+        }
     }
-
-    set gates [lmap gate $vgs {expr {$sign * $gate}}]
-    set floats [rainlight::store::floats $vgs]
-    $command eval {INSERT INTO sweeps VALUES($name, $process, $temperature, @floats)}
     set squares {}
     set counts {}
     foreach {width length} $sizes {
         lappend squares [expr {double($length) / $width}]
         lappend counts [rainlight::grid::count $width] [rainlight::grid::count $length]
     }
+    set floats [rainlight::store::floats $vgs]
+    $command eval {INSERT INTO sweeps VALUES($name, $process, $temperature, @floats)}
 
-    set line 0
-    foreach source [vsb_axis] {
-        foreach drain $vds {
-            array unset sweep
-            foreach gate $gates {
-                set text [lindex $lines $line]
-                incr line
-                if {![numbers? $text]} {
-                    foreach value $text {
-                        if {![rainlight::ngspice::number? $value]} {
-                            error "$folder: sweep.txt line $line holds '$value'"
-                        }
-                    }
-                    error "$folder: sweep.txt line $line is not a line of numbers"
-                }
-                if {[llength $text] != $columns} {
-                    error "$folder: sweep.txt line $line has [llength $text] values, not $columns"
-                }
-                if {abs([lindex $text 0] - $gate) > 1e-6} {
-                    error "$folder: sweep.txt line $line is at VGS [lindex $text 0], not $gate"
-                }
-                set index 0
-                foreach {id gm gmb gds} [lrange $text 1 end] {
-                    set id [expr {abs($id)}]
-                    if {$id == 0} {
-                        foreach quantity {id gm gms gmb gds} {
-                            lappend sweep($quantity,$index) 0
-                        }
-                    } else {
-                        lappend sweep(id,$index) [expr {$id * [lindex $squares $index]}]
-                        lappend sweep(gm,$index) [expr {$gm / $id}]
-                        lappend sweep(gms,$index) [expr {($gm + $gmb + $gds) / $id}]
-                        lappend sweep(gmb,$index) [expr {$gmb / $id}]
-                        lappend sweep(gds,$index) [expr {$gds / $id}]
-                    }
-                    incr index
-                }
-            }
+    set converting [dict create path $path name $name process $process temperature $temperature \
+        command $command names $names columns [llength $names] points $points squares $squares \
+        counts $counts gates [lmap gate $vgs {expr {$sign * $gate}}] done 0]
+    rainlight::ngspice::read_binary $path ::rainlight::tables::plot_nodes
+    if {[dict get $converting done] != [llength $points]} {
+        error "$path: [dict get $converting done] sweeps, not [llength $points]"
+    }
+}
 
-            set vds_key [rainlight::store::microvolts $drain]
-            set vsb_key [rainlight::store::microvolts $source]
-            set index 0
-            foreach {width length} $counts {
-                foreach quantity {id gm gms gmb gds} {
-                    set $quantity [rainlight::store::floats $sweep($quantity,$index)]
-                }
-                $command eval {INSERT INTO nodes VALUES($name, $process, $temperature, $width, $length,
-                    $vds_key, $vsb_key, @id, @gm, @gms, @gmb, @gds)}
-                incr index
+# One sweep (plot number, counted from 1) of table_nodes' run into its nodes
+proc ::rainlight::tables::plot_nodes {number plot} {
+    variable converting
+    dict with converting {}
+    if {$number > [llength $points]} {
+        error "$path: more than the [llength $points] sweeps of the deck"
+    }
+    lassign [lindex $points $number-1] source drain
+    if {[dict get $plot names] ne $names} {
+        foreach want $names have [dict get $plot names] {
+            if {$want ne $have} {
+                error "$path: sweep $number holds '$have' where the deck's order has '$want'"
             }
         }
     }
+    if {[dict get $plot points] != [llength $gates]} {
+        error "$path: sweep $number has [dict get $plot points] points, not [llength $gates]"
+    }
+    set values [dict get $plot values]
+    set first 0
+    set total 0.0
+    foreach gate $gates {
+        set at [lindex $values $first]
+        if {!(abs($at - $gate) <= 1e-6)} {
+            error "$path: sweep $number is at VGS $at, not $gate"
+        }
+        set index 0
+        foreach {gds gm gmb id} [lrange $values $first+1 [expr {$first + $columns - 1}]] square $squares {
+            # Tcl refuses NaN in arithmetic and carries infinity into the total
+            if {[catch {expr {$total + $gds + $gm + $gmb + $id}} total] || abs($total) == Inf} {
+                error "$path: sweep $number (VSB $source, VDS $drain) holds a value that is not finite"
+            }
+            set id [expr {abs($id)}]
+            if {$id == 0} {
+                foreach quantity {id gm gms gmb gds} {
+                    lappend sweep($quantity,$index) 0
+                }
+            } else {
+                lappend sweep(id,$index) [expr {$id * $square}]
+                lappend sweep(gm,$index) [expr {$gm / $id}]
+                lappend sweep(gms,$index) [expr {($gm + $gmb + $gds) / $id}]
+                lappend sweep(gmb,$index) [expr {$gmb / $id}]
+                lappend sweep(gds,$index) [expr {$gds / $id}]
+            }
+            incr index
+        }
+        incr first $columns
+    }
+
+    set vds_key [rainlight::store::microvolts $drain]
+    set vsb_key [rainlight::store::microvolts $source]
+    set index 0
+    foreach {width length} $counts {
+        foreach quantity {id gm gms gmb gds} {
+            set $quantity [rainlight::store::floats $sweep($quantity,$index)]
+        }
+        $command eval {INSERT INTO nodes VALUES($name, $process, $temperature, $width, $length,
+            $vds_key, $vsb_key, @id, @gm, @gms, @gmb, @gds)}
+        incr index
+    }
+    dict incr converting done
 }
 
 proc ::rainlight::tables::characterise {name process temperature folder runs} {
@@ -355,7 +397,7 @@ proc ::rainlight::tables::characterise {name process temperature folder runs} {
         error "$run: [dict get $figures sweeps] sweeps ran, not $sweeps"
     }
     rainlight::store::fragment $target [list ::rainlight::tables::table_nodes $name $run $process $temperature]
-    file delete [file join $run sweep.txt]
+    file delete [file join $run sweep.raw]
     return $target
 }
 
@@ -381,11 +423,16 @@ proc ::rainlight::tables::mismatch_conditions {name} {
 
 # Mismatch: each group is `samples` instances of one W and L whose gates settle where the
 # drain current equals the group's share of one master current. The master is set to a
-# current density and each instance draws density x W/L, at the condition's VDS and VSB.
-proc ::rainlight::tables::mismatch_deck {name process temperature seed sizes conditions} {
+# current density and each instance draws density x W/L, at the condition's VDS and VSB. The
+# conditions run at each temperature in turn (`option temp`), so every instance keeps the draw
+# it was given for all three; the kit's cards of these devices take temperature inside BSIM4
+# alone, and an op after the switch equals, digit for digit, one in a deck written at that
+# temperature.
+proc ::rainlight::tables::mismatch_deck {name process seed sizes conditions} {
+    variable temperatures
     set sign [sign $name]
 
-    set deck [header "rainlight mismatch $name $process $temperature" $process $temperature _mm]
+    set deck [header "rainlight mismatch $name $process" $process [lindex $temperatures 0] _mm]
     append deck ".option seed=$seed\n"
     lassign [lindex $conditions 0] vds vsb density
     append deck [servo_supplies $sign $density $vds $vsb]
@@ -395,15 +442,31 @@ proc ::rainlight::tables::mismatch_deck {name process temperature seed sizes con
         incr group
     }
 
-    # One raw file for each condition: looking up thousands of vectors by name in ngspice
-    # (wrdata, let) takes longer than the whole simulation.
-    append deck "[control]set filetype=ascii\n"
-    set index 0
-    foreach condition $conditions {
-        lassign $condition vds vsb density
-        append deck "alter vs dc = [expr {$sign * $vsb}]\nalter vd dc = [expr {$sign * $vds}]\n"
-        append deck "alter iref dc = $density\nop\nwrite mismatch_$index.raw\ndestroy all\n"
-        incr index
+    # One binary raw file for each temperature and condition, of the source and the gates alone:
+    # looking up thousands of vectors by name in ngspice (wrdata, let) takes longer than the
+    # whole simulation, and reading text raw files took a third of a deck's time.
+    set saved {v(s)}
+    for {set g 0} {$g < $group} {incr g} {
+        for {set i 0} {$i < $::rainlight::tables::samples} {incr i} {
+            lappend saved v(gg${g}_$i)
+        }
+    }
+    while {[llength $saved]} {
+        append deck ".save [join [lrange $saved 0 15]]\n"
+        set saved [lrange $saved 16 end]
+    }
+    append deck "[control]set filetype=binary\n"
+    set t 0
+    foreach temperature $temperatures {
+        append deck "option temp=$temperature\n"
+        set index 0
+        foreach condition $conditions {
+            lassign $condition vds vsb density
+            append deck "alter vs dc = [expr {$sign * $vsb}]\nalter vd dc = [expr {$sign * $vds}]\n"
+            append deck "alter iref dc = $density\nop\nwrite mismatch_${t}_$index.raw\ndestroy all\n"
+            incr index
+        }
+        incr t
     }
     append deck "echo \"groups = $group\"\n.endc\n.end\n"
     return $deck
@@ -443,7 +506,11 @@ proc ::rainlight::tables::gate_voltages {raw prefix path} {
         if {![dict exists $raw $name]} {
             error "$path: no gate voltage $name"
         }
-        lappend result [lindex [dict get $raw $name] 0]
+        set value [lindex [dict get $raw $name] 0]
+        if {![string is double -strict $value] || !($value == $value) || abs($value) == Inf} {
+            error "$path: gate voltage $name is '$value', not a finite number"
+        }
+        lappend result $value
     }
     return $result
 }
@@ -466,10 +533,11 @@ proc ::rainlight::tables::statistics {values} {
     return [list $mean [expr {sqrt($squares / ($count - 1))}]]
 }
 
-proc ::rainlight::tables::mismatch {name process temperature folder runs} {
+proc ::rainlight::tables::mismatch {name process folder runs} {
     variable samples
     variable deck_instances
-    check_corner $process $temperature
+    variable temperatures
+    check_process $process
     set sign [sign $name]
     set sizes [sizes $name mismatch]
     set step [expr {2 * max(1, $deck_instances / $samples)}]
@@ -479,10 +547,10 @@ proc ::rainlight::tables::mismatch {name process temperature folder runs} {
     set share 0
     for {set first 0} {$first < [llength $sizes]} {incr first $step} {
         set part [lrange $sizes $first [expr {$first + $step - 1}]]
-        set seed [seed $name $process $temperature $share]
-        lappend jobs [dict create folder [file join $runs [corner_name $process $temperature].mismatch.$share] \
+        set seed [seed $name $process $share]
+        lappend jobs [dict create folder [file join $runs $process.mismatch.$share] \
             expected {groups} sizes $part \
-            deck [mismatch_deck $name $process $temperature $seed $part $conditions]]
+            deck [mismatch_deck $name $process $seed $part $conditions]]
         incr share
     }
     set results [rainlight::ngspice::run_all $jobs 1]
@@ -494,32 +562,40 @@ proc ::rainlight::tables::mismatch {name process temperature folder runs} {
         if {[dict get $figures groups] != $groups} {
             error "$run: [dict get $figures groups] groups, not $groups"
         }
-        set index 0
-        foreach condition $conditions {
-            lassign $condition vds vsb density
-            set path [file join $run mismatch_$index.raw]
-            set raw [rainlight::ngspice::read_raw $path]
-            set g 0
-            foreach {width length} [dict get $job sizes] {
-                set gates [gate_voltages $raw g$g $path]
-                lassign [statistics $gates] mean sigma
-                lappend rows [list [rainlight::grid::count $width] [rainlight::grid::count $length] \
-                    [rainlight::store::microvolts $vds] [rainlight::store::microvolts $vsb] $density \
-                    [expr {$sign * ($mean - [lindex [dict get $raw v(s)] 0])}] $sigma \
-                    [expr {$sigma * sqrt($width * $length)}]]
-                incr g
+        set t 0
+        foreach temperature $temperatures {
+            set index 0
+            foreach condition $conditions {
+                lassign $condition vds vsb density
+                set path [file join $run mismatch_${t}_$index.raw]
+                set plots [rainlight::ngspice::read_binary $path]
+                if {[llength $plots] != 1} {
+                    error "$path: [llength $plots] plots, not the one of an op"
+                }
+                set raw [rainlight::ngspice::plot_vectors [lindex $plots 0]]
+                set g 0
+                foreach {width length} [dict get $job sizes] {
+                    set gates [gate_voltages $raw g$g $path]
+                    lassign [statistics $gates] mean sigma
+                    lappend rows [list $temperature [rainlight::grid::count $width] [rainlight::grid::count $length] \
+                        [rainlight::store::microvolts $vds] [rainlight::store::microvolts $vsb] $density \
+                        [expr {$sign * ($mean - [lindex [dict get $raw v(s)] 0])}] $sigma \
+                        [expr {$sigma * sqrt($width * $length)}]]
+                    incr g
+                }
+                incr index
             }
-            incr index
+            incr t
         }
     }
-    set target [table_path $folder $name $process $temperature mismatch]
-    rainlight::store::fragment $target [list apply {{name process temperature rows command} {
+    set target [mismatch_path $folder $name $process]
+    rainlight::store::fragment $target [list apply {{name process rows command} {
         foreach row $rows {
-            lassign $row w l vds vsb density vgs sigma area
+            lassign $row temperature w l vds vsb density vgs sigma area
             $command eval {INSERT INTO mismatch VALUES($name, $process, $temperature, $w, $l, $vds, $vsb,
                 $density, $vgs, $sigma, $area)}
         }
-    }} $name $process $temperature $rows]
+    }} $name $process $rows]
     foreach job $jobs {
         foreach path [glob -nocomplain -directory [dict get $job folder] *.raw] {
             file delete $path
@@ -536,7 +612,7 @@ proc ::rainlight::tables::speed {name process temperature runs count} {
     check_corner $process $temperature
     set sign [sign $name]
     lassign [sizes $name] width length
-    set seed [seed $name $process $temperature]
+    set seed [seed $name $process]
 
     set times {}
     foreach {kind instances runs_of_kind} [list many $samples 1 one 1 $count] {
@@ -724,6 +800,114 @@ proc ::rainlight::tables::source {name process temperature folder runs} {
         $process $temperature $rows
 }
 
+# The wall time of one table run, kept under the tables' folder for the profile: a line of
+# device, kind (dc, mismatch or source), where (the corner, or the process of a mismatch run
+# that serves its three temperatures), and the start and end in ms of the epoch
+proc ::rainlight::tables::profile_path {folder name where kind} {
+    return [file join $folder profile $name $where.$kind]
+}
+
+proc ::rainlight::tables::timed {folder kind name where script} {
+    set start [clock milliseconds]
+    set result [uplevel 1 $script]
+    set end [clock milliseconds]
+    set path [profile_path $folder $name $where $kind]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "$name $kind $where $start $end"
+    close $channel
+    return $result
+}
+
+# The runs that make the store, each {device kind where}
+proc ::rainlight::tables::runs {} {
+    variable devices
+    variable junctions
+    variable sources
+    variable processes
+    variable temperatures
+    set result {}
+    foreach process $processes {
+        foreach name [dict keys $devices] {
+            lappend result [list $name mismatch $process]
+        }
+        foreach temperature $temperatures {
+            set corner [corner_name $process $temperature]
+            foreach name [concat [dict keys $devices] $junctions] {
+                lappend result [list $name dc $corner]
+            }
+            foreach name $sources {
+                lappend result [list $name source $corner]
+            }
+        }
+    }
+    return $result
+}
+
+# Every run of the store's fragments with its wall time, as {device kind where start end}.
+# A run without its line, or a line that is not one, stops the profile.
+proc ::rainlight::tables::read_profile {folder} {
+    set rows {}
+    foreach run [runs] {
+        lassign $run name kind where
+        set path [profile_path $folder $name $where $kind]
+        if {![file readable $path]} {
+            error "$path: no wall time of the $kind run of $name at $where (make tables writes it)"
+        }
+        set channel [open $path]
+        set text [string trim [read $channel]]
+        close $channel
+        if {![regexp {^(\S+) (\S+) (\S+) ([0-9]+) ([0-9]+)$} $text -> device what at start end]
+                || $device ne $name || $what ne $kind || $at ne $where || $end < $start} {
+            error "$path: '$text' is not a line of '$name $kind $where START_MS END_MS'"
+        }
+        lappend rows [list $name $kind $where $start $end]
+    }
+    return $rows
+}
+
+# The profile of the last build: runs, summed and longest wall time by device and kind, the sum
+# of every run, and the span from the first start to the last end
+proc ::rainlight::tables::profile {folder} {
+    set rows [read_profile $folder]
+    set groups {}
+    set first ""
+    set last ""
+    set total 0
+    foreach row $rows {
+        lassign $row name kind corner start end
+        set seconds [expr {($end - $start) / 1000.0}]
+        set key [list $name $kind]
+        if {![dict exists $groups $key]} {
+            dict set groups $key [dict create runs 0 sum 0.0 longest -1 at ""]
+        }
+        set entry [dict get $groups $key]
+        dict incr entry runs
+        dict set entry sum [expr {[dict get $entry sum] + $seconds}]
+        if {$seconds > [dict get $entry longest]} {
+            dict set entry longest $seconds
+            dict set entry at $corner
+        }
+        dict set groups $key $entry
+        set total [expr {$total + $seconds}]
+        if {$first eq "" || $start < $first} {
+            set first $start
+        }
+        if {$last eq "" || $end > $last} {
+            set last $end
+        }
+    }
+    set text [format "%-18s %-9s %5s %10s %10s  %s\n" device kind runs "sum (s)" "longest" "at"]
+    foreach key [lsort -real -decreasing -index 1 [lmap {key entry} $groups {list $key [dict get $entry sum]}]] {
+        set key [lindex $key 0]
+        set entry [dict get $groups $key]
+        append text [format "%-18s %-9s %5d %10.1f %10.1f  %s\n" {*}$key [dict get $entry runs] \
+            [dict get $entry sum] [dict get $entry longest] [dict get $entry at]]
+    }
+    append text [format "every run: %.1f s; first start to last end: %.1f s\n" $total [expr {($last - $first) / 1000.0}]]
+    return $text
+}
+
 # Gaussian elimination with partial pivoting of a square system given as rows
 proc ::rainlight::tables::solve {matrix values} {
     set size [llength $matrix]
@@ -770,12 +954,12 @@ proc ::rainlight::tables::store {folder} {
     variable temperatures
     set fragments {}
     foreach process $processes {
+        foreach name [dict keys $devices] {
+            lappend fragments [mismatch_path $folder $name $process]
+        }
         foreach temperature $temperatures {
             foreach name [concat [dict keys $devices] $junctions] {
                 lappend fragments [table_path $folder $name $process $temperature]
-            }
-            foreach name [dict keys $devices] {
-                lappend fragments [table_path $folder $name $process $temperature mismatch]
             }
             foreach name $sources {
                 lappend fragments [table_path $folder $name $process $temperature source]

@@ -1,0 +1,2 @@
+* one
+.param one_r=1k

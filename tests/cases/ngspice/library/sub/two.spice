@@ -1,0 +1,2 @@
+* two
+.param two_r=2k

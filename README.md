@@ -7,7 +7,7 @@ rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on
     make         # device tables, then schematics, netlists and the layout of rl_pixel, rl_colbias and rl_tile from design/pixel.sizing
     make test    # the Tcl test suites, the prediction check, then signoff run signoff/logpixel.toml, then the open rows
 
-`make tables` characterises the kit's transistors, the photodiode junction and the lvt load's own source junction at the 15 corners. Each run writes its own small SQLite file under build/tables, and the runs are merged into one store, build/tables/tables.db, which the predictor reads a node at a time. `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the store, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps (the shipped record and the records in tests/cases/records) and with the tool's own Monte Carlo of 200 pixels in one netlist. `make bench-predict` times the pixel predictor against the direct dc sweep of the same record at the same corners, one after the other on one core, and prints the ratio. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
+`make tables` characterises the kit's transistors, the photodiode junction and the lvt load's own source junction at the 15 corners. Each run writes its own small SQLite file under build/tables, and the runs are merged into one store, build/tables/tables.db, which the predictor reads a node at a time. The wall time of every run goes to build/tables/profile.txt, summed by device and kind; the whole takes about five minutes on 8 cores (doc/characterisation.md, Runs). `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the store, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps (the shipped record and the records in tests/cases/records) and with the tool's own Monte Carlo of 200 pixels in one netlist. `make check-prediction-pixel` runs the shipped record's pixel rows alone, which is what the planted fault slope_factor runs. `make bench-predict` times the pixel predictor against the direct dc sweep of the same record at the same corners, one after the other on one core, and prints the ratio. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
 
 The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The placement of every device, strap and rail of the three cells is worked out from those sizes by lib/rainlight/geometry.tcl, with the kit's layout rules taken by name from lib/rainlight/rules.tcl, and layout/tile.tcl has Magic paint it into build/gds and build/mag. The pixel is as large as its devices need, up to the 15 um pitch, and a record that does not fit stops the layout with the device named. `bin/rainlight pitch design/pixel.sizing` prints the pixel's width and height, D1's drawn area and the fill factor without running Magic, and the same geometry gives the junction areas and perimeters that check-prediction's pixel deck uses. The schematics in xschem/ are written from the sizes by `bin/rainlight schematic`. doc/layout.md describes the drawing.
 

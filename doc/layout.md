@@ -69,6 +69,6 @@ The figures below come from one `make test` run on 2026-12-24, with `signoff run
 
 slope_mid and the settling did not move at this precision; the settling is set by the 1 pF of the bench, not by the shorter column wiring. slope_dev falls by up to 0.09 points at -20 C and by up to 0.06 points at 85 C. At -20 C the top end of the range binds, and the shorter PD wiring and contacts in series with M1 are the likely cause; we did not trace it further. The own row log_range_hot_low_supply reads 11.65 % at sf_85 and 10.51 % at ff_85, as before, and every sample of row 4 keeps rows 1 and 2 (mean 1).
 
-Row 3 reads 0.0822 decade, a ratio of 12.2, where the first tile read 0.0778 (12.9), and dev_100p, dev_1n and dev_100n read 4.48, 4.49 and 4.50 mV against 4.23, 4.25 and 4.27. The devices and their operating points are the same, and neither the predictor (4.19 mV at 1 nA) nor the tool's own 200-pixel Monte Carlo (4.22 mV, check-prediction) moved. The extracted netlist of the redrawn tile lists its devices in another order, so signoff's 40 samples draw other mismatch values for each device, and a sigma from 40 samples has a standard error of about 11 %: 4.49 mV is 6 % above the 200-pixel figure. The stretch ratio of 12 is still met, with less room (0.0822 against 0.0833). With the quarter-area load the same run reads 0.0984 decade (ratio 10.2), so that fault still survives, as listed.
+Row 3 reads 0.0822 decade, a ratio of 12.2, where the first tile read 0.0778 (12.9), and dev_100p, dev_1n and dev_100n read 4.48, 4.49 and 4.50 mV against 4.23, 4.25 and 4.27. The devices and their operating points are the same, and neither the predictor (4.19 mV at 1 nA on the tables of that run) nor the tool's own 200-pixel Monte Carlo (4.22 mV, check-prediction) moved. The extracted netlist of the redrawn tile lists its devices in another order, so signoff's 40 samples draw other mismatch values for each device, and a sigma from 40 samples has a standard error of about 11 %: 4.49 mV is 6 % above the 200-pixel figure. The stretch ratio of 12 is still met, with less room (0.0822 against 0.0833). With the quarter-area load the same run reads 0.0984 decade (ratio 10.2), so that fault still survives, as listed.
 
 The planted faults that the redraw touched were rewritten against lib/rainlight/geometry.tcl and are caught in that run: poly_spacing by drc (poly.2 in KLayout and Magic, and licon.11 in Magic) and follower_gate_short by lvs (PD and COL shorted).

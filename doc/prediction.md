@@ -31,7 +31,7 @@ The offset sigma adds in quadrature each device's threshold spread from the mism
 | M3 | gm3 / gds3, its spread read from the triode column |
 | M4 and its reference | gm4 / (gms2 + gds4), each |
 
-Divided by S it gives the offset in decades. At tt, 27 C and 1 nA (`bin/rainlight predict-pixel design/pixel.sizing tt 27`) the parts are 1.85 mV from M1, 3.74 mV from M2, 0.16 mV from M3 and 0.28 mV each from M4 and the reference, 4.19 mV or 0.0767 decade in all, a signal-to-offset ratio of 13.0. With the quarter-area load of the planted fault (M1 W 6, L 0.175) the predictor gives 5.47 mV, 0.0900 decade, a ratio of 11.1.
+Divided by S it gives the offset in decades. At tt, 27 C and 1 nA (`bin/rainlight predict-pixel design/pixel.sizing tt 27`) the parts are 1.94 mV from M1, 4.24 mV from M2, 0.17 mV from M3 and 0.32 mV each from M4 and the reference, 4.68 mV or 0.0858 decade in all, a signal-to-offset ratio of 11.7 (tables of 2026-12-24 18:14; the tables before them gave 4.19 mV, 0.0767 decade and 13.0, and the difference is the tables' draws, doc/characterisation.md, Mismatch). With the quarter-area load of the planted fault (M1 W 6, L 0.175) the predictor gives 5.66 mV, 0.0932 decade, a ratio of 10.7.
 
 ## Hand calculation of the follower's gain
 
@@ -44,7 +44,7 @@ The predictor gives k 0.9920 and A 0.8248 at the same point. The same runs moved
 
 ## Against simulation
 
-The direct dc sweeps are op points of one pixel with its own column source and reference, written by check-prediction from a record, with M1 in its fingers and every device's junction areas and perimeters taken from the layout geometry (lib/rainlight/geometry.tcl), which are the ones Magic extracts. The junctions of M2, M3 and M4 joined the deck with the redraw of the tile and moved no figure of the table below by more than 0.01. The shipped record is checked at tt 27 C, ss -20 C and ff 85 C for slope_mid and at ff and sf, 85 C, at 1.2 V and 1.08 V for slope_dev. Three records of our own in tests/cases/records are checked for both at the four hot points: wide_d1 (M1 W 20 in two fingers, D1 a 3 um square), short_m1 (M1 W 8, L 0.25 at 400 nA) and small_m2 (M2 W 1, L 0.7 at 300 nA). The sigma comes from the tool's own Monte Carlo of 200 pixels in one netlist (lib/rainlight/montecarlo.tcl), each with its own column source and reference, at tt, 27 C with seed 7000. The kit draws every instance's mismatch independently, so one op gives 200 samples. Bounds are 10 % on slope_mid, 0.5 points on slope_dev and 25 % on sigma. Figures from `make check-prediction` on 2026-12-24 (run folders build/runs/check/pixel):
+The direct dc sweeps are op points of one pixel with its own column source and reference, written by check-prediction from a record, with M1 in its fingers and every device's junction areas and perimeters taken from the layout geometry (lib/rainlight/geometry.tcl), which are the ones Magic extracts. The junctions of M2, M3 and M4 joined the deck with the redraw of the tile and moved no figure of the table below by more than 0.01. The shipped record is checked at tt 27 C, ss -20 C and ff 85 C for slope_mid and at ff and sf, 85 C, at 1.2 V and 1.08 V for slope_dev. Three records of our own in tests/cases/records are checked for both at the four hot points: wide_d1 (M1 W 20 in two fingers, D1 a 3 um square), short_m1 (M1 W 8, L 0.25 at 400 nA) and small_m2 (M2 W 1, L 0.7 at 300 nA). The sigma comes from the tool's own Monte Carlo of 200 pixels in one netlist (lib/rainlight/montecarlo.tcl), each with its own column source and reference, at tt, 27 C with seed 7000. The kit draws every instance's mismatch independently, so one op gives 200 samples. Bounds are 10 % on slope_mid, 0.5 points on slope_dev and 25 % on sigma. Figures from `bin/rainlight check-prediction -j 8` on 2026-12-24 18:20, on the tables of doc/characterisation.md (Runs) (run folders build/runs/check/pixel):
 
 | Record | Point | slope_mid predicted / simulated (mV/dec) | Error | slope_dev predicted / simulated (%) | Error |
 |---|---|---|---|---|---|
@@ -57,26 +57,26 @@ The direct dc sweeps are op points of one pixel with its own column source and r
 | wide_d1 | ff_85 | 64.19 / 64.21 | -0.0 % | 18.24 / 18.20 | +0.04 pt |
 | wide_d1 | sf_85 | 63.89 / 63.91 | -0.0 % | 19.20 / 19.14 | +0.06 pt |
 | wide_d1 | ff_85, 1.08 V | 63.72 / 63.75 | -0.0 % | 19.25 / 19.19 | +0.06 pt |
-| wide_d1 | sf_85, 1.08 V | 63.41 / 63.45 | -0.1 % | 20.86 / 20.79 | +0.07 pt |
+| wide_d1 | sf_85, 1.08 V | 63.41 / 63.45 | -0.1 % | 20.93 / 20.79 | +0.14 pt |
 | short_m1 | ff_85 | 66.78 / 66.76 | +0.0 % | 8.73 / 8.72 | +0.01 pt |
-| short_m1 | sf_85 | 66.67 / 66.65 | +0.0 % | 9.35 / 9.32 | +0.03 pt |
+| short_m1 | sf_85 | 66.67 / 66.65 | +0.0 % | 9.38 / 9.32 | +0.06 pt |
 | short_m1 | ff_85, 1.08 V | 66.23 / 66.22 | +0.0 % | 9.27 / 9.25 | +0.02 pt |
-| short_m1 | sf_85, 1.08 V | 66.09 / 66.08 | +0.0 % | 10.52 / 10.47 | +0.05 pt |
+| short_m1 | sf_85, 1.08 V | 66.09 / 66.08 | +0.0 % | 10.55 / 10.47 | +0.08 pt |
 | small_m2 | ff_85 | 63.66 / 63.65 | +0.0 % | 10.00 / 9.94 | +0.06 pt |
-| small_m2 | sf_85 | 63.37 / 63.36 | +0.0 % | 10.76 / 10.73 | +0.03 pt |
+| small_m2 | sf_85 | 63.37 / 63.36 | +0.0 % | 10.77 / 10.73 | +0.04 pt |
 | small_m2 | ff_85, 1.08 V | 63.16 / 63.16 | +0.0 % | 10.73 / 10.68 | +0.06 pt |
-| small_m2 | sf_85, 1.08 V | 62.87 / 62.86 | +0.0 % | 12.08 / 11.98 | +0.10 pt |
+| small_m2 | sf_85, 1.08 V | 62.87 / 62.86 | +0.0 % | 12.17 / 11.98 | +0.19 pt |
 
 | Point | Figure | Predicted | Simulated | Error |
 |---|---|---|---|---|
-| tt_27, 100 pA | sigma | 4.177 mV | 4.210 mV | -0.8 % |
-| tt_27, 1 nA | sigma | 4.191 mV | 4.219 mV | -0.7 % |
-| tt_27, 100 nA | sigma | 4.204 mV | 4.226 mV | -0.5 % |
-| tt_27, 100 pA | sigma in decades | 0.0774 | 0.0780 | -0.7 % |
-| tt_27, 1 nA | sigma in decades | 0.0767 | 0.0772 | -0.7 % |
-| tt_27, 100 nA | sigma in decades | 0.0724 | 0.0728 | -0.5 % |
+| tt_27, 100 pA | sigma | 4.668 mV | 4.210 mV | +10.9 % |
+| tt_27, 1 nA | sigma | 4.684 mV | 4.219 mV | +11.0 % |
+| tt_27, 100 nA | sigma | 4.699 mV | 4.226 mV | +11.2 % |
+| tt_27, 100 pA | sigma in decades | 0.0865 | 0.0780 | +10.9 % |
+| tt_27, 1 nA | sigma in decades | 0.0858 | 0.0772 | +11.0 % |
+| tt_27, 100 nA | sigma in decades | 0.0809 | 0.0728 | +11.2 % |
 
-The largest errors are +0.10 points on slope_dev (small_m2 at sf_85, 1.08 V), -0.1 % on slope_mid and -0.8 % on sigma. Before this version the stripe's leakage came from the diode table and k was left out, and the shipped record read slope_dev 1.32 points low at sf_85, 1.08 V (10.30 % against 11.62 %). The stripe from the lvt card took that to -0.80 points and k to +0.07. wide_d1 breaks row 2 at every hot point (18 to 21 %), which both ways agree on; it is there to load PD with four times the dark current. With the dark current set to zero the predictor reads 9.73 % for the shipped record at sf_85, 1.08 V (a one-off run), 1.89 points under the sweep, so the 0.5-point bound cannot pass a predictor that drops it.
+The largest errors are +0.19 points on slope_dev (small_m2 at sf_85, 1.08 V), -0.1 % on slope_mid and +11.2 % on sigma. On the tables before doc/characterisation.md (Runs) they were +0.10 points, -0.1 % and -0.8 %. The slope_dev rows moved with the native device's thinned VDS axis, by at most 0.09 points, a fifth of the bound. The sigma rows moved by 12 points, more than the third of the 25 % bound that the change was meant to keep: the table sizes were drawn again, and the predicted sigma alone spreads by 5.8 % (one standard deviation) over five seed bases of the same tables, from -3.3 % to +11.0 % against the Monte Carlo (study/mismatch_seeds.sh). No change of the draws can promise less than that. Halving that spread would take four times as many instances a size, since it falls with the square root of their count, about 3000 s more of runs, where the whole change saved about 7600 s. Before this version the stripe's leakage came from the diode table and k was left out, and the shipped record read slope_dev 1.32 points low at sf_85, 1.08 V (10.30 % against 11.62 %). The stripe from the lvt card took that to -0.80 points and k to +0.07. wide_d1 breaks row 2 at every hot point (18 to 21 %), which both ways agree on; it is there to load PD with four times the dark current. With the dark current set to zero the predictor reads 9.73 % for the shipped record at sf_85, 1.08 V (a one-off run), 1.89 points under the sweep, so the 0.5-point bound cannot pass a predictor that drops it.
 
 The direct sweep agrees with the extracted tile. At sf_85 and 1.08 V it gives 11.62 %, where signoff's dc bench on the RC-extracted tile gave 11.65 % in the last landed run.
 
@@ -93,7 +93,7 @@ The old predictor read each corner's CSV tables whole, about 13 s a corner for t
 
 ## Sigma against photocurrent
 
-check-prediction asserts that the simulated sigma in mV falls from each photocurrent to the next. It stays flat in millivolts (4.210, 4.219 and 4.226 mV at 100 pA, 1 nA and 100 nA), because the kit models mismatch as a threshold shift alone, and in weak inversion a threshold step moves PD by the same VT/n at any current. check-prediction prints the row as a miss, and signoff/pending lists it as brief:sigma_falls with these figures. In decades the spread does fall (0.0780, 0.0772 and 0.0728), because the local slope rises toward the top end, and the predictor follows it (0.0774, 0.0767 and 0.0724).
+check-prediction asserts that the simulated sigma in mV falls from each photocurrent to the next. It stays flat in millivolts (4.210, 4.219 and 4.226 mV at 100 pA, 1 nA and 100 nA), because the kit models mismatch as a threshold shift alone, and in weak inversion a threshold step moves PD by the same VT/n at any current. check-prediction prints the row as a miss, and signoff/pending lists it as brief:sigma_falls with these figures. In decades the spread does fall (0.0780, 0.0772 and 0.0728), because the local slope rises toward the top end, and the predictor follows it (0.0865, 0.0858 and 0.0809).
 
 ## Tests
 
