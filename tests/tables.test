@@ -478,4 +478,22 @@ test gates-1 {a gate voltage that is missing or not finite is refused} -body {
     lappend results [catch {rainlight::tables::gate_voltages [dict remove $raw v(gg0_3)] g0 here} message] $message
 } -result {200 1 {here: gate voltage v(gg0_7) is 'nan', not a finite number} 1 {here: gate voltage v(gg0_7) is 'Inf', not a finite number} 1 {here: gate voltage v(gg0_7) is 'x', not a finite number} 1 {here: no gate voltage v(gg0_3)}}
 
+test run-path-1 {every run's fragment is the one its own command writes} -body {
+    set wrong {}
+    foreach run [rainlight::tables::runs] {
+        lassign $run device kind where
+        if {$kind eq "mismatch"} {
+            set written [rainlight::tables::mismatch_path $work $device $where]
+        } else {
+            lassign [split [string map {_m _-} $where] _] process temperature
+            set written [rainlight::tables::table_path $work $device $process $temperature \
+                [expr {$kind eq "dc" ? "" : $kind}]]
+        }
+        if {[rainlight::tables::run_path $work $run] ne $written} {
+            lappend wrong $run
+        }
+    }
+    list [llength [rainlight::tables::runs]] $wrong
+} -result {110 {}}
+
 cleanupTests

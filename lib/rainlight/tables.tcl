@@ -104,11 +104,8 @@ proc ::rainlight::tables::corner_name {process temperature} {
 }
 
 proc ::rainlight::tables::check_corner {process temperature} {
-    variable processes
     variable temperatures
-    if {$process ni $processes} {
-        error "unknown corner '$process'; the kit's corners are [join $processes {, }]"
-    }
+    check_process $process
     if {$temperature ni $temperatures} {
         error "temperature '$temperature' is not tabulated; the tables are at [join $temperatures {, }] C"
     }
@@ -130,6 +127,12 @@ proc ::rainlight::tables::table_path {folder device process temperature {kind ""
 # The mismatch fragment of one process, which holds its three temperatures
 proc ::rainlight::tables::mismatch_path {folder device process} {
     return [file join $folder $device $process.mismatch.db]
+}
+
+# The fragment of one run of `runs`: where is a corner, or a process for a mismatch run
+proc ::rainlight::tables::run_path {folder run} {
+    lassign $run device kind where
+    return [file join $folder $device [expr {$kind eq "dc" ? $where : "$where.$kind"}].db]
 }
 
 proc ::rainlight::tables::check_process {process} {
@@ -948,24 +951,7 @@ proc ::rainlight::tables::solve {matrix values} {
 # Every run's fragment, merged into the store with the bins of every transistor
 proc ::rainlight::tables::store {folder} {
     variable devices
-    variable junctions
-    variable sources
-    variable processes
-    variable temperatures
-    set fragments {}
-    foreach process $processes {
-        foreach name [dict keys $devices] {
-            lappend fragments [mismatch_path $folder $name $process]
-        }
-        foreach temperature $temperatures {
-            foreach name [concat [dict keys $devices] $junctions] {
-                lappend fragments [table_path $folder $name $process $temperature]
-            }
-            foreach name $sources {
-                lappend fragments [table_path $folder $name $process $temperature source]
-            }
-        }
-    }
+    set fragments [lmap run [runs] {run_path $folder $run}]
     set bins {}
     foreach name [dict keys $devices] {
         dict set bins $name [bins $name]
