@@ -12,12 +12,19 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all netlists layout tables check-prediction benches test unit signoff pending clean
+# Views written from the sizing record, committed and fresh
+SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
+BENCHES := benches/dc.sp benches/step.sp benches/mc.sp benches/mc_low.sp tests/faults/quarter_load.patch
+SCHEMATIC_VIEWS := $(SCHEMATICS:%=build/views/%)
+BENCH_VIEWS := $(patsubst benches/%,build/views/benches/%,$(BENCHES:tests/faults/%=build/views/faults/%))
+VIEWS := $(SCHEMATIC_VIEWS) $(BENCH_VIEWS)
+
+.PHONY: all netlists layout tables check-prediction benches size test unit signoff pending clean
 .DELETE_ON_ERROR:
 
 JOBS ?= $(shell nproc 2>/dev/null || echo 1)
 
-all: tables netlists layout build/views/xschem/rl_tile.sym benches
+all: tables build/views/pixel.sizing netlists layout $(VIEWS)
 
 # Characterisation tables, one run each, side by side, merged into one SQLite store. The
 # mismatch runs are the longest, so they are listed first.
@@ -54,6 +61,21 @@ build/tables/%.source.db: $(TABLE_SOURCES)
 build/tables/%.db: $(TABLE_SOURCES)
 	bin/rainlight characterise $(call table_arguments,$*) > /dev/null
 
+# The sizer's record. It follows the tables, so the store is a normal prerequisite. The top level
+# must run serially, so that `tables`, which runs its own parallel make, has built the store first.
+SIZER_SOURCES := spec/pixel.spec signoff/logpixel.limits.toml signoff/logpixel.toml signoff/pending \
+    bin/rainlight lib/rainlight/size.tcl lib/rainlight/predict.tcl lib/rainlight/settle.tcl \
+    lib/rainlight/geometry.tcl lib/rainlight/rules.tcl lib/rainlight/check.tcl lib/rainlight/benches.tcl \
+    lib/rainlight/spec.tcl lib/rainlight/sizing.tcl
+
+build/views/pixel.sizing: $(SIZER_SOURCES) $(STORE)
+	@mkdir -p build/views
+	bin/rainlight size -j $(JOBS) spec/pixel.spec $@
+
+# The committed record, refreshed by hand from a fresh sizing
+size: tables build/views/pixel.sizing
+	cp build/views/pixel.sizing $(SIZING)
+
 check-prediction: tables build/xschem/rl_pixel.spice
 	bin/rainlight check-prediction -j $(JOBS)
 
@@ -74,24 +96,21 @@ plots: doc/gmid_tt_27.png
 doc/gmid_tt_27.png: lib/rainlight/plot.tcl | tables
 	bin/rainlight plot-gmid tt 27 $@
 
-# Schematic views, made from the sizing record
-SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
+# Views made from the sizing record. The build writes fresh copies under build/views, which signoff
+# holds equal to the committed ones, and only `make schematic` and `make benches` write those.
+SCHEMATIC_SOURCES := $(SIZING) bin/rainlight lib/rainlight/schematic.tcl lib/rainlight/sizing.tcl
 
 .PHONY: schematic
 schematic: $(SCHEMATICS)
 
-SCHEMATIC_SOURCES := $(SIZING) bin/rainlight lib/rainlight/schematic.tcl lib/rainlight/sizing.tcl
-
 $(SCHEMATICS) &: $(SCHEMATIC_SOURCES)
 	bin/rainlight schematic $(SIZING) xschem
 
-# A fresh copy of the views, which signoff holds equal to the committed ones
-build/views/xschem/rl_tile.sym: $(SCHEMATIC_SOURCES)
+$(SCHEMATIC_VIEWS) &: $(SCHEMATIC_SOURCES)
 	@mkdir -p build/views/xschem
 	bin/rainlight schematic $(SIZING) build/views/xschem
 
 # Testbenches and the quarter-load fault patch, written from the sizing record and the limits
-BENCHES := benches/dc.sp benches/step.sp benches/mc.sp benches/mc_low.sp tests/faults/quarter_load.patch
 BENCH_SOURCES := $(SIZING) signoff/logpixel.limits.toml bin/rainlight lib/rainlight/benches.tcl \
     lib/rainlight/spec.tcl lib/rainlight/sizing.tcl
 
@@ -100,7 +119,7 @@ benches: $(BENCHES)
 $(BENCHES) &: $(BENCH_SOURCES)
 	bin/rainlight benches $(SIZING) benches
 
-build/views/benches/dc.sp: $(BENCH_SOURCES)
+$(BENCH_VIEWS) &: $(BENCH_SOURCES)
 	bin/rainlight benches $(SIZING) build/views/benches build/views/faults
 
 # Schematic netlists for LVS and the benches
@@ -108,9 +127,9 @@ netlists: $(NETLISTS)
 
 # xschem finds the cells' own symbols through XSCHEM_USER_LIBRARY_PATH, which the kit's xschemrc
 # appends to its library path; without it the tile's pixels are left out as missing.
-build/xschem/%.spice: xschem/%.sch $(SCHEMATICS)
+build/xschem/%.spice: build/views/xschem/%.sch $(SCHEMATIC_VIEWS)
 	@mkdir -p build/xschem build/home/.xschem
-	HOME=$(CURDIR)/build/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+	HOME=$(CURDIR)/build/home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/views/xschem \
 	    xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $< < /dev/null
@@ -144,14 +163,16 @@ unit: tables
 signoff: netlists layout
 	signoff run signoff/logpixel.toml
 
-pending:
-	@echo "Open rows in signoff/pending:"
-	@grep -vE '^\s*(#|$$)' signoff/pending || true
+print_pending = echo "Open rows in signoff/pending:"; grep -vE '^\s*(\#|$$)' signoff/pending || true
 
-# The open rows are printed whether or not sign-off passed
-test: unit check-prediction netlists layout build/views/xschem/rl_tile.sym build/views/benches/dc.sp
+pending:
+	@$(print_pending)
+
+# The open rows are printed whether or not sign-off passed. The recipe must not name $(MAKE),
+# because make -n runs such a line, and signoff with it.
+test: unit check-prediction build/views/pixel.sizing netlists layout $(VIEWS)
 	@status=0; signoff run signoff/logpixel.toml || status=$$?; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(print_pending); exit $$status
 
 clean:
 	rm -rf build

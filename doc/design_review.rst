@@ -45,10 +45,10 @@ result of this project.
      - The dc bench (benches/dc.sp) on the extracted tile, row log_range,
        which holds at all 15 corners (12.45 % at sf_85 is the worst, see the
        first tile report). The extracted inner stripe is 2.24 um2 with
-       0.56 um of edge away from the gates. The sizer's budget test is
-       brief:sizer. Our own run in the second review below puts D1 and the
-       stripe at about 4.6 pA at 85 C, which is over the 3 pA budget although
-       row 2 holds.
+       0.56 um of edge away from the gates. Our own run in the second review
+       below puts D1 and the stripe at about 4.6 pA at 85 C, over the 3 pA
+       budget although row 2 holds, so the budget was dropped (finding 23)
+       and the sizer holds slope_dev with every junction's leakage instead.
    * - 2
      - The kit widens the native device's threshold spread at small W
        (0.26/W + 0.974), so a table taken at one width predicts M2 at W 8
@@ -101,9 +101,10 @@ result of this project.
      - 300 nA per column, and the sizer keeps VDD - V(FS) at 4.5 UT or more at
        50 pA, ff and sf, 85 C.
      - The dc bench on the extracted tile at ff_85 and sf_85 (row 2 holds,
-       10.87 % and 12.45 %). The sizer's headroom test is brief:sizer. The
-       second review below finds 300 nA short of 4.5 UT at sf, 85 C in a
-       schematic deck, so the headroom rule itself is still open there.
+       10.87 % and 12.45 %). The second review below found 300 nA short of
+       4.5 UT at sf, 85 C. The sizer holds the rule at both supplies
+       (tests/size.test size-5.10), and the sized record keeps 4.56 UT at
+       sf_85 and 1.08 V with 1400 nA.
    * - 7
      - The first dc grid missed 50 pA, 500 nA and the ends of slope_mid, so
        the end secants ran outside the range.
@@ -133,8 +134,10 @@ result of this project.
        margin.
      - The dc bench on the extracted tile. slope_mid is 47.48 mV/dec at
        ss_m20, 47.55 at fs_m20 and 47.46 at sf_m20, the worst corner, so the
-       margin is 5.5 %. The sizer is brief:sizer. Settling waits for the step
-       bench (logpixel:spec:settle*).
+       margin is 5.5 %. The sizer holds row 1 with a 0.5 % margin
+       (tests/size.test size-5.1), and the sized tile reads 48.28 mV/dec at
+       ss_m20 (doc/sizing.md). The step bench gives the settling, 0.297 us
+       at worst on the sized tile.
    * - 10
      - The kit's xschem diode symbol defaults to area=1e12, which the scaled
        models take as 1e12 um2, so D1 held PD near ground.
@@ -233,16 +236,15 @@ is not settled here.
 The tables now reach this point. VDS runs from 0.05 V in 10 mV steps up to
 0.15 V and VSB up to 1.2 V, and check-prediction's case m1_dark (W 16, L 0.35,
 sf, 85 C, 50 pA, VDS 0.10 V, VSB 1.10 V) predicts gm, gds and sigma within
-3.2 % of a direct run. The headroom rule at sf, 85 C is still carried by
-brief:sizer and the sizer's headroom test. The dc bench on the extracted tile, with M1's real
+3.2 % of a direct run. The sizer holds the headroom rule at sf, 85 C
+(tests/size.test size-5.10). The dc bench on the extracted tile, with M1's real
 stripe, meets row 2 at every corner (worst 12.45 % at sf_85), so at these
 sizes the case costs margin but does not break the row.
 
 Review of the amended plan
 --------------------------
 
-The findings are entered here as the parts they concern are built. Finding 15
-follows with the sizer.
+The findings are entered here as the parts they concern are built.
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +315,20 @@ follows with the sizer.
        and that L 0.30 is accepted and L 0.29 refused. signoff's faults check
        plants it. The fault survives (ratio 10.8 against 12.9), which the
        row logpixel:faults:quarter_load records.
+   * - 15
+     - The sizer was to repeat row 4's supply in its own spec file, would not
+       see the project's own crossing rows, and its reader would refuse
+       out_of_reach, the only way to release an unmet row.
+     - moderate
+     - The sizer reads the corners and rows of signoff/logpixel.toml, which
+       includes the locked table, through the project's TOML reader, and
+       takes a row's supply from its ``at``. spec/pixel.spec holds no limit,
+       corner or supply. A row carrying out_of_reach becomes an objective.
+     - tests/size.test size-2.1 (the crossing row is held at ff_85 and
+       sf_85 at 1.08 V), size-2.8 (row 4 at 1.08 V from ``at``), size-2.3
+       (a row with three attempts out of reach becomes an objective),
+       size-1.2 to size-1.21 (every key of the spec file missing,
+       undocumented or garbled), and tests/spec.test for out_of_reach.
 
 Review of the sizing stage
 --------------------------
@@ -320,7 +336,7 @@ Review of the sizing stage
 The third review read the plan amended for the predictor repairs, the shared
 geometry and the sizer, and worked cases through it by reading. Its findings
 join this table as the parts they concern are built. The predictor repairs
-cover 24 to 26, and the shared pixel geometry 27.
+cover 24 to 26, the shared pixel geometry 27, and the sizer 16 to 23.
 
 .. list-table::
    :header-rows: 1
@@ -331,6 +347,87 @@ cover 24 to 26, and the shared pixel geometry 27.
      - Severity
      - Fix, or why there is none
      - Covered by
+   * - 16
+     - The sizer's direct check could miss what extraction adds, and a check
+       at the binding corners alone would skip sf_85 at 1.08 V, where the
+       predictor errs most.
+     - serious
+     - The best candidates are simulated with check-prediction's pixel deck,
+       every device with the junctions the shared geometry draws, at all 18
+       conditions of the dc rows. A candidate that misses a row there is
+       rejected, recorded, and the next one is tried.
+     - tests/size.test size-9.1 (a run whose record carries the direct
+       figures), the direct column of design/pixel.sizing, and signoff on
+       the sized tile (doc/sizing.md).
+   * - 17
+     - The quarter_load generator halved L, which leaves the lvt models for a
+       sized L of 0.25 um, and halved fingers could leave the grid.
+     - serious
+     - L' = max(L/2, 0.15 um) on the grid, and W' for a quarter of the area,
+       rounded a finger at a time (lib/rainlight/benches.tcl quarter_cut,
+       which the sizer's quarter-area analysis uses too). The search does
+       not hold L at 0.30 um to keep the fault plantable.
+     - tests/benches.test (a quarter within one grid step, L 0.25 held at
+       0.15 um, W' between grid steps, a garbled record), tests/size.test
+       size-3.2 and size-3.3, and signoff's faults check.
+   * - 18
+     - A pursued stretch row, a listed row or an out_of_reach row that no
+       candidate meets would stop the sizer, and a direct-check miss would
+       end the run.
+     - serious
+     - Binding rows and own rows not listed are constraints. Pursued
+       stretch rows, listed rows and rows out of reach are objectives,
+       recorded met or unmet with their best figure. A direct-check miss
+       rejects that candidate. The sizer stops only when a held row cannot
+       be met, names it with its best figure, and writes nothing.
+     - tests/size.test size-2.2 (a listed row), size-5.12 and size-9.1 (the
+       fill factor out of reach is recorded unmet and the run goes on),
+       size-9.2 (row 1 raised to 60 mV/dec stops the sizer, naming the row
+       and its best figure, and the record is left as it was).
+   * - 19
+     - CI's budget had no line for the sizer.
+     - serious
+     - The search is a coordinate descent from the hand-set sizes with a
+       cap of 260 candidates, spread over one worker a core, each in its own
+       run folder, and a held row missed ends a candidate's prediction
+       early. ``bin/rainlight size`` prints its candidates and wall time as
+       a benchmark line.
+     - The sizer's line in CI's log (doc/sizing.md, Search), and CI's total
+       in the closing notes.
+   * - 20
+     - Make wrote committed paths in ``make test`` when their sources looked
+       newer, so [[rebuilt]] could compare a file with itself.
+     - serious
+     - The netlists are made from the fresh views under build/views, the
+       sizer writes build/views/pixel.sizing, and only ``make size``,
+       ``make schematic``, ``make benches`` and ``make lef`` write committed
+       files. .ci/run fails when the tree differs from the commit after
+       ``make test``. The quarter_load build runs only the drawing steps.
+     - .ci/run's clean-tree check on a clean clone, and [[rebuilt]] on
+       design/pixel.sizing, the views, the decks and the patch.
+   * - 21
+     - A nominal slope_dev over 15 % at ss, -20 C and 1.08 V fails all 40
+       samples of row 4.
+     - moderate
+     - Row 4 is held at its condition with the margins of rows 1 and 2.
+     - tests/size.test size-5.8 and size-5.9, each row of row 4 just inside
+       and just past at that condition.
+   * - 22
+     - fs, not ss, is the slowest corner for all four nfets, so M4's
+       saturation checked at ss_m20 alone would miss the lowest output.
+     - moderate
+     - M4's VDS less its saturation voltage is held at 500 nA over every
+       corner at 1.08 V. The shipped record binds at fs_m20.
+     - tests/size.test size-2.9 (the rule runs at all 15 corners at 1.08 V)
+       and size-5.11 (just inside and just past, at fs_m20), and
+       study/crossings.sh.
+   * - 23
+     - The fixed 3 pA dark-current budget was stale.
+     - moderate
+     - There is no budget. The predictor carries each junction's leakage on
+       PD into slope_dev, which the sizer holds.
+     - check-prediction's slope_dev rows, and the direct check's slope_dev
+       at the hot corners in design/pixel.sizing.
    * - 24
      - A candidate can leave the tables, for example a load about 3.5 times
        wider whose VDS falls under 0.05 V at the dark, hot end, or fail to
@@ -344,8 +441,9 @@ cover 24 to 26, and the shared pixel geometry 27.
      - check-prediction's case lvt_low_vds (W 30 in two fingers, 50 pA,
        VDS 32 mV, sf 85 C: VGS 0.2 mV off, gds +0.1 %), tests/tables.test
        nodes-3, and tests/predict.test axis-1 to axis-13 for points off
-       each axis. Marking the candidate infeasible is the sizer's test,
-       open as brief:sizer.
+       each axis. tests/size.test size-7.1 and size-7.2 mark a candidate
+       off the tables and one that does not fit the pixel infeasible with
+       the reason.
    * - 25
      - Tcl's sqlite3 package is not on the machine, and a table key without
        the temperature would mix corners.

@@ -126,34 +126,68 @@ test benches-2.7 {a missing record is named, and nothing is written} -body {
 
 # The quarter-load patch
 
-# Applies the patch written from one record to a copy of that record, as signoff does
+# Applies the patch written from one record to a copy of that record, as signoff does, and
+# returns the record before and after
 proc quarter {name old new} {
-    global runs
     set path [record_with $name $old $new]
-    set copy [file dirname [file dirname $path]]
+    set before [rainlight::sizing::read $path]
     set patch [rainlight::benches::quarter_load $path design/pixel.sizing test]
-    exec patch -p1 -d $copy --quiet << $patch
-    list [rainlight::sizing::read $path] [rainlight::sizing::read [file join $runs records $name design pixel.sizing]]
+    exec patch -p1 -d [file dirname [file dirname $path]] --quiet << $patch
+    list $before [rainlight::sizing::read $path]
+}
+
+# Whether M1's area is a quarter to within what one 5 nm step of the new W changes, whether the
+# new L is at least 0.15 um, whether every finger lies on the grid, and M1 and M2 after the patch
+proc judged {records} {
+    lassign $records before after
+    set w [dict get $before m1 w]
+    set l [dict get $before m1 l]
+    set w_cut [dict get $after m1 w]
+    set l_cut [dict get $after m1 l]
+    set step [expr {0.005 * $l_cut}]
+    list [expr {abs($w_cut * $l_cut - $w * $l / 4.0) <= $step * (1 + 1e-9)}] [expr {$l_cut >= 0.15}] \
+        [expr {[rainlight::grid::count $w_cut] % [dict get $after m1 nf] == 0}] \
+        [dict get $after m1] [dict get $after m2]
 }
 
 test benches-3.1 {the patch leaves a quarter of M1's area, with L at least 0.15 um} -body {
-    set before [rainlight::sizing::read $record_file]
-    set after [lindex [quarter design {m1 {w 16 l 0.35 nf 2}} {m1 {w 16 l 0.35 nf 2}}] 1]
-    set ratio [expr {[dict get $after m1 w] * [dict get $after m1 l]
-        / ([dict get $before m1 w] * [dict get $before m1 l])}]
-    list [expr {abs($ratio - 0.25) < 1e-12}] [expr {[dict get $after m1 l] >= 0.15}] \
-        [dict get $after m1] [dict get $after m2]
-} -result {1 1 {w 8 l 0.175 nf 2} {w 4 l 0.9 nf 1}}
+    judged [quarter design {m1 {w 16 l 0.35 nf 2}} {m1 {w 16 l 0.35 nf 2}}]
+} -result {1 1 1 {w 8 l 0.175 nf 2} {w 4 l 0.9 nf 1}}
 
 test benches-3.2 {an M1 of L 0.30 um halves to 0.15 um, the models' shortest} -body {
-    dict get [lindex [quarter shortest {m1 {w 16 l 0.35 nf 2}} {m1 {w 13 l 0.3 nf 2}}] 1] m1
-} -result {w 6.5 l 0.15 nf 2}
+    judged [quarter shortest {m1 {w 16 l 0.35 nf 2}} {m1 {w 13 l 0.3 nf 2}}]
+} -result {1 1 1 {w 6.5 l 0.15 nf 2} {w 4 l 0.9 nf 1}}
 
-test benches-3.3 {an M1 of L 0.29 um is refused, as its half leaves the models} -body {
-    rainlight::benches::quarter_load [record_with too_short {l 0.35 nf 2} {l 0.29 nf 2}] design/pixel.sizing test
-} -returnCodes error -match glob -result {*: key m1.l is 0.29 um; halved it leaves the nfet_01v8_lvt models*}
+test benches-3.3 {an M1 of W 13 L 0.35 um halves both} -body {
+    judged [quarter halved {m1 {w 16 l 0.35 nf 2}} {m1 {w 13 l 0.35 nf 2}}]
+} -result {1 1 1 {w 6.5 l 0.175 nf 2} {w 4 l 0.9 nf 1}}
 
-test benches-3.4 {the patch starts by saying it is a deliberate test bug} -body {
+# 16 x 0.25 / 0.6 = 6.6667 um, so a finger of 3.3333 um rounds to 3.335 um
+test benches-3.4 {an M1 of L 0.25 um is held at 0.15 um and widened for a quarter of the area} -body {
+    judged [quarter held {m1 {w 16 l 0.35 nf 2}} {m1 {w 16 l 0.25 nf 2}}]
+} -result {1 1 1 {w 6.67 l 0.15 nf 2} {w 4 l 0.9 nf 1}}
+
+# L 0.355 um halves to 0.1775 um, rounded up to 0.18 um; 12 x 0.355 / 0.72 = 5.9167 um lies
+# between 5.915 and 5.92 um
+test benches-3.5 {a new W between grid steps rounds to the nearest step} -body {
+    judged [quarter between {m1 {w 16 l 0.35 nf 2}} {m1 {w 12 l 0.355 nf 2}}]
+} -result {1 1 1 {w 5.92 l 0.18 nf 2} {w 4 l 0.9 nf 1}}
+
+test benches-3.6 {the patch says how M1 was cut when L is held} -body {
+    set path [record_with said {m1 {w 16 l 0.35 nf 2}} {m1 {w 16 l 0.25 nf 2}}]
+    lrange [split [rainlight::benches::quarter_load $path design/pixel.sizing "the test"] \n] 0 4
+} -result [list \
+    "A deliberate test bug, planted by signoff's faults check: M1, the load of every pixel," \
+    "is cut to about a quarter of its area, from W 16 L 0.25 to W 6.67 L 0.15 um." \
+    "Its L is held at 0.15 um, the shortest of the models, rather than halved." \
+    "Its W is set for the area, with each finger rounded to the nearest 5 nm. Written by the test" \
+    ""]
+
+test benches-3.7 {a garbled M1 is named, and nothing is written} -body {
+    write_into garbled_m1 [record_with garbled_m1 {l 0.35 nf 2} {l 0,35 nf 2}]
+} -match glob -result {error {*: key m1.l must be a positive number, not '0,35'} files {}}
+
+test benches-3.8 {the patch starts by saying it is a deliberate test bug} -body {
     string match "A deliberate test bug*" [slurp [file join $root tests faults quarter_load.patch]]
 } -result 1
 

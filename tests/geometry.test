@@ -8,7 +8,8 @@ package require rainlight::sizing
 package require rainlight::geometry
 
 set tool [file join $root bin rainlight]
-set shipped [file join $root design pixel.sizing]
+# The first tile's hand-set record, whose drawn figures the layout report gives
+set shipped [file join $root tests cases size hand_set.sizing]
 
 proc layout_case {name} {
     file join $::root tests cases layout $name.sizing
@@ -18,7 +19,7 @@ proc case {name} {
     file join $::root tests cases geometry $name
 }
 
-# The shipped sizes, with fields replaced by path (m1.w) and value
+# The hand-set sizes, with fields replaced by path (m1.w) and value
 proc record {args} {
     set text {
         m1 {w 12 l 0.35 nf 2}
@@ -78,7 +79,7 @@ set records [list $shipped {*}[lmap name {four_fingers large_d1 long_m1 smallest
 
 # rainlight pitch
 
-test geometry-1.1 {the shipped record} -body {
+test geometry-1.1 {the hand-set record} -body {
     lassign [rainlight pitch $shipped] status output
     list $status {*}$output
 } -result {0 width_um 7.035 height_um 8.73 d1_area_um2 1.44 fill_pct 2.345 tile_width_um 35.45 tile_height_um 47.465}
@@ -151,7 +152,7 @@ test geometry-2.9 {one step longer needs more than the pitch, naming the lower r
 
 # The column bias
 
-test geometry-3.1 {M4 W 6.175 just fits the column of the shipped pixel} -body {
+test geometry-3.1 {M4 W 6.175 just fits the column of the hand-set pixel} -body {
     set record [record m4.w 6.175]
     list [rainlight::grid::um [rainlight::geometry::bias_slot [rainlight::grid::count 6.175]]] \
         [rainlight::grid::um [dict get [rainlight::geometry::colbias $record] width]]

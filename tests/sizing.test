@@ -24,8 +24,8 @@ proc sizing_text {args} {
     return $record
 }
 
-test sizing-1.1 {the committed record reads back exactly} -body {
-    rainlight::sizing::read [file join $root design pixel.sizing]
+test sizing-1.1 {the hand-set record reads back exactly} -body {
+    rainlight::sizing::read [file join $root tests cases size hand_set.sizing]
 } -result [dict create {*}[sizing_text]]
 
 test sizing-1.2 {comment lines are passed over} -body {

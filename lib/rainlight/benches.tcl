@@ -1,5 +1,6 @@
 # Writer of the testbenches that signoff runs on the tile, and of the quarter-load fault patch
 
+package require rainlight::grid
 package require rainlight::sizing
 package require rainlight::spec
 
@@ -303,14 +304,35 @@ print offset_dec_1n dev_100p dev_1n dev_100n slope_1n
     return $text
 }
 
-# The fault patch: M1's W and L halved in the record, a quarter of its area
+# M1's sizes cut to a quarter of its area: L halved (rounded up to the grid) but never under
+# 0.15 um, and W set for the area, rounded a finger at a time
+proc ::rainlight::benches::quarter_cut {m1} {
+    set w [rainlight::grid::count [dict get $m1 w] "key m1.w"]
+    set l [rainlight::grid::count [dict get $m1 l] "key m1.l"]
+    set nf [dict get $m1 nf]
+    set l_cut [expr {max(($l + 1) / 2, [rainlight::grid::count 0.15])}]
+    set divisor [expr {4 * $l_cut * $nf}]
+    set finger [expr {(2 * $w * $l + $divisor) / (2 * $divisor)}]
+    if {$finger < 1} {
+        error "key m1 {$m1} leaves no width at a quarter of its area"
+    }
+    dict replace $m1 w [rainlight::grid::um [expr {$finger * $nf}]] l [rainlight::grid::um $l_cut]
+}
+
+# The fault patch: M1 cut to a quarter of its area. L is halved but never under 0.15 um, where the
+# nfet_01v8_lvt models start, and W is set for the area. W is rounded a finger at a time, because
+# the layout refuses a finger off the 5 nm grid.
 proc ::rainlight::benches::quarter_load {path relative command} {
     set record [rainlight::sizing::read $path]
-    set w [dict get $record m1 w]
-    set l [dict get $record m1 l]
-    if {$l / 2.0 < 0.15} {
-        error "$path: key m1.l is $l um; halved it leaves the nfet_01v8_lvt models, which start at 0.15 um"
+    set w [rainlight::grid::count [dict get $record m1 w] "$path: key m1.w"]
+    set l [rainlight::grid::count [dict get $record m1 l] "$path: key m1.l"]
+    set shortest [rainlight::grid::count 0.15]
+    set area [expr {$w * $l}]
+    if {[catch {quarter_cut [dict get $record m1]} cut]} {
+        error "$path: $cut"
     }
+    set w_cut [rainlight::grid::count [dict get $cut w]]
+    set l_cut [rainlight::grid::count [dict get $cut l]]
 
     set channel [open $path r]
     set lines [split [string trimright [read $channel] \n] \n]
@@ -321,12 +343,29 @@ proc ::rainlight::benches::quarter_load {path relative command} {
     }
     set index [lindex $found 0]
     set entry [dict get $record m1]
-    dict set entry w [number [expr {$w / 2.0}]]
-    dict set entry l [number [expr {$l / 2.0}]]
+    dict set entry w [rainlight::grid::um $w_cut]
+    dict set entry l [rainlight::grid::um $l_cut]
+
+    set sizes "from W [dict get $record m1 w] L [dict get $record m1 l]"
+    append sizes " to W [dict get $entry w] L [dict get $entry l] um"
+    if {4 * $w_cut * $l_cut == $area} {
+        set cut "is cut to a quarter of its area, $sizes."
+        set width "Its W is set for the area."
+    } else {
+        set cut "is cut to about a quarter of its area, $sizes."
+        set width "Its W is set for the area, with each finger rounded to the nearest 5 nm."
+    }
+    if {2 * $l_cut == $l} {
+        set how "Its L is halved."
+    } elseif {$l_cut == $shortest} {
+        set how "Its L is held at 0.15 um, the shortest of the models, rather than halved."
+    } else {
+        set how "Its L is halved and rounded up to the 5 nm grid."
+    }
 
     set count [llength $lines]
     set text "A deliberate test bug, planted by signoff's faults check: M1, the load of every pixel,\n"
-    append text "is cut to a quarter of its area by halving its W and L. Written by $command\n\n"
+    append text "$cut\n$how\n$width Written by $command\n\n"
     append text "--- a/$relative\n+++ b/$relative\n@@ -1,$count +1,$count @@\n"
     set number 0
     foreach line $lines {

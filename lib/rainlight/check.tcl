@@ -324,21 +324,37 @@ proc ::rainlight::check::corner_label {process temperature vdd} {
 # One selected pixel with its own column source and reference, every device with the junctions
 # that the layout draws, at op points on the dc bench's grid, k = 0 to 16
 proc ::rainlight::check::pixel_deck {record process temperature vdd} {
-    set junctions [rainlight::geometry::junctions $record]
-    set current [dict get $record column current_na]
-
     set deck [rainlight::tables::header "rainlight check-prediction pixel [corner_label $process $temperature $vdd]" \
         $process $temperature]
     append deck "vdd vdd 0 $vdd\niphoto pd 0 50p\n"
+    append deck [pixel_devices $record]
+    append deck [rainlight::tables::control]
+    append deck "let k = 0\nwhile k <= $::rainlight::predict::grid_last\n"
+    append deck "  alter iphoto dc = $::rainlight::predict::grid_base * 10^(k / 4)\n  op\n"
+    append deck "  echo \"col_\$&k = \$&v(col)\"\n  destroy\n  let k = k + 1\nend\n.endc\n.end\n"
+    return $deck
+}
+
+# The pixel's devices from D1 to the column source and its reference, fed by the column current
+proc ::rainlight::check::pixel_devices {record} {
+    set pfet [expr {[rainlight::predict::load $record] eq "pfet_01v8_lvt"}]
+    set junctions [expr {$pfet ? [option_junctions $record] : [rainlight::geometry::junctions $record]}]
+    set current [dict get $record column current_na]
+
+    set deck ""
     set d1 [dict get $junctions d1]
     append deck "xd1 0 pd sky130_fd_pr__diode_pw2nd_05v5 area=[format %.6g [dict get $d1 area]]\
         perim=[format %.6g [dict get $d1 perimeter]]\n"
-    set finger [rainlight::grid::um [dict get [rainlight::geometry::m1 $record] finger]]
-    set index 0
-    foreach diffusions [dict get $junctions m1] {
-        append deck "xm1_$index vdd vdd pd 0 sky130_fd_pr__nfet_01v8_lvt w=$finger l=[dict get $record m1 l]\
-            [diffusions $diffusions]\n"
-        incr index
+    if {$pfet} {
+        append deck [pfet_load $record]
+    } else {
+        set finger [rainlight::grid::um [dict get [rainlight::geometry::m1 $record] finger]]
+        set index 0
+        foreach diffusions [dict get $junctions m1] {
+            append deck "xm1_$index vdd vdd pd 0 sky130_fd_pr__nfet_01v8_lvt w=$finger l=[dict get $record m1 l]\
+                [diffusions $diffusions]\n"
+            incr index
+        }
     }
     append deck "xm2 vdd pd fs 0 sky130_fd_pr__nfet_03v3_nvt w=[dict get $record m2 w] l=[dict get $record m2 l]\
         [diffusions [dict get $junctions m2]]\n"
@@ -347,11 +363,36 @@ proc ::rainlight::check::pixel_deck {record process temperature vdd} {
     set m4 "w=[dict get $record m4 w] l=[dict get $record m4 l] [diffusions [dict get $junctions m4]]"
     append deck "iref vdd nb ${current}n\nxref nb nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
     append deck "xm4 col nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
-    append deck [rainlight::tables::control]
-    append deck "let k = 0\nwhile k <= $::rainlight::predict::grid_last\n"
-    append deck "  alter iphoto dc = $::rainlight::predict::grid_base * 10^(k / 4)\n  op\n"
-    append deck "  echo \"col_\$&k = \$&v(col)\"\n  destroy\n  let k = k + 1\nend\n.endc\n.end\n"
     return $deck
+}
+
+# The pfet load option, one instance a finger with source and body at VDD and gate and drain
+# on PD. The layout does not draw it, so it gets no as, ad, ps or pd: the card's default of 0,
+# as in the tables.
+proc ::rainlight::check::pfet_load {record} {
+    set nf [dict get $record m1 nf]
+    set count [rainlight::grid::count [dict get $record m1 w] m1.w]
+    if {$count % $nf} {
+        error "m1.w [dict get $record m1 w] in $nf fingers leaves a finger off the 5 nm grid"
+    }
+    set finger [rainlight::grid::um [expr {$count / $nf}]]
+    set lines ""
+    for {set index 0} {$index < $nf} {incr index} {
+        append lines "xm1_$index pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=$finger l=[dict get $record m1 l]\n"
+    }
+    return $lines
+}
+
+# The junctions of a pixel with the pfet load, which the geometry cannot place: D1 as the record
+# gives it, and M2, M3 and M4 as one-finger devices drawn between outer stripes, as in the layout
+proc ::rainlight::check::option_junctions {record} {
+    set outer [rainlight::geometry::outer_stripe]
+    set result [dict create d1 [dict create area [dict get $record d1 area] perimeter [dict get $record d1 perimeter]]]
+    foreach device {m2 m3 m4} {
+        dict set result $device [rainlight::geometry::stripe_junctions \
+            [rainlight::grid::count [dict get $record $device w] $device.w] $outer]
+    }
+    return $result
 }
 
 # A device's as, ad, ps and pd for its instance line

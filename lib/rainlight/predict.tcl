@@ -547,6 +547,36 @@ proc ::rainlight::predict::m1_diffusions {record} {
     dict get $diffusions $sizes
 }
 
+# M1's kit device: the lvt nfet unless the record's m1 entry names the lvt pfet
+proc ::rainlight::predict::load {record} {
+    if {![dict exists $record m1 device]} {
+        return nfet_01v8_lvt
+    }
+    set device [dict get $record m1 device]
+    if {$device ni {nfet_01v8_lvt pfet_01v8_lvt}} {
+        error "key m1.device must be nfet_01v8_lvt or pfet_01v8_lvt, not '$device'"
+    }
+    return $device
+}
+
+proc ::rainlight::predict::pfet_load? {record} {
+    expr {[load $record] eq "pfet_01v8_lvt"}
+}
+
+# The kit device of one of the pixel's transistors
+proc ::rainlight::predict::model {record key} {
+    variable models
+    if {$key eq "m1"} {
+        return [load $record]
+    }
+    dict get $models $key
+}
+
+# kT/q (V) at a temperature in C
+proc ::rainlight::predict::thermal_voltage {temperature} {
+    expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}
+}
+
 # Dark current (A) and junction conductance (S) on PD at the voltage pd: D1 from the diode
 # table, and M1's source stripe from the lvt card's own junction, finger by finger. The stripe's
 # long edges lie under the gates, which the card takes out of ps with the gate width.
@@ -554,6 +584,14 @@ proc ::rainlight::predict::dark {record pd process temperature} {
     variable models
     lassign [junction_at [dict get $models d1] [dict get $record d1 area] [dict get $record d1 perimeter] 0 \
         $pd $process $temperature {leak g}] diode_leak diode_g
+
+    # The pfet load's drain junction is left out, and the tables hold none of the pfet card. It is
+    # p+ in the n-well at VDD and leaks into PD, about 0.07 pA for W 1 at ff 85 C (one-off op),
+    # against 50 pA. It would only lower VSD further, and the option fails row 2 at the bright
+    # end anyway, where M1 leaves weak inversion.
+    if {[pfet_load? $record]} {
+        return [list $diode_leak $diode_g]
+    }
     set m1 [m1_diffusions $record]
     lassign [junction_at [dict get $models m1].source [dict get $m1 as] [dict get $m1 ps] [dict get $m1 finger] \
         $pd $process $temperature {leak g}] stripe_leak stripe_g
@@ -636,8 +674,7 @@ proc ::rainlight::predict::root {function low high what {tolerance 1e-7}} {
 }
 
 proc ::rainlight::predict::transistor {record key id process temperature vds vsb} {
-    variable models
-    if {[catch {device [dict get $models $key] [dict get $record $key w] [dict get $record $key l] \
+    if {[catch {device [model $record $key] [dict get $record $key w] [dict get $record $key l] \
             $id $process $temperature $vds $vsb [dict get $record $key nf] 0} result]} {
         error "[string toupper $key]: $result"
     }
@@ -648,8 +685,7 @@ proc ::rainlight::predict::transistor {record key id process temperature vds vsb
 # lies past the top of the table's VGS sweep the gate would need more than the sweep holds,
 # and past the bottom less, so the search is told 10 V or -10 V there. Any other error stands.
 proc ::rainlight::predict::needed_gate {record key id process temperature vds vsb} {
-    variable models
-    if {[catch {gate [dict get $models $key] [dict get $record $key w] [dict get $record $key l] \
+    if {[catch {gate [model $record $key] [dict get $record $key w] [dict get $record $key l] \
             $id $process $temperature $vds $vsb [dict get $record $key nf]} result options]} {
         if {[regexp {current density at [^)]* ([-+0-9.e]+) A a square is outside the table's axis \(([-+0-9.e]+) to ([-+0-9.e]+) A a square\)} \
                 $result -> density low high]} {
@@ -660,11 +696,57 @@ proc ::rainlight::predict::needed_gate {record key id process temperature vds vs
     return $result
 }
 
-# M1 carries the photocurrent and the dark current, with its gate and drain at the supply
+# M1 carries the photocurrent and the dark current. The nfet has its gate and drain at the
+# supply and its body at VSS; the pfet its source and body at the supply and gate and drain on PD.
 proc ::rainlight::predict::load_balance {record iph process temperature vdd pd} {
     lassign [dark $record $pd $process $temperature] leak
-    set vgs [needed_gate $record m1 [expr {$iph + $leak}] $process $temperature [expr {$vdd - $pd}] $pd]
+    if {[pfet_load? $record]} {
+        set vgs [pfet_gate $record [expr {$iph + $leak}] $process $temperature [expr {$vdd - $pd}]]
+    } else {
+        set vgs [needed_gate $record m1 [expr {$iph + $leak}] $process $temperature [expr {$vdd - $pd}] $pd]
+    }
     expr {$vgs - ($vdd - $pd)}
+}
+
+# Below the table's least VSD the pfet load is deep in weak inversion, because its VSG equals
+# its VSD, and at a fixed VSG its current goes as 1 - exp(-VSD/UT). At the dark end of the warm
+# and fast corners it sits there (2.6 mV at 50 pA at ff 85 C for W 1, L 2), so it is read at the
+# least VSD at the current it would carry there. Returns that VSD, the current's ratio and what
+# the law adds to gds/ID.
+proc ::rainlight::predict::pfet_drain {vsd process temperature} {
+    set floor [lindex [span m1 vds $process $temperature pfet_01v8_lvt] 0]
+    if {$vsd >= $floor} {
+        return [list $vsd 1.0 0.0]
+    }
+    set thermal [thermal_voltage $temperature]
+    set ratio [expr {(1.0 - exp(-$floor / $thermal)) / (1.0 - exp(-$vsd / $thermal))}]
+    set added [expr {1.0 / ($thermal * (exp($vsd / $thermal) - 1.0)) - 1.0 / ($thermal * (exp($floor / $thermal) - 1.0))}]
+    list $floor $ratio $added
+}
+
+# VSG the pfet load needs for a current at VSD, with VBS 0
+proc ::rainlight::predict::pfet_gate {record id process temperature vsd} {
+    lassign [pfet_drain $vsd $process $temperature] read ratio
+    needed_gate $record m1 [expr {$id * $ratio}] $process $temperature $read 0
+}
+
+# The pfet load's figures at its own current and VSD. Below the table's least VSD, gm/ID and
+# gmb/ID hold at the same VSG and gds/ID gains the law's part; density and spread stay as read.
+proc ::rainlight::predict::pfet_transistor {record id process temperature vsd} {
+    lassign [pfet_drain $vsd $process $temperature] read ratio added
+    set result [transistor $record m1 [expr {$id * $ratio}] $process $temperature $read 0]
+    if {$ratio == 1.0} {
+        return $result
+    }
+    dict set result id $id
+    dict set result vds $vsd
+    dict set result gds_id [expr {[dict get $result gds_id] + $added}]
+    foreach ratio_name {gm_id gmb_id gds_id} quantity {gm gmb gds} {
+        dict set result $quantity [expr {[dict get $result $ratio_name] * $id}]
+    }
+    dict set result gms [expr {[dict get $result gm] + [dict get $result gmb] + [dict get $result gds]}]
+    dict set result gms_id [expr {[dict get $result gms] / $id}]
+    return $result
 }
 
 proc ::rainlight::predict::follower_balance {record current process temperature vdd pd fs} {
@@ -681,23 +763,38 @@ proc ::rainlight::predict::switch_balance {record current process temperature vd
 }
 
 # Least and greatest value of one axis of a device's DC table, or of the junction's bias
-proc ::rainlight::predict::span {key axis process temperature} {
+proc ::rainlight::predict::span {key axis process temperature {name ""}} {
     variable models
+    if {$name eq ""} {
+        set name [dict get $models $key]
+    }
     if {$key eq "d1"} {
-        set values [dict get [junction_table [dict get $models d1] $process $temperature] vr]
+        set values [dict get [junction_table $name $process $temperature] vr]
     } else {
-        set values [dict get [table [dict get $models $key] $process $temperature] $axis]
+        set values [dict get [table $name $process $temperature] $axis]
     }
     list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
 }
 
 # PD (V) at the photocurrent iph (A), searched where M1's VDS and VSB and D1's bias are tabulated
 proc ::rainlight::predict::pd_voltage {record iph process temperature vdd} {
-    lassign [span m1 vds $process $temperature] vds_low vds_high
-    lassign [span m1 vsb $process $temperature] vsb_low vsb_high
+    set device [load $record]
+    lassign [span m1 vds $process $temperature $device] vds_low vds_high
     lassign [span d1 vr $process $temperature] vr_low vr_high
+    if {$device eq "pfet_01v8_lvt"} {
+        return [pfet_pd_voltage $record $iph $process $temperature $vdd $vds_low $vds_high $vr_low $vr_high]
+    }
+    lassign [span m1 vsb $process $temperature] vsb_low vsb_high
     set low [expr {max($vdd - $vds_high, $vsb_low, $vr_low)}]
     set high [expr {min($vdd - $vds_low, $vsb_high, $vr_high)}]
+    root [list ::rainlight::predict::load_balance $record $iph $process $temperature $vdd] \
+        $low $high "PD voltage for M1 at $iph A"
+}
+
+# PD with the pfet load, whose VBS is 0 wherever PD sits, searched down to 1 uV of VSD
+proc ::rainlight::predict::pfet_pd_voltage {record iph process temperature vdd vds_low vds_high vr_low vr_high} {
+    set low [expr {max($vdd - $vds_high, $vr_low)}]
+    set high [expr {min($vdd - 1e-6, $vr_high)}]
     root [list ::rainlight::predict::load_balance $record $iph $process $temperature $vdd] \
         $low $high "PD voltage for M1 at $iph A"
 }
@@ -731,7 +828,11 @@ proc ::rainlight::predict::operating_point {record iph process temperature vdd} 
     set current [expr {[dict get $record column current_na] * 1e-9}]
     set pd [pd_voltage $record $iph $process $temperature $vdd]
     lassign [dark $record $pd $process $temperature] leak gj
-    set m1 [transistor $record m1 [expr {$iph + $leak}] $process $temperature [expr {$vdd - $pd}] $pd]
+    if {[pfet_load? $record]} {
+        set m1 [pfet_transistor $record [expr {$iph + $leak}] $process $temperature [expr {$vdd - $pd}]]
+    } else {
+        set m1 [transistor $record m1 [expr {$iph + $leak}] $process $temperature [expr {$vdd - $pd}] $pd]
+    }
 
     set fs [fs_voltage $record $pd $process $temperature $vdd]
     set m2 [transistor $record m2 $current $process $temperature [expr {$vdd - $fs}] $fs]
@@ -747,7 +848,16 @@ proc ::rainlight::predict::operating_point {record iph process temperature vdd} 
         [expr {$pass * [dict get $m4 gds]}]]}]
     dict create iph $iph idark $leak gj $gj pd $pd fs $fs col $col vds3 $vds3 pass $pass gain $gain \
         m1 $m1 m2 $m2 m3 $m3 m4 $m4 reference $reference \
-        slope [slope $iph [dict get $m1 gms] $gj $gain]
+        slope [slope $iph [load_conductance $m1] $gj $gain]
+}
+
+# M1's conductance seen at PD. PD is the nfet's source, so gm + gmb + gds, and the pfet's gate
+# and drain, whose source and body sit at the supply, so gm + gds.
+proc ::rainlight::predict::load_conductance {m1} {
+    if {[dict get $m1 device] eq "pfet_01v8_lvt"} {
+        return [expr {[dict get $m1 gm] + [dict get $m1 gds]}]
+    }
+    dict get $m1 gms
 }
 
 # The follower's gain onto its source, loaded by the column source's output conductance
@@ -764,9 +874,9 @@ proc ::rainlight::predict::switch_pass {gms gds gload} {
 }
 
 # Output slope in V/dec against the photocurrent. M1 carries Iph + Idark, so only Iph of it
-# moves with the light, and every junction on PD loads M1's source conductance.
-proc ::rainlight::predict::slope {iph gms gj gain} {
-    expr {log(10.0) * $iph / ($gms + $gj) * $gain}
+# moves with the light, and every junction on PD adds to M1's conductance there.
+proc ::rainlight::predict::slope {iph conductance gj gain} {
+    expr {log(10.0) * $iph / ($conductance + $gj) * $gain}
 }
 
 # Output offset sigma (V) of a pixel with its own column source and reference: each device's
@@ -780,7 +890,7 @@ proc ::rainlight::predict::offset_terms {point} {
     set reference [dict get $point reference]
     set source [expr {[dict get $m2 gms] + [dict get $m4 gds]}]
     dict create \
-        m1 [list [spread $m1] [expr {[dict get $m1 gm] / ([dict get $m1 gms] + [dict get $point gj]) * $gain}]] \
+        m1 [list [spread $m1] [expr {[dict get $m1 gm] / ([load_conductance $m1] + [dict get $point gj]) * $gain}]] \
         m2 [list [spread $m2] $gain] \
         m3 [list [spread $m3] [expr {[dict get $m3 gm] / [dict get $m3 gds]}]] \
         m4 [list [spread $m4] [expr {[dict get $m4 gm] / $source}]] \

@@ -4,14 +4,17 @@ rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on
 
 ## Use
 
-    make         # device tables, then schematics, netlists and the layout of rl_pixel, rl_colbias and rl_tile from design/pixel.sizing
-    make test    # the Tcl test suites, the prediction check, then signoff run signoff/logpixel.toml, then the open rows
+    make         # device tables, the sizer into build/views/pixel.sizing, then schematics, netlists and the layout of rl_pixel, rl_colbias and rl_tile from design/pixel.sizing
+    make test    # the Tcl test suites, the prediction check, the sizer, then signoff run signoff/logpixel.toml, then the open rows
+    make size    # size the pixel from spec/pixel.spec and copy the record onto design/pixel.sizing
 
 `make tables` characterises the kit's transistors, the photodiode junction and the lvt load's own source junction at the 15 corners. Each run writes its own small SQLite file under build/tables, and the runs are merged into one store, build/tables/tables.db, which the predictor reads a node at a time. The wall time of every run goes to build/tables/profile.txt, summed by device and kind; the whole takes about five minutes on 8 cores (doc/characterisation.md, Runs). `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the store, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps (the shipped record and the records in tests/cases/records) and with the tool's own Monte Carlo of 200 pixels in one netlist. `make check-prediction-pixel` runs the shipped record's pixel rows alone, which is what the planted fault slope_factor runs. `make bench-predict` times the pixel predictor against the direct dc sweep of the same record at the same corners, one after the other on one core, and prints the ratio. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
 
+`bin/rainlight size -j 8 spec/pixel.spec` sizes M1, D1, M2, M4 and the column current from the tables against every row of signoff/logpixel.toml with the margins of spec/pixel.spec, simulates the best candidates directly, and writes build/views/pixel.sizing with each row's predicted figure, margin and binding corner. It prints its count of candidates and its wall time on one line; it took about four minutes on 8 cores. `make size` copies the record onto design/pixel.sizing, and signoff holds the two equal. `make test` writes nothing outside build/, and .ci/run fails when the tree differs from the commit after it. doc/sizing.md compares the sized tile with the hand-set one.
+
 The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The placement of every device, strap and rail of the three cells is worked out from those sizes by lib/rainlight/geometry.tcl, with the kit's layout rules taken by name from lib/rainlight/rules.tcl, and layout/tile.tcl has Magic paint it into build/gds and build/mag. The pixel is as large as its devices need, up to the 15 um pitch, and a record that does not fit stops the layout with the device named. `bin/rainlight pitch design/pixel.sizing` prints the pixel's width and height, D1's drawn area and the fill factor without running Magic, and the same geometry gives the junction areas and perimeters that check-prediction's pixel deck uses. The schematics in xschem/ are written from the sizes by `bin/rainlight schematic`. doc/layout.md describes the drawing.
 
-The testbenches in benches/ are written by `bin/rainlight benches design/pixel.sizing benches` (or `make benches`), which takes the column current and capacitance from the sizing record and the limits of rows 1 and 2 from signoff/logpixel.limits.toml. The same command writes tests/faults/quarter_load.patch, the planted fault that halves M1's W and L in the record. signoff holds the committed decks and the patch equal to a fresh write under build/views.
+The testbenches in benches/ are written by `bin/rainlight benches design/pixel.sizing benches` (or `make benches`), which takes the column current and capacitance from the sizing record and the limits of rows 1 and 2 from signoff/logpixel.limits.toml. The same command writes tests/faults/quarter_load.patch, the planted fault that cuts M1 to a quarter of its area in the record (L halved but never under 0.15 um, W set for the area). signoff holds the committed decks and the patch equal to a fresh write under build/views.
 
 | Bench | Runs | Prints |
 |---|---|---|
@@ -29,7 +32,8 @@ The project needs Tcl 8.6 with its sqlite3 package (Debian's libsqlite3-tcl), GN
 
 | Path | Contents |
 |---|---|
-| design/pixel.sizing | the sizes of every device |
+| design/pixel.sizing | the sizes of every device, written by the sizer |
+| spec/pixel.spec | the sizer's margins, objective, rules and search ranges |
 | lib/rainlight/ | the Tcl package: sizing reader, the layout rules and the geometry of the three cells, the fill bench, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, the 5 nm grid and the reader of the kit's model bins, characterisation tables and their SQLite store, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
 | bin/rainlight | the command-line front end |
 | xschem/ | schematics and symbols, written by `rainlight schematic` |
@@ -38,5 +42,5 @@ The project needs Tcl 8.6 with its sqlite3 package (Debian's libsqlite3-tcl), GN
 | benches/ | ngspice decks that signoff runs on the extracted tile, written by `bin/rainlight benches` |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
 | tests/ | tcltest suites, own cases in tests/cases (the untabulated devices, the extra sizing records of the prediction check and the layout records in tests/cases/layout among them), planted faults in tests/faults |
-| doc/ | the design review, the layout report, the first tile's report, the characterisation report and the pixel prediction report |
+| doc/ | the design review, the layout report, the first tile's report, the characterisation report, the pixel prediction report and the sizing report |
 | study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out, and `make layout-records`, which draws the tile of each record in tests/cases/layout in a scratch copy and has signoff judge its DRC, LVS and pitch |
