@@ -146,6 +146,12 @@ $(LAYOUTS) &: layout/pixel.tcl layout/colbias.tcl layout/tile.tcl layout/common.
 	@for cell in $(CELLS); do test -s build/gds/$$cell.gds || { echo "no GDS for $$cell" >&2; exit 1; }; done
 	@test -s build/lef/rl_tile.lef || { echo "no LEF for rl_tile" >&2; exit 1; }
 
+# The guard ring rule on the tile, by KLayout. signoff's own decks are for digital blocks, so
+# this stands in for them (signoff/pending, brief:guard_ring_own_deck).
+.PHONY: guard-ring
+guard-ring: build/gds/rl_tile.gds rules/guard_ring.drc
+	bin/rainlight guard-ring build/gds/rl_tile.gds rl_tile build/guard_ring/rl_tile.lyrdb
+
 # The committed LEF view, refreshed by hand from a fresh layout
 .PHONY: lef
 lef: build/gds/rl_tile.gds
@@ -170,7 +176,7 @@ pending:
 
 # The open rows are printed whether or not sign-off passed. The recipe must not name $(MAKE),
 # because make -n runs such a line, and signoff with it.
-test: unit check-prediction build/views/pixel.sizing netlists layout $(VIEWS)
+test: unit check-prediction build/views/pixel.sizing netlists layout guard-ring $(VIEWS)
 	@status=0; signoff run signoff/logpixel.toml || status=$$?; \
 	$(print_pending); exit $$status
 

@@ -489,3 +489,11 @@ cover 24 to 26, the shared pixel geometry 27, and the sizer 16 to 23.
        10 um square is 1.44 %), fill-1.2 sums two diodes and passes over
        another cell's, and fill-2.1 to fill-2.11 fail on a missing or
        garbled netlist or GDS.
+
+The same review kept the guard ring rule as a KLayout deck for signoff to run
+as an own deck. signoff runs own decks only for digital blocks (an analog
+configuration with ``[decks]`` is refused as an unknown setting), so
+rules/guard_ring.drc runs in ``make test`` as ``make guard-ring``, and the
+faults ring_gap and device_outside_ring run the same target as their command.
+The open row is brief:guard_ring_own_deck, and tests/guard_ring.test holds
+the deck to the small layouts that tests/cases/guard_ring/draw.rb draws.

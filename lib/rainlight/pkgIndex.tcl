@@ -16,3 +16,4 @@ package ifneeded rainlight::geometry 0.1 [list source [file join $dir geometry.t
 package ifneeded rainlight::fill 0.1 [list source [file join $dir fill.tcl]]
 package ifneeded rainlight::settle 0.1 [list source [file join $dir settle.tcl]]
 package ifneeded rainlight::size 0.1 [list source [file join $dir size.tcl]]
+package ifneeded rainlight::guard 0.1 [list source [file join $dir guard.tcl]]

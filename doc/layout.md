@@ -24,6 +24,26 @@ The geometry also gives each device's junction areas and perimeters as Magic ext
 
 The column bias has the reference in a slot of its own on the left, and under each pixel column one source, centred on the column's strap where its slot allows. Its drain pad on metal 1 runs over to the strap, which takes the column line up into the pixels, so M4 can be as wide as its slot, W + 0.86 um, and no wider. The bias line crosses the middle of the gates on metal 1, which needs M4's L to be at least 0.605 um. The tile puts the column bias at the bottom and the 4 by 4 pixels over its columns, right of the reference slot, and closes a p+ ring with contacts, li and metal 1 around both, to which every VSS rail runs. Its box includes the ring's implant.
 
+## The guard ring
+
+The ring is 0.5 um of p+ tap, 0.6 um outside the column bias and the pixels, with li and metal 1 over its whole length. Its licons and mcons run as one array along each side at the kit's least spacing (0.17 um and 0.19 um), and the side arrays stop 0.335 um short of the inner corners, so that they keep clear of the top and bottom arrays. The VSS port is labelled on the ring's metal 1 at the lower left corner.
+
+rules/guard_ring.drc checks the ring in KLayout, and `make guard-ring` runs it on build/gds/rl_tile.gds through `bin/rainlight guard-ring`, which reads the report back and fails on any marker. The deck takes the tap shape with the largest bounding box as the ring, and judges five rules.
+
+| Rule | Fails when |
+|---|---|
+| closed | the ring is not one loop of tap, or there is no tap at all |
+| contacted | a stretch of the ring's centre line is farther than half of licon.2 from every licon on the ring, or has no li over it |
+| strapped | the same for mcon (half of mcon.2) and metal 1 |
+| tied | the metal 1 reached from the ring through licon, li and mcon carries no VSS label |
+| encloses | a diffusion or poly shape reaches past the ring's inner edge |
+
+The inner edge is the hole that is left once gaps of up to 1 um in the ring are bridged, so a cut ring fails closed alone and the devices inside it still count as enclosed. The contact rules leave out a square reaching 0.84 um for licon and 0.86 um for mcon (the ring's width plus a contact and a space) either side of each corner and each end of the ring, where the drawn arrays stop. A missing contact that close to a corner is not found.
+
+The deck does not check latch-up distances, from a device to the ring or to the nearest substrate tap, nor the ring's resistance, n-well rings, or the p+ implant over the tap, which the kit's decks check. It finds the ring's width from the bounding boxes of the ring and its inner edge, so it is meant for rectangular rings such as this one.
+
+tests/guard_ring.test draws small layouts into build/ with tests/cases/guard_ring/draw.rb and holds the deck to them: a closed ring passes, a 5 nm gap fails closed, a missing contact group fails contacted and strapped, licons 5 nm further apart than licon.2 fail contacted, a diffusion on the inner edge passes and one 5 nm outside fails encloses, a ring without the VSS label fails tied, and a file with no ring fails all five. On the shipped tile all five pass. Two planted faults on layout/tile.tcl run `make guard-ring` in signoff's faults check: ring_gap cuts 0.3 um of tap and licons out of the ring's left side and must fail closed alone, and device_outside_ring places the column bias 0.6 um below the ring and must fail encloses alone. Both faulted tiles are clean in the kit's decks (`signoff run --only drc` on patched copies, 2026-12-24), so only the ring rule can find them.
+
 ## Records drawn
 
 `make layout-records` (study/layout_records.sh) draws the tile of each record in a scratch copy of the project, with the schematic written from the same record, and runs `signoff run --only drc,lvs,spec` there with the benches taken out of the copy's configuration, so that only the pitch rows are judged. The table below is that run, made on 2026-12-24: every record is DRC clean in KLayout and Magic and matches its schematic in netgen.
