@@ -17,7 +17,7 @@ SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 BENCHES := benches/dc.sp benches/step.sp benches/mc.sp benches/mc_low.sp tests/faults/quarter_load.patch
 SCHEMATIC_VIEWS := $(SCHEMATICS:%=build/views/%)
 BENCH_VIEWS := $(patsubst benches/%,build/views/benches/%,$(BENCHES:tests/faults/%=build/views/faults/%))
-VIEWS := $(SCHEMATIC_VIEWS) $(BENCH_VIEWS)
+VIEWS := $(SCHEMATIC_VIEWS) $(BENCH_VIEWS) build/views/veriloga/rl_pixel.va
 
 .PHONY: all netlists layout tables check-prediction benches size test unit signoff pending clean
 .DELETE_ON_ERROR:
@@ -122,6 +122,30 @@ $(BENCHES) &: $(BENCH_SOURCES)
 $(BENCH_VIEWS) &: $(BENCH_SOURCES)
 	bin/rainlight benches $(SIZING) build/views/benches build/views/faults
 
+# The Verilog-A model of the pixel, fitted to the predictor at every corner and compiled by
+# OpenVAF. Only `make veriloga` writes the committed copy.
+MODEL_SOURCES := $(SIZING) signoff/logpixel.toml signoff/logpixel.limits.toml bin/rainlight \
+    lib/rainlight/model.tcl lib/rainlight/predict.tcl lib/rainlight/settle.tcl lib/rainlight/check.tcl \
+    lib/rainlight/geometry.tcl lib/rainlight/sizing.tcl lib/rainlight/spec.tcl
+MODEL_VIEW := build/views/veriloga/rl_pixel.va
+OSDI := build/veriloga/rl_pixel.osdi
+
+.PHONY: veriloga check-model
+veriloga: veriloga/rl_pixel.va
+
+veriloga/rl_pixel.va: $(MODEL_SOURCES) $(STORE)
+	bin/rainlight views $(SIZING) .
+
+$(MODEL_VIEW): $(MODEL_SOURCES) $(STORE)
+	bin/rainlight views $(SIZING) build/views
+
+$(OSDI): $(MODEL_VIEW)
+	bin/rainlight compile-model $< $@
+
+# The model against the transistor-level pixel at tt 27 C, ss -20 C and ff 85 C
+check-model: tables $(OSDI)
+	bin/rainlight check-model -j $(JOBS) $(OSDI)
+
 # Schematic netlists for LVS and the benches
 netlists: $(NETLISTS)
 
@@ -176,7 +200,7 @@ pending:
 
 # The open rows are printed whether or not sign-off passed. The recipe must not name $(MAKE),
 # because make -n runs such a line, and signoff with it.
-test: unit check-prediction build/views/pixel.sizing netlists layout guard-ring $(VIEWS)
+test: unit check-prediction build/views/pixel.sizing netlists layout guard-ring $(VIEWS) check-model
 	@status=0; signoff run signoff/logpixel.toml || status=$$?; \
 	$(print_pending); exit $$status
 

@@ -322,12 +322,14 @@ proc ::rainlight::check::corner_label {process temperature vdd} {
 }
 
 # One selected pixel with its own column source and reference, every device with the junctions
-# that the layout draws, at op points on the dc bench's grid, k = 0 to 16
-proc ::rainlight::check::pixel_deck {record process temperature vdd} {
+# that the layout draws, at op points on the dc bench's grid, k = 0 to 16. devices, when given,
+# stands in for the pixel's and the column's lines, and before is put after the title.
+proc ::rainlight::check::pixel_deck {record process temperature vdd {devices ""} {before ""}} {
     set deck [rainlight::tables::header "rainlight check-prediction pixel [corner_label $process $temperature $vdd]" \
         $process $temperature]
+    set deck [after_title $deck $before]
     append deck "vdd vdd 0 $vdd\niphoto pd 0 50p\n"
-    append deck [pixel_devices $record]
+    append deck [expr {$devices eq "" ? [pixel_devices $record] : $devices}]
     append deck [rainlight::tables::control]
     append deck "let k = 0\nwhile k <= $::rainlight::predict::grid_last\n"
     append deck "  alter iphoto dc = $::rainlight::predict::grid_base * 10^(k / 4)\n  op\n"
@@ -339,7 +341,6 @@ proc ::rainlight::check::pixel_deck {record process temperature vdd} {
 proc ::rainlight::check::pixel_devices {record} {
     set pfet [expr {[rainlight::predict::load $record] eq "pfet_01v8_lvt"}]
     set junctions [expr {$pfet ? [option_junctions $record] : [rainlight::geometry::junctions $record]}]
-    set current [dict get $record column current_na]
 
     set deck ""
     set d1 [dict get $junctions d1]
@@ -360,10 +361,24 @@ proc ::rainlight::check::pixel_devices {record} {
         [diffusions [dict get $junctions m2]]\n"
     append deck "xm3 fs vdd col 0 sky130_fd_pr__nfet_03v3_nvt w=[dict get $record m3 w] l=[dict get $record m3 l]\
         [diffusions [dict get $junctions m3]]\n"
-    set m4 "w=[dict get $record m4 w] l=[dict get $record m4 l] [diffusions [dict get $junctions m4]]"
-    append deck "iref vdd nb ${current}n\nxref nb nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
-    append deck "xm4 col nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
+    append deck [column_source $record $junctions]
     return $deck
+}
+
+# The column source M4 on COL and its reference, fed by the column current
+proc ::rainlight::check::column_source {record junctions} {
+    set current [dict get $record column current_na]
+    set m4 "w=[dict get $record m4 w] l=[dict get $record m4 l] [diffusions [dict get $junctions m4]]"
+    return "iref vdd nb ${current}n\nxref nb nb 0 0 sky130_fd_pr__nfet_01v8 $m4\nxm4 col nb 0 0 sky130_fd_pr__nfet_01v8 $m4\n"
+}
+
+# A deck with lines put in after its title line
+proc ::rainlight::check::after_title {deck lines} {
+    if {$lines eq ""} {
+        return $deck
+    }
+    set end [string first \n $deck]
+    return "[string range $deck 0 $end]$lines[string range $deck $end+1 end]"
 }
 
 # The pfet load option, one instance a finger with source and body at VDD and gate and drain

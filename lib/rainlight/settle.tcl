@@ -193,7 +193,9 @@ proc ::rainlight::settle::estimate {record process temperature vdd} {
 # One selected pixel with its own column source, reference and column capacitance, every
 # device with the junctions that the layout draws, stepped from its op point at 1 nA. After
 # the transient a second source adds 9 nA, and an ac point there reads PD's capacitance.
-proc ::rainlight::settle::deck {record process temperature vdd} {
+# devices, when given, stands in for the pixel's and the column's lines, and before is put
+# after the title.
+proc ::rainlight::settle::deck {record process temperature vdd {devices ""} {before ""}} {
     variable from
     variable to
     variable band
@@ -208,11 +210,12 @@ proc ::rainlight::settle::deck {record process temperature vdd} {
 
     set deck [rainlight::tables::header "rainlight settle [rainlight::check::corner_label $process $temperature $vdd]" \
         $process $temperature]
+    set deck [rainlight::check::after_title $deck $before]
     append deck "vdd vdd 0 $vdd\n"
     append deck [format "iphoto pd 0 pwl(0 %.10g %.10g %.10g %.10g %.10g)\n" \
         $from $start $from [expr {$start + $ramp}] $to]
     append deck "iprobe pd 0 dc 0 ac 1\n"
-    append deck [rainlight::check::pixel_devices $record]
+    append deck [expr {$devices eq "" ? [rainlight::check::pixel_devices $record] : $devices}]
     append deck [format "ccol col 0 %.10gp\n" [expr {$capacitance * 1e12}]]
 
     append deck [rainlight::tables::control]

@@ -14,6 +14,8 @@ rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on
 
 The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The placement of every device, strap and rail of the three cells is worked out from those sizes by lib/rainlight/geometry.tcl, with the kit's layout rules taken by name from lib/rainlight/rules.tcl, and layout/tile.tcl has Magic paint it into build/gds and build/mag. The pixel is as large as its devices need, up to the 15 um pitch, and a record that does not fit stops the layout with the device named. `bin/rainlight pitch design/pixel.sizing` prints the pixel's width and height, D1's drawn area and the fill factor without running Magic, and the same geometry gives the junction areas and perimeters that check-prediction's pixel deck uses. The schematics in xschem/ are written from the sizes by `bin/rainlight schematic`. doc/layout.md describes the drawing.
 
+`make veriloga` writes veriloga/rl_pixel.va, a Verilog-A model of the pixel with the ports of rl_pixel: a log law with the dark current, the offset of each instance and PD's time constant, fitted to the predictor at every process and temperature. `make check-model` compiles it with OpenVAF and compares it in ngspice with the transistor-level pixel at tt 27 C, ss -20 C and ff 85 C (output within 2 mV, local slope within 2 %, the 1 nA to 10 nA settling within 25 %, and the offset sigma of 200 model pixels within 10 % of the predictor's). doc/model.md has the law and the comparison.
+
 `make guard-ring` runs the guard ring rule, rules/guard_ring.drc, on the drawn tile with KLayout. It checks that the p+ ring is one closed loop of tap, contacted by licon and mcon along its whole length at the spacing it is drawn with, tied to the VSS label, and that every diffusion and poly shape lies inside it. It does not check latch-up distances, the ring's resistance or well rings. signoff runs own decks only for digital blocks, so the rule runs in `make test` and through the planted faults ring_gap and device_outside_ring. doc/layout.md gives the rules in full.
 
 The testbenches in benches/ are written by `bin/rainlight benches design/pixel.sizing benches` (or `make benches`), which takes the column current and capacitance from the sizing record and the limits of rows 1 and 2 from signoff/logpixel.limits.toml. The same command writes tests/faults/quarter_load.patch, the planted fault that cuts M1 to a quarter of its area in the record (L halved but never under 0.15 um, W set for the area). signoff holds the committed decks and the patch equal to a fresh write under build/views.
@@ -28,7 +30,7 @@ The testbenches in benches/ are written by `bin/rainlight benches design/pixel.s
 
 ## Tools
 
-The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite3-tcl and tdom), GNU Make, ngspice 45, gnuplot for the plots in doc/, xschem, Magic, netgen, KLayout, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
+The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite3-tcl and tdom), GNU Make, ngspice 45, gnuplot for the plots in doc/, xschem, Magic, netgen, KLayout, OpenVAF, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
 
 ## Layout
 
@@ -36,14 +38,15 @@ The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite
 |---|---|
 | design/pixel.sizing | the sizes of every device, written by the sizer |
 | spec/pixel.spec | the sizer's margins, objective, rules and search ranges |
-| lib/rainlight/ | the Tcl package: sizing reader, the layout rules and the geometry of the three cells, the fill bench, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, the 5 nm grid and the reader of the kit's model bins, characterisation tables and their SQLite store, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
+| lib/rainlight/ | the Tcl package: sizing reader, the layout rules and the geometry of the three cells, the fill bench, the guard ring rule's runner, the Verilog-A model writer and its check, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, the 5 nm grid and the reader of the kit's model bins, characterisation tables and their SQLite store, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
 | bin/rainlight | the command-line front end |
 | xschem/ | schematics and symbols, written by `rainlight schematic` |
 | layout/ | Magic Tcl that paints the pixel, the column bias and the tile from lib/rainlight/geometry.tcl |
 | lef/ | the tile's LEF abstract, written by layout/tile.tcl and copied here by `make lef` |
+| veriloga/ | the Verilog-A model of the pixel, written by `rainlight views` |
 | benches/ | ngspice decks that signoff runs on the extracted tile, written by `bin/rainlight benches` |
 | rules/ | the guard ring rule, a KLayout DRC script |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
 | tests/ | tcltest suites, own cases in tests/cases (the untabulated devices, the extra sizing records of the prediction check and the layout records in tests/cases/layout among them), planted faults in tests/faults |
-| doc/ | the design review, the layout report, the first tile's report, the characterisation report, the pixel prediction report and the sizing report |
+| doc/ | the design review, the layout report, the first tile's report, the characterisation report, the pixel prediction report, the sizing report and the model report |
 | study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out, and `make layout-records`, which draws the tile of each record in tests/cases/layout in a scratch copy and has signoff judge its DRC, LVS and pitch |
