@@ -146,6 +146,14 @@ $(OSDI): $(MODEL_VIEW)
 check-model: tables $(OSDI)
 	bin/rainlight check-model -j $(JOBS) $(OSDI)
 
+# The datasheet and its pictures, from the last whole signoff run. Only `make datasheet` writes
+# the committed copies.
+DATASHEET_RUN := build/signoff/logpixel
+
+.PHONY: datasheet
+datasheet: tables build/gds/rl_tile.gds
+	bin/rainlight views $(SIZING) . $(DATASHEET_RUN)
+
 # Schematic netlists for LVS and the benches
 netlists: $(NETLISTS)
 
@@ -200,9 +208,16 @@ pending:
 
 # The open rows are printed whether or not sign-off passed. The recipe must not name $(MAKE),
 # because make -n runs such a line, and signoff with it.
+# After sign-off the datasheet is written again from that run, and its figures must agree with
+# the committed one's to their printed precision.
 test: unit check-prediction build/views/pixel.sizing netlists layout guard-ring $(VIEWS) check-model
 	@status=0; signoff run signoff/logpixel.toml || status=$$?; \
-	$(print_pending); exit $$status
+	$(print_pending); \
+	if [ $$status = 0 ]; then \
+	    bin/rainlight views $(SIZING) build/views $(DATASHEET_RUN) && \
+	    bin/rainlight compare-datasheet doc/datasheet.md build/views/doc/datasheet.md || status=1; \
+	fi; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -85,6 +85,14 @@ let vout_100p = outputs[21] * 1000
 let vout_1n = outputs[22] * 1000
 let vout_100n = outputs[23] * 1000
 print slope_mid slope_dev vout_100p vout_1n vout_100n
+
+* Every grid point in mV, for the datasheet's transfer curve (grid_N is k = N - 2)
+let index = 0
+while index < 21
+  let value = outputs[index] * 1000
+  echo "grid_$&index = $&value"
+  let index = index + 1
+end
 .endc
 
 .end

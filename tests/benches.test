@@ -72,22 +72,33 @@ test benches-1.1 {a fresh write of the design record equals the committed decks 
 test benches-1.2 {the column current and capacitance come from the record} -body {
     set path [record_with current {column {current_na 300 cap_pf 1}} {column {current_na 1300 cap_pf 2.5}}]
     set decks [rainlight::benches::decks [rainlight::sizing::read $path] {45 15} test]
-    lmap name {dc.sp step.sp mc.sp mc_low.sp} {
+    lmap name {dc.sp step.sp mc.sp mc_low.sp noise.sp} {
         set text [dict get $decks $name]
         list [regexp -all -line {^Ibias vdd ibias 1300n$} $text] [regexp -all -line {^\.param column_cap=2.5p$} $text] \
             [regexp -all -line {^Ccol[0-3] col[0-3] 0 \{column_cap\}$} $text]
     }
-} -result {{1 1 4} {1 1 4} {1 1 4} {1 1 4}}
+} -result {{1 1 4} {1 1 4} {1 1 4} {1 1 4} {1 1 4}}
 
 test benches-1.3 {every deck names the command that wrote it on its first line} -body {
     lmap {name text} [rainlight::benches::decks [rainlight::sizing::read $record_file] {45 15} "the writer"] {
         string match "* rl_tile * bench, *. Written by the writer" [lindex [split $text \n] 0]
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test benches-1.4 {mc_low's limits are the specification's rows 1 and 2} -body {
     regexp -inline -line {^let keeps = .*$} [dict get [bench_decks] mc_low.sp]
 } -result {{let keeps = (slope_mid ge 45) and (slope_dev le 15)}}
+
+test benches-1.5 {the noise bench's white noise has the density it read: NA = density / sqrt(2 NT)} -body {
+    set text [dict get [bench_decks] noise.sp]
+    lmap pattern {{^Inoise pd_r0c0 0 .*$} {^let amplitude = .*$} {^tran .*$} {^let shot = .*$}} {
+        lindex [regexp -inline -line $pattern $text] 0
+    }
+} -result {{Inoise pd_r0c0 0 dc 0 trnoise({noise_amplitude} 1e-07 0 0)} {let amplitude = density / sqrt(2 * 1e-07)} {tran 1e-07 0.001 0 1e-07} {let shot = 2 * 1.602176634e-19 * 1n}}
+
+test benches-1.6 {the dc bench prints all 21 grid points for the datasheet} -body {
+    regexp -all -line {^  echo "grid_\$&index = \$&value"$} [dict get [bench_decks] dc.sp]
+} -result 1
 
 test benches-2.1 {a missing key of the record is named and nothing is written} -body {
     write_into missing [record_with missing {cap_pf 1} {}]

@@ -9,6 +9,16 @@ namespace eval ::rainlight::benches {
 
     variable rows 4
     variable columns 4
+
+    # Noise bench. PD's pole at 1 nA lies near 0.46 MHz (0.35 us), so the white noise is
+    # sampled every 100 ns (flat to 5 MHz) and its density read at 100 kHz, above the flicker
+    # corner and below the pole. The output's deviation is measured from 20 us to 1 ms, some
+    # 2800 time constants, which leaves it about 2 % apart from run to run; on the extracted
+    # tile a millisecond takes minutes.
+    variable noise_step 100e-9
+    variable noise_reference 100e3
+    variable noise_settle 20e-6
+    variable noise_stop 1e-3
 }
 
 proc ::rainlight::benches::number {value} {
@@ -130,6 +140,14 @@ let vout_100p = outputs[21] * 1000
 let vout_1n = outputs[22] * 1000
 let vout_100n = outputs[23] * 1000
 print slope_mid slope_dev vout_100p vout_1n vout_100n
+
+* Every grid point in mV, for the datasheet's transfer curve (grid_N is k = N - 2)
+let index = 0
+while index < 21
+  let value = outputs[index] * 1000
+  echo "grid_$&index = $&value"
+  let index = index + 1
+end
 .endc
 
 .end
@@ -304,6 +322,58 @@ print offset_dec_1n dev_100p dev_1n dev_100n slope_1n
     return $text
 }
 
+# Temporal noise of row 0 at 1 nA. A .noise analysis gives the current density at PD that,
+# referred to the photocurrent, accounts for the output noise at low frequency; the
+# photocurrent's shot noise 2qI is added to it, because an ideal source is noiseless. A
+# transient then drives R0C0's PD with white trnoise of that density, sampled every
+# noise_step, and vout_rms is the output's deviation from its mean after the first
+# settle_time, in uV.
+proc ::rainlight::benches::noise {record command} {
+    variable noise_step
+    variable noise_reference
+    variable noise_settle
+    variable noise_stop
+    set text [title noise "row 0 temporal noise at 1 nA" $command]
+    append text ".param noise_amplitude=0\n"
+    append text [circuit $record {0} "dc 1n ac 1"]
+    append text "\n* The density from the noise analysis, as white noise into R0C0's photodiode\n"
+    append text "Inoise pd_r0c0 0 dc 0 trnoise({noise_amplitude} [number $noise_step] 0 0)\n"
+    append text [control_start]
+    append text [string map [list @STEP@ [number $noise_step] @REFERENCE@ [number $noise_reference] \
+        @SETTLE@ [number $noise_settle] @STOP@ [number $noise_stop]] {
+* Input-referred density at the reference frequency, above the flicker corner and below
+* the photodiode's pole
+setplot new
+set figures = $curplot
+noise v(col0) iphoto dec 10 1 10meg
+setplot $figures
+let onoise_uv = noise2.onoise_total * 1e6
+let above = noise1.frequency ge @REFERENCE@ * 0.999
+let first = floor(length(above) * (1 - mean(above)) + 0.5)
+let in_density = noise1.inoise_spectrum[first]
+let shot = 2 * 1.602176634e-19 * 1n
+let density = sqrt(in_density^2 + shot)
+let amplitude = density / sqrt(2 * @STEP@)
+let density_fa = density * 1e15
+let device_fa = in_density * 1e15
+
+alterparam noise_amplitude = $&amplitude
+reset
+tran @STEP@ @STOP@ 0 @STEP@
+set run = $curplot
+meas tran col_mean avg col0 from=@SETTLE@ to=@STOP@
+let deviation = col0 - col_mean
+meas tran col_rms rms deviation from=@SETTLE@ to=@STOP@
+setplot $figures
+let vout_rms = {$run}.col_rms * 1e6
+print vout_rms onoise_uv density_fa device_fa
+.endc
+
+.end
+}]
+    return $text
+}
+
 # M1's sizes cut to a quarter of its area: L halved (rounded up to the grid) but never under
 # 0.15 um, and W set for the area, rounded a finger at a time
 proc ::rainlight::benches::quarter_cut {m1} {
@@ -386,7 +456,8 @@ proc ::rainlight::benches::decks {record limits command} {
         dc.sp [dc $record $command] \
         step.sp [step $record $command] \
         mc.sp [mc $record $command] \
-        mc_low.sp [mc_low $record $command $slope_min $deviation_max]]
+        mc_low.sp [mc_low $record $command $slope_min $deviation_max] \
+        noise.sp [noise $record $command]]
 }
 
 # Reads both inputs before it writes anything, so a bad key leaves every file as it was

@@ -16,6 +16,8 @@ The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perim
 
 `make veriloga` writes veriloga/rl_pixel.va, a Verilog-A model of the pixel with the ports of rl_pixel: a log law with the dark current, the offset of each instance and PD's time constant, fitted to the predictor at every process and temperature. `make check-model` compiles it with OpenVAF and compares it in ngspice with the transistor-level pixel at tt 27 C, ss -20 C and ff 85 C (output within 2 mV, local slope within 2 %, the 1 nA to 10 nA settling within 25 %, and the offset sigma of 200 model pixels within 10 % of the predictor's). doc/model.md has the law and the comparison.
 
+doc/datasheet.md is the tile's datasheet for its users: pins, supply and bias, the transfer curve and local slope at the 15 corners, the step response, the offset, the low-supply yield, the temporal noise with its hand calculation, predicted against signed-off figures, the layout and every row of the specification with its worst corner and margin. `make datasheet` writes it and its pictures (gnuplot and KLayout) from the last whole signoff run. `make test` writes it again into build/views/doc after sign-off and fails where a figure differs from the committed one by more than its last printed digit, so a change of the design must come with a new datasheet.
+
 `make guard-ring` runs the guard ring rule, rules/guard_ring.drc, on the drawn tile with KLayout. It checks that the p+ ring is one closed loop of tap, contacted by licon and mcon along its whole length at the spacing it is drawn with, tied to the VSS label, and that every diffusion and poly shape lies inside it. It does not check latch-up distances, the ring's resistance or well rings. signoff runs own decks only for digital blocks, so the rule runs in `make test` and through the planted faults ring_gap and device_outside_ring. doc/layout.md gives the rules in full.
 
 The testbenches in benches/ are written by `bin/rainlight benches design/pixel.sizing benches` (or `make benches`), which takes the column current and capacitance from the sizing record and the limits of rows 1 and 2 from signoff/logpixel.limits.toml. The same command writes tests/faults/quarter_load.patch, the planted fault that cuts M1 to a quarter of its area in the record (L halved but never under 0.15 um, W set for the area). signoff holds the committed decks and the patch equal to a fresh write under build/views.
@@ -26,11 +28,12 @@ The testbenches in benches/ are written by `bin/rainlight benches design/pixel.s
 | step | 1 nA to 10 nA, 10 nA to 1 nA and 100 pA to 1 nA steps of every photocurrent, row 0, 40 us each | settle_us, settle_10n_1n_us, settle_100p_1n_us |
 | mc | op points of all 16 pixels, one row selected at a time, at 100 pA, 1 nA, 100 nA and a quarter decade either side of 1 nA | offset_dec_1n, dev_100p, dev_1n, dev_100n, slope_1n |
 | mc_low | the dc sweep of R0C0 under mismatch | slope_mid, slope_dev, keeps |
+| noise | a noise analysis of row 0 at 1 nA, then a transient with white noise of that density (plus the photocurrent's shot noise) into R0C0's photodiode | vout_rms, onoise_uv, density_fa, device_fa |
 | fill | `bin/rainlight fill`: D1's area in signoff's extraction of rl_pixel over the pixel's box in its GDS | fill_pct, d1_area_um2, width_um, height_um |
 
 ## Tools
 
-The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite3-tcl and tdom), GNU Make, ngspice 45, gnuplot for the plots in doc/, xschem, Magic, netgen, KLayout, OpenVAF, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
+The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite3-tcl and tdom), GNU Make, ngspice 45, gnuplot (Debian's gnuplot-nox) for the plots in doc/, xschem, Magic, netgen, KLayout, OpenVAF, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.
 
 ## Layout
 
@@ -48,5 +51,5 @@ The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite
 | rules/ | the guard ring rule, a KLayout DRC script |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
 | tests/ | tcltest suites, own cases in tests/cases (the untabulated devices, the extra sizing records of the prediction check and the layout records in tests/cases/layout among them), planted faults in tests/faults |
-| doc/ | the design review, the layout report, the first tile's report, the characterisation report, the pixel prediction report, the sizing report and the model report |
+| doc/ | the datasheet, the design review, the layout report, the first tile's report, the characterisation report, the pixel prediction report, the sizing report, the model report and the noise report |
 | study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out, and `make layout-records`, which draws the tile of each record in tests/cases/layout in a scratch copy and has signoff judge its DRC, LVS and pitch |
