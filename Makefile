@@ -14,7 +14,8 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 # Views written from the sizing record, committed and fresh
 SCHEMATICS := $(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
-BENCHES := benches/dc.sp benches/step.sp benches/mc.sp benches/mc_low.sp tests/faults/quarter_load.patch
+BENCHES := benches/dc.sp benches/step.sp benches/mc.sp benches/mc_low.sp benches/noise.sp \
+    benches/isolation.sp tests/faults/quarter_load.patch
 SCHEMATIC_VIEWS := $(SCHEMATICS:%=build/views/%)
 BENCH_VIEWS := $(patsubst benches/%,build/views/benches/%,$(BENCHES:tests/faults/%=build/views/faults/%))
 VIEWS := $(SCHEMATIC_VIEWS) $(BENCH_VIEWS) build/views/veriloga/rl_pixel.va

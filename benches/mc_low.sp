@@ -6,7 +6,7 @@ Vsel0 sel0 0 {vdd}
 Vsel1 sel1 0 0
 Vsel2 sel2 0 0
 Vsel3 sel3 0 0
-Ibias vdd ibias 1400n
+Ibias vdd ibias 1300n
 Ccol0 col0 0 {column_cap}
 Ccol1 col1 0 {column_cap}
 Ccol2 col2 0 {column_cap}

@@ -497,3 +497,41 @@ rules/guard_ring.drc runs in ``make test`` as ``make guard-ring``, and the
 faults ring_gap and device_outside_ring run the same target as their command.
 The open row is brief:guard_ring_own_deck, and tests/guard_ring.test holds
 the deck to the small layouts that tests/cases/guard_ring/draw.rb draws.
+
+Review of the later blocks
+--------------------------
+
+The fourth review read the plan for the later blocks and ran probe decks of the
+linear-log, pnp-load and logarithmic tiles. Its findings join this table as the
+parts they concern are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Answer
+     - Covered by
+   * - 35
+     - An unselected native row switch (W 1, L 0.5, gate at 0 V) leaks
+       where its gate drive is only a few hundred millivolts below zero. No
+       bench saw it, because every bench lights a column uniformly. On the
+       logarithmic tile 255 unselected switches moved the selected output at
+       500 nA by 0.03 to 0.23 mV at 1.2 V and by 0.5 to 2.5 mV at 1.08 V
+       (fs 85 C worst).
+     - moderate
+     - The tool writes benches/isolation.sp: row 0 at 500 nA, and on each
+       column the tile's other rows and 252 more unselected pixels, all
+       going from 500 nA to dark. The own rows col_isolation (15 corners)
+       and col_isolation_low_supply (1.08 V at ss and fs, -20 C and ff, sf
+       and fs, 85 C) hold the move at 1 mV. The first sized record missed
+       the second (1.17 mV at fs_85, 1.08 V on the schematic tile), so M3
+       went to L 0.55 um and the pixel was sized again; the sizer holds both
+       rows in its direct check with a pixel-level column of 256.
+     - The isolation bench in signoff on the extracted tile, the sizer's
+       direct check, and tests/isolation.test (the writer, the column deck,
+       and the hand estimate from one switch's leakage against the column
+       within 25 %). doc/sizing.md, Row isolation, has the figures and the
+       attempts.

@@ -83,7 +83,7 @@ test benches-1.3 {every deck names the command that wrote it on its first line} 
     lmap {name text} [rainlight::benches::decks [rainlight::sizing::read $record_file] {45 15} "the writer"] {
         string match "* rl_tile * bench, *. Written by the writer" [lindex [split $text \n] 0]
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test benches-1.4 {mc_low's limits are the specification's rows 1 and 2} -body {
     regexp -inline -line {^let keeps = .*$} [dict get [bench_decks] mc_low.sp]

@@ -62,7 +62,7 @@ test size-1.1 {the shipped spec reads, with its start on every axis} -body {
     set spec [rainlight::size::read_spec spec/pixel.spec]
     list [dict get $spec cap_pf] [dict get $spec start m1.w] [llength [dict get $spec search m1.w]] \
         [dict get $spec fixed m3]
-} -result {1 2400 21 {w 1 l 0.5 nf 1}}
+} -result {1 2100 21 {w 1 l 0.55 nf 1}}
 
 test size-1.2 {a missing top key is named} -body {
     parse_error [spec_with direct -unset]
@@ -153,7 +153,7 @@ test size-1.21 {the objective needs a row} -body {
 test size-2.1 {binding rows and the own crossing row are held, stretch rows pursued} -body {
     set plan [shipped_plan]
     lmap {name row} [dict get $plan rows] {list $name [dict get $row role] [llength [dict get $row conditions]]}
-} -result {{slope_mid constraint 15} {log_range constraint 15} {sor_1n constraint 1} {yield_low_supply constraint 1} {settle constraint 15} {pitch_x constraint 1} {pitch_y constraint 1} {fill_factor objective 1} {sor_1n_stretch objective 1} {log_range_hot_low_supply constraint 2}}
+} -result {{slope_mid constraint 15} {log_range constraint 15} {sor_1n constraint 1} {yield_low_supply constraint 1} {settle constraint 15} {pitch_x constraint 1} {pitch_y constraint 1} {fill_factor objective 1} {sor_1n_stretch objective 1} {log_range_hot_low_supply constraint 2} {col_isolation constraint 15} {col_isolation_low_supply constraint 5}}
 
 test size-2.2 {a row listed in the pending list becomes an objective} -body {
     set plan [shipped_plan tests/cases/size/listed.pending]
@@ -215,7 +215,7 @@ test size-3.1 {a point becomes a record on the grid, D1 a square} -body {
     set spec [rainlight::size::read_spec spec/pixel.spec]
     set record [rainlight::size::record $spec {d1.side 230 m1.w 1610 column.current_na 700}]
     list [dict get $record d1] [dict get $record m1] [dict get $record column] [dict get $record m3]
-} -result {{area 1.3225 perimeter 4.6} {w 8.05 l 0.35 nf 2} {current_na 700 cap_pf 1} {w 1 l 0.5 nf 1}}
+} -result {{area 1.3225 perimeter 4.6} {w 8.05 l 0.25 nf 2} {current_na 700 cap_pf 1} {w 1 l 0.55 nf 1}}
 
 test size-3.2 {the quarter-area load halves L, and W follows on the grid} -body {
     dict get [rainlight::size::quarter {m1 {w 12 l 0.35 nf 2}}] m1
@@ -259,7 +259,7 @@ proc judged_near {name fraction} {
 test size-4.1 {the start record holds every constraint} -body {
     set judged [rainlight::size::judge $start_plan $start_figures]
     list [dict get $judged feasible] [dict get $judged rows slope_mid condition] [dict get $judged rows log_range condition]
-} -result {1 ss_m20 sf_m20}
+} -result {1 ss_m20 sf_85}
 
 # Row 4 keeps row 1 at 1.08 V, where the slope is lower than at any corner at 1.2 V, so the
 # start record turns infeasible through row 4 before row 1 itself is missed
@@ -446,7 +446,7 @@ test size-9.1 {a run writes the record, with the stretch fill factor out of reac
     list [lindex [split $text \n] 0] [dict get [rainlight::sizing::read $output] m3] \
         [regexp {\n# fill_factor +unmet } $text] [regexp {\n# Direct check[^\n]*\n#     kept: } $text] \
         [regexp {w 1 l 2[^:\n]*: rejected, misses [^\n]*log_range} $text]
-} -result {{# Written by `rainlight size tests/cases/size/small.spec`; `make size` copies it onto design/pixel.sizing} {w 1 l 0.5 nf 1} 1 1 1}
+} -result {{# Written by `rainlight size tests/cases/size/small.spec`; `make size` copies it onto design/pixel.sizing} {w 1 l 0.55 nf 1} 1 1 1}
 
 test size-9.2 {a binding row no candidate meets stops the sizer with the row and its best figure, writing nothing} -body {
     set output [file join $work tight.sizing]
@@ -465,10 +465,10 @@ test size-9.2 {a binding row no candidate meets stops the sizer with the row and
 
 test size-9.3 {the direct check rejects a record whose simulated figure misses a held row} -body {
     set plan $start_plan
-    dict set plan rows log_range limit 12.0
+    dict set plan rows log_range limit 10.5
     set outcome [rainlight::size::direct $start_record $plan [file join $work direct] 8]
     list [dict get $outcome held] [dict get $outcome rows log_range held] \
-        [expr {[dict get $outcome rows log_range value] > 12.0}] [dict get $outcome rows slope_mid held]
+        [expr {[dict get $outcome rows log_range value] > 10.5}] [dict get $outcome rows slope_mid held]
 } -result {0 0 1 1}
 
 test size-9.4 {a missing configuration is named} -body {

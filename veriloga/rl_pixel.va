@@ -1,6 +1,6 @@
 // Written by `rainlight views design/pixel.sizing`; `make veriloga` refreshes veriloga/rl_pixel.va
 // rl_pixel as a log law fitted to the pixel predictor of rainlight-sizer at each corner:
-// M1 W 10.5 L 0.25 in 2 fingers, M2 W 6 L 0.9, M3 W 1 L 0.5, D1 1.44 um2, 1400 nA a column
+// M1 W 9.5 L 0.25 in 2 fingers, M2 W 6 L 0.9, M3 W 1 L 0.55, D1 1.44 um2, 1300 nA a column
 
 `include "disciplines.vams"
 `include "constants.vams"
@@ -28,69 +28,69 @@ module rl_pixel(VDD, VSS, PD, SEL, COL);
     analog begin
         if (corner == 0) begin
             // tt, -20 C
-            v0_cold = 0.663291; c1_cold = -0.0482076; c2_cold = -8.98037e-05; c3_cold = -3.15369e-05;
-            c4_cold = -5.94866e-05; log_idark_cold = -39.115; vgs_cold = 0.403608; supply_cold = 0.790791;
-            cpd_cold = 1.3378e-14; gout_cold = 3.6549e-05; sigma_cold = 0.00413713;
+            v0_cold = 0.662478; c1_cold = -0.0480779; c2_cold = -0.000103476; c3_cold = -4.64793e-05;
+            c4_cold = -5.86307e-05; log_idark_cold = -39.142; vgs_cold = 0.406681; supply_cold = 0.790988;
+            cpd_cold = 1.26774e-14; gout_cold = 3.36432e-05; sigma_cold = 0.00419886;
             // tt, 27 C
-            v0_room = 0.754218; c1_room = -0.0560582; c2_room = -0.000234298; c3_room = -6.30676e-05;
-            c4_room = -4.60864e-05; log_idark_room = -32.4881; vgs_room = 0.338008; supply_room = 0.794487;
-            cpd_room = 1.34263e-14; gout_room = 3.23198e-05; sigma_room = 0.00412063;
+            v0_room = 0.752781; c1_room = -0.0558412; c2_room = -0.000312321; c3_room = -6.09608e-05;
+            c4_room = -4.60977e-05; log_idark_room = -32.5229; vgs_room = 0.34185; supply_room = 0.794467;
+            cpd_room = 1.27293e-14; gout_room = 2.95356e-05; sigma_room = 0.00417327;
             // tt, 85 C
-            v0_hot = 0.863052; c1_hot = -0.0655339; c2_hot = -0.000495969; c3_hot = -3.09826e-06;
-            c4_hot = -5.06557e-05; log_idark_hot = -26.2786; vgs_hot = 0.258322; supply_hot = 0.798676;
-            cpd_hot = 1.34836e-14; gout_hot = 2.81126e-05; sigma_hot = 0.00409323;
+            v0_hot = 0.860478; c1_hot = -0.064918; c2_hot = -0.000686062; c3_hot = 1.30785e-05;
+            c4_hot = -5.07213e-05; log_idark_hot = -26.3094; vgs_hot = 0.262981; supply_hot = 0.79941;
+            cpd_hot = 1.27913e-14; gout_hot = 2.53511e-05; sigma_hot = 0.00413585;
         end else if (corner == 1) begin
             // ss, -20 C
-            v0_cold = 0.615569; c1_cold = -0.0478293; c2_cold = -9.53708e-05; c3_cold = -9.45308e-05;
-            c4_cold = -4.79834e-05; log_idark_cold = -39.115; vgs_cold = 0.429916; supply_cold = 0.784534;
-            cpd_cold = 1.40091e-14; gout_cold = 3.60639e-05; sigma_cold = 0.00400099;
+            v0_cold = 0.61464; c1_cold = -0.0477533; c2_cold = -0.000104818; c3_cold = -9.95562e-05;
+            c4_cold = -4.93415e-05; log_idark_cold = -39.142; vgs_cold = 0.433143; supply_cold = 0.78457;
+            cpd_cold = 1.32725e-14; gout_cold = 3.3198e-05; sigma_cold = 0.00406467;
             // ss, 27 C
-            v0_room = 0.706146; c1_room = -0.0560064; c2_room = -0.000212486; c3_room = -1.46508e-05;
-            c4_room = -5.96938e-05; log_idark_room = -32.4881; vgs_room = 0.364916; supply_room = 0.788401;
-            cpd_room = 1.40463e-14; gout_room = 3.1757e-05; sigma_room = 0.00398433;
+            v0_room = 0.704593; c1_room = -0.0557709; c2_room = -0.000300914; c3_room = -1.80258e-05;
+            c4_room = -5.77639e-05; log_idark_room = -32.5229; vgs_room = 0.368899; supply_room = 0.788325;
+            cpd_room = 1.33138e-14; gout_room = 2.90252e-05; sigma_room = 0.00404022;
             // ss, 85 C
-            v0_hot = 0.814543; c1_hot = -0.0654529; c2_hot = -0.000407206; c3_hot = 1.36405e-05;
-            c4_hot = -6.45078e-05; log_idark_hot = -26.2786; vgs_hot = 0.285423; supply_hot = 0.791685;
-            cpd_hot = 1.40896e-14; gout_hot = 2.74713e-05; sigma_hot = 0.00396131;
+            v0_hot = 0.81183; c1_hot = -0.0648445; c2_hot = -0.000579877; c3_hot = 3.73556e-05;
+            c4_hot = -6.90876e-05; log_idark_hot = -26.3094; vgs_hot = 0.290211; supply_hot = 0.792281;
+            cpd_hot = 1.33623e-14; gout_hot = 2.4769e-05; sigma_hot = 0.00400541;
         end else if (corner == 2) begin
             // ff, -20 C
-            v0_cold = 0.711713; c1_cold = -0.0482572; c2_cold = -0.000165168; c3_cold = -2.67513e-05;
-            c4_cold = -5.39756e-05; log_idark_cold = -39.115; vgs_cold = 0.376092; supply_cold = 0.798828;
-            cpd_cold = 1.27049e-14; gout_cold = 3.70131e-05; sigma_cold = 0.00375602;
+            v0_cold = 0.710988; c1_cold = -0.0481361; c2_cold = -0.000180213; c3_cold = -3.22935e-05;
+            c4_cold = -5.55852e-05; log_idark_cold = -39.142; vgs_cold = 0.379132; supply_cold = 0.798647;
+            cpd_cold = 1.20431e-14; gout_cold = 3.40709e-05; sigma_cold = 0.00381852;
             // ff, 27 C
-            v0_room = 0.802818; c1_room = -0.0562009; c2_room = -0.00025727; c3_room = 8.73432e-07;
-            c4_room = -6.05472e-05; log_idark_room = -32.4881; vgs_room = 0.310433; supply_room = 0.801104;
-            cpd_room = 1.27625e-14; gout_room = 3.2867e-05; sigma_room = 0.00373812;
+            v0_room = 0.801462; c1_room = -0.056034; c2_room = -0.000333669; c3_room = 1.71291e-05;
+            c4_room = -6.32992e-05; log_idark_room = -32.5229; vgs_room = 0.314186; supply_room = 0.801391;
+            cpd_room = 1.21035e-14; gout_room = 3.0039e-05; sigma_room = 0.00379264;
             // ff, 85 C
-            v0_hot = 0.911811; c1_hot = -0.0653088; c2_hot = -0.000633625; c3_hot = -1.09017e-05;
-            c4_hot = -4.15959e-05; log_idark_hot = -26.2786; vgs_hot = 0.230717; supply_hot = 0.803961;
-            cpd_hot = 1.28376e-14; gout_hot = 2.87633e-05; sigma_hot = 0.00370702;
+            v0_hot = 0.909322; c1_hot = -0.064739; c2_hot = -0.000810237; c3_hot = 5.03604e-06;
+            c4_hot = -4.13169e-05; log_idark_hot = -26.3094; vgs_hot = 0.235307; supply_hot = 0.804584;
+            cpd_hot = 1.21827e-14; gout_hot = 2.594e-05; sigma_hot = 0.00375309;
         end else if (corner == 3) begin
             // sf, -20 C
-            v0_cold = 0.747553; c1_cold = -0.0480315; c2_cold = -0.000120853; c3_cold = -5.6656e-05;
-            c4_cold = -5.50289e-05; log_idark_cold = -39.115; vgs_cold = 0.363815; supply_cold = 0.796976;
-            cpd_cold = 1.24297e-14; gout_cold = 3.66017e-05; sigma_cold = 0.00381981;
+            v0_cold = 0.746907; c1_cold = -0.0478927; c2_cold = -0.000135544; c3_cold = -6.14911e-05;
+            c4_cold = -5.75133e-05; log_idark_cold = -39.142; vgs_cold = 0.366737; supply_cold = 0.796908;
+            cpd_cold = 1.1784e-14; gout_cold = 3.36477e-05; sigma_cold = 0.00387777;
             // sf, 27 C
-            v0_room = 0.838354; c1_room = -0.0560279; c2_room = -0.000355272; c3_room = -9.95382e-06;
-            c4_room = -4.98086e-05; log_idark_room = -32.4881; vgs_room = 0.298538; supply_room = 0.801666;
-            cpd_room = 1.24917e-14; gout_room = 3.24954e-05; sigma_room = 0.00380047;
+            v0_room = 0.836948; c1_room = -0.0558829; c2_room = -0.000392238; c3_room = 2.21632e-05;
+            c4_room = -5.94621e-05; log_idark_room = -32.5229; vgs_room = 0.302167; supply_room = 0.801567;
+            cpd_room = 1.18479e-14; gout_room = 2.96254e-05; sigma_room = 0.00384924;
             // sf, 85 C
-            v0_hot = 0.946625; c1_hot = -0.0649704; c2_hot = -0.000744716; c3_hot = 1.43379e-06;
-            c4_hot = -4.13182e-05; log_idark_hot = -26.2786; vgs_hot = 0.219178; supply_hot = 0.800517;
-            cpd_hot = 1.2576e-14; gout_hot = 2.83914e-05; sigma_hot = 0.00376774;
+            v0_hot = 0.944102; c1_hot = -0.0643298; c2_hot = -0.000947206; c3_hot = 1.82271e-05;
+            c4_hot = -3.96005e-05; log_idark_hot = -26.3094; vgs_hot = 0.223611; supply_hot = 0.801377;
+            cpd_hot = 1.19363e-14; gout_hot = 2.55242e-05; sigma_hot = 0.0038069;
         end else if (corner == 4) begin
             // fs, -20 C
-            v0_cold = 0.57895; c1_cold = -0.0477483; c2_cold = -0.000174284; c3_cold = -0.00016102;
-            c4_cold = -2.42374e-05; log_idark_cold = -39.115; vgs_cold = 0.442973; supply_cold = 0.785088;
-            cpd_cold = 1.43084e-14; gout_cold = 3.65522e-05; sigma_cold = 0.00382462;
+            v0_cold = 0.578104; c1_cold = -0.0477016; c2_cold = -0.000208895; c3_cold = -0.000158555;
+            c4_cold = -2.52316e-05; log_idark_cold = -39.142; vgs_cold = 0.446246; supply_cold = 0.785601;
+            cpd_cold = 1.35557e-14; gout_cold = 3.36974e-05; sigma_cold = 0.00390296;
             // fs, 27 C
-            v0_room = 0.669958; c1_room = -0.0563707; c2_room = -0.000105957; c3_room = 6.59519e-06;
-            c4_room = -6.88354e-05; log_idark_room = -32.4881; vgs_room = 0.377696; supply_room = 0.788378;
-            cpd_room = 1.43394e-14; gout_room = 3.22152e-05; sigma_room = 0.00381086;
+            v0_room = 0.6684; c1_room = -0.0561053; c2_room = -0.000172133; c3_room = -5.89282e-06;
+            c4_room = -6.70388e-05; log_idark_room = -32.5229; vgs_room = 0.381755; supply_room = 0.788216;
+            cpd_room = 1.35905e-14; gout_room = 2.94937e-05; sigma_room = 0.00388194;
             // fs, 85 C
-            v0_hot = 0.779242; c1_hot = -0.0658054; c2_hot = -0.000399113; c3_hot = -8.78743e-06;
-            c4_hot = -5.3451e-05; log_idark_hot = -26.2786; vgs_hot = 0.297643; supply_hot = 0.792198;
-            cpd_hot = 1.43776e-14; gout_hot = 2.79139e-05; sigma_hot = 0.003789;
+            v0_hot = 0.776569; c1_hot = -0.0652626; c2_hot = -0.000527246; c3_hot = 9.94889e-06;
+            c4_hot = -5.85249e-05; log_idark_hot = -26.3094; vgs_hot = 0.302531; supply_hot = 0.792389;
+            cpd_hot = 1.36343e-14; gout_hot = 2.52428e-05; sigma_hot = 0.00385176;
         end
 
         celsius = $temperature - `P_CELSIUS0;
@@ -112,10 +112,10 @@ module rl_pixel(VDD, VSS, PD, SEL, COL);
         I(VDD, PD) <+ 1e-9 * limexp((V(VDD, PD) - vgs) / ut);
         I(PD, VSS) <+ idark + ddt(cpd * V(PD, VSS));
 
-        // Output at the fitted column current 1400 nA, through the follower's conductance
+        // Output at the fitted column current 1300 nA, through the follower's conductance
         u = (V(VDD, PD) - vgs) / (ut * ln(10.0));
         vout = v0 + supply * (V(VDD, VSS) - 1.2) + u * (c1 + u * (c2 + u * (c3 + u * c4))) + mismatch * sigma;
         selected = 1.0 / (1.0 + limexp(-(V(SEL, VSS) - 0.5 * V(VDD, VSS)) / 0.02));
-        I(VDD, COL) <+ selected * (1.4e-06 + gout * (vout - V(COL, VSS)));
+        I(VDD, COL) <+ selected * (1.3e-06 + gout * (vout - V(COL, VSS)));
     end
 endmodule

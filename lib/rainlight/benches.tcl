@@ -374,6 +374,71 @@ print vout_rms onoise_uv density_fa device_fa
     return $text
 }
 
+# Row isolation in a column of `length` rows: row 0 selected at 500 nA on every column, and
+# on each column the tile's other rows and the pixels that the column adds beyond the tile,
+# all unselected and fed from one photocurrent that goes from 500 nA to dark. col_shift_mv
+# is the largest move of a selected output between the two, in mV.
+proc ::rainlight::benches::isolation {record command {length 256}} {
+    variable rows
+    variable columns
+    if {![string is integer -strict $length] || $length <= $rows} {
+        error "a column of $length rows adds no rows to the tile's $rows"
+    }
+    set added [expr {$length - $rows}]
+    set text [title isolation "row 0 at 500 nA against the $added more unselected pixels of a $length-row column" $command]
+    append text [circuit $record {0} "500n"]
+    append text "\n* The unselected pixels: the tile's other rows, and $added more on each column\n"
+    append text "Iother 0 other 500n\nVother other 0 0\nVunselected unselected 0 0\n"
+    set rewired ""
+    foreach line [split $text \n] {
+        if {[regexp {^Fr([1-9][0-9]*)c([0-9]+) (\S+) 0 vphoto 1$} $line -> row column node]} {
+            set line "Fr${row}c$column $node 0 vother 1"
+        }
+        append rewired $line\n
+    }
+    set text [string trimright $rewired \n]\n
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $added} {incr row} {
+            append text "xadded_c${column}_$row vdd 0 pd_added_c${column}_$row unselected col$column rl_pixel\n"
+            append text "Fadded_c${column}_$row pd_added_c${column}_$row 0 vother 1\n"
+        }
+    }
+    append text [control_start]
+    append text {
+setplot new
+set figures = $curplot
+op
+set lit = $curplot
+setplot $figures
+let lit = vector(4)
+let lit[0] = {$lit}.col0
+let lit[1] = {$lit}.col1
+let lit[2] = {$lit}.col2
+let lit[3] = {$lit}.col3
+alter iother dc = 0
+op
+set dark = $curplot
+setplot $figures
+let dark = vector(4)
+let dark[0] = {$dark}.col0
+let dark[1] = {$dark}.col1
+let dark[2] = {$dark}.col2
+let dark[3] = {$dark}.col3
+let supply = {$lit}.vdd
+if (vecmin(lit) lt 0.05) or (vecmax(lit) gt supply)
+  echo "Error: isolation: a selected column sits off its range with the other rows at 500 nA"
+  quit 1
+end
+let col_shift_mv = vecmax(abs(dark - lit)) * 1000
+let col_lit_mv = lit[0] * 1000
+print col_shift_mv col_lit_mv
+.endc
+
+.end
+}
+    return $text
+}
+
 # M1's sizes cut to a quarter of its area: L halved (rounded up to the grid) but never under
 # 0.15 um, and W set for the area, rounded a finger at a time
 proc ::rainlight::benches::quarter_cut {m1} {
@@ -457,7 +522,8 @@ proc ::rainlight::benches::decks {record limits command} {
         step.sp [step $record $command] \
         mc.sp [mc $record $command] \
         mc_low.sp [mc_low $record $command $slope_min $deviation_max] \
-        noise.sp [noise $record $command]]
+        noise.sp [noise $record $command] \
+        isolation.sp [isolation $record $command]]
 }
 
 # Reads both inputs before it writes anything, so a bad key leaves every file as it was

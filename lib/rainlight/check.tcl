@@ -365,6 +365,77 @@ proc ::rainlight::check::pixel_devices {record} {
     return $deck
 }
 
+# Row isolation of a column of `length` pixels: the selected pixel at `current` on its column
+# source, and the others unselected on the same COL, fed from one photocurrent that goes from
+# `current` to dark. Prints col_shift_mv, the move of COL between the two, in mV.
+proc ::rainlight::check::isolation_deck {record process temperature vdd {length 256} {current 500e-9}} {
+    if {![string is integer -strict $length] || $length < 2} {
+        error "a column of $length pixels has no unselected pixel"
+    }
+    set deck [rainlight::tables::header "rainlight isolation [corner_label $process $temperature $vdd]" \
+        $process $temperature]
+    append deck "vdd vdd 0 $vdd\niphoto pd 0 [format %.6g $current]\n"
+    append deck "iother 0 other [format %.6g $current]\nvother other 0 0\nvunselected unselected 0 0\n"
+    set devices [pixel_devices $record]
+    append deck $devices
+    set own [lsearch -all -inline -not -regexp [split [string trimright $devices \n] \n] {^(iref|xref|xm4) }]
+    for {set index 1} {$index < $length} {incr index} {
+        foreach line $own {
+            set words [split $line " "]
+            set name [lindex $words 0]
+            set mapped [list ${name}_u$index]
+            foreach word [lrange $words 1 end] {
+                lappend mapped [expr {$word in {pd fs} ? "${word}_u$index" : $word}]
+            }
+            if {$name eq "xm3"} {
+                lset mapped 2 unselected
+            }
+            append deck [join $mapped " "]\n
+        }
+        append deck "fother$index pd_u$index 0 vother 1\n"
+    }
+    append deck [rainlight::tables::control]
+    append deck "setplot new\nset figures = \$curplot\nop\nset lit = \$curplot\nalter iother dc = 0\nop\n"
+    append deck "set dark = \$curplot\nsetplot \$figures\n"
+    append deck "let col_shift_mv = abs({\$dark}.col - {\$lit}.col) * 1000\nlet col_lit = {\$lit}.col\n"
+    append deck "echo \"col_shift_mv = \$&col_shift_mv\"\necho \"col_lit = \$&col_lit\"\n.endc\n.end\n"
+    return $deck
+}
+
+# The hand estimate of col_shift_mv: one unselected pixel with COL held at `col` (the selected
+# output), its switch's current with the pixel at `current` and dark, times the count of
+# unselected pixels, over the conductance that the selected pixel and the column source show at
+# COL (the follower's source conductance through M3, and M4's output conductance)
+proc ::rainlight::check::isolation_hand {record process temperature vdd col folder {length 256} {current 500e-9}} {
+    set deck [rainlight::tables::header "rainlight isolation hand [corner_label $process $temperature $vdd]" \
+        $process $temperature]
+    append deck "vdd vdd 0 $vdd\nvcol col 0 [format %.6g $col]\nvunselected unselected 0 0\n"
+    append deck "iphoto pd 0 [format %.6g $current]\n"
+    foreach line [split [string trimright [pixel_devices $record] \n] \n] {
+        if {[regexp {^(iref|xref|xm4) } $line]} continue
+        if {[regexp {^xm3 } $line]} {
+            set words [split $line " "]
+            lset words 2 unselected
+            set line [join $words " "]
+        }
+        append deck $line\n
+    }
+    append deck [rainlight::tables::control]
+    append deck "setplot new\nset figures = \$curplot\nop\nset lit = \$curplot\nalter iphoto dc = 0\nop\n"
+    append deck "set dark = \$curplot\nsetplot \$figures\n"
+    append deck "let leak = {\$dark}.vcol#branch - {\$lit}.vcol#branch\n"
+    append deck "echo \"leak = \$&leak\"\n.endc\n.end\n"
+    set leak [dict get [rainlight::ngspice::run $folder $deck {leak}] leak]
+
+    set point [rainlight::predict::operating_point $record $current $process $temperature $vdd]
+    set m2 [dict get $point m2]
+    set source [expr {[dict get $m2 gm] + [dict get $m2 gmb] + [dict get $m2 gds]}]
+    set channel [dict get $point m3 gds]
+    set conductance [expr {$source * $channel / ($source + $channel) + [dict get $point m4 gds]}]
+    dict create leak $leak conductance $conductance \
+        col_shift_mv [expr {abs(($length - 1) * $leak / $conductance) * 1000}]
+}
+
 # The column source M4 on COL and its reference, fed by the column current
 proc ::rainlight::check::column_source {record junctions} {
     set current [dict get $record column current_na]

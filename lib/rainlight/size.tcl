@@ -39,7 +39,11 @@ namespace eval ::rainlight::size {
         rl_pixel.width_um width
         rl_pixel.height_um height
         fill.fill_pct fill
+        isolation.col_shift_mv isolation
     }
+
+    # Kinds that the predictor cannot give, held by the direct check alone
+    variable direct_kinds {isolation}
 
     variable rule_keys {
         follower {headroom_ut photocurrent_pa corners}
@@ -771,7 +775,8 @@ proc ::rainlight::size::score {spec plan result} {
     }
     set met 0
     dict for {name row} [dict get $plan rows] {
-        if {[dict get $row role] eq "objective" && [dict get $result rows $name held]} {
+        if {[dict get $row role] eq "objective" && [dict exists $result rows $name]
+                && [dict get $result rows $name held]} {
             incr met
         }
     }
@@ -980,15 +985,22 @@ proc ::rainlight::size::ranked {found} {
 # The direct check: check-prediction's pixel deck at every condition of the dc rows, each
 # device with its junctions as the geometry draws them. A row missed there rejects the record.
 proc ::rainlight::size::direct {record plan folder parallel} {
+    variable direct_kinds
     package require rainlight::check
     package require rainlight::ngspice
     set rows [dict get $plan rows]
     set points {}
+    set isolated {}
     dict for {name row} $rows {
-        if {[dict get $row kind] ni {slope_mid slope_dev keeps}} continue
+        set kind [dict get $row kind]
+        if {$kind ni {slope_mid slope_dev keeps isolation}} continue
         foreach condition [dict get $row conditions] {
             set key [lrange $condition 1 3]
-            if {$key ni $points} {
+            if {$kind eq "isolation"} {
+                if {$key ni $isolated} {
+                    lappend isolated $key
+                }
+            } elseif {$key ni $points} {
                 lappend points $key
             }
         }
@@ -1003,18 +1015,31 @@ proc ::rainlight::size::direct {record plan folder parallel} {
             deck [rainlight::check::pixel_deck $record {*}$point] expected $outputs \
             after ::rainlight::check::pixel_slopes]
     }
+    foreach point $isolated {
+        lappend jobs [dict create folder [file join $folder isolation_[rainlight::check::corner_label {*}$point]] \
+            deck [rainlight::check::isolation_deck $record {*}$point] expected {col_shift_mv}]
+    }
     set simulated {}
-    foreach point $points figures [rainlight::ngspice::run_all $jobs $parallel] {
+    set shifts {}
+    set results [rainlight::ngspice::run_all $jobs $parallel]
+    foreach point $points figures [lrange $results 0 [llength $points]-1] {
         dict set simulated $point $figures
+    }
+    foreach point $isolated figures [lrange $results [llength $points] end] {
+        dict set shifts $point [dict get $figures col_shift_mv]
     }
 
     set result [dict create held 1 rows {}]
     dict for {name row} $rows {
         set kind [dict get $row kind]
-        if {$kind ni {slope_mid slope_dev keeps}} continue
+        if {$kind ni {slope_mid slope_dev keeps isolation}} continue
         set pairs {}
         foreach condition [dict get $row conditions] {
             lassign $condition label process temperature vdd
+            if {$kind eq "isolation"} {
+                lappend pairs [list $label [dict get $shifts [list $process $temperature $vdd]]]
+                continue
+            }
             set figures [dict get $simulated [list $process $temperature $vdd]]
             if {$kind eq "keeps"} {
                 set value [keeps $plan $row $figures 0]
@@ -1024,7 +1049,7 @@ proc ::rainlight::size::direct {record plan folder parallel} {
             lappend pairs [list $label $value]
         }
         lassign [worst $row $pairs] label value
-        set held [expr {[slack $row $value 0] >= 0}]
+        set held [expr {[slack $row $value [expr {$kind in $direct_kinds}]] >= 0}]
         dict set result rows $name [dict create value $value condition $label held $held]
         if {!$held && [dict get $row role] eq "constraint"} {
             dict set result held 0
@@ -1083,10 +1108,11 @@ proc ::rainlight::size::pfet_option {spec plan record} {
 # When no candidate holds every row: the rows that no candidate held, each with its best
 # figure, or else what the best-ranked candidate missed
 proc ::rainlight::size::unheld {plan found} {
+    variable direct_kinds
     set evaluated [dict get $found evaluated]
     set messages {}
     dict for {name row} [dict get $plan rows] {
-        if {[dict get $row role] ne "constraint"} continue
+        if {[dict get $row role] ne "constraint" || [dict get $row kind] in $direct_kinds} continue
         set best ""
         dict for {key entry} $evaluated {
             if {![dict exists $entry result rows $name]} continue
@@ -1139,7 +1165,8 @@ proc ::rainlight::size::outcome {spec plan entry} {
     }
     set text [format "objective %.3f" [objective $spec $plan $result]]
     set unmet [lmap {name row} [dict get $plan rows] {
-        expr {[dict get $row role] eq "objective" && ![dict get $result rows $name held] ? $name : [continue]}
+        expr {[dict get $row role] eq "objective" && [dict exists $result rows $name]
+            && ![dict get $result rows $name held] ? $name : [continue]}
     }]
     if {[llength $unmet]} {
         append text ", misses [join $unmet {, }]"
@@ -1163,15 +1190,26 @@ proc ::rainlight::size::text {spec plan found chosen checks pfet quarter command
     lappend lines [format "# %-26s %-10s %-12s %-10s %-8s %-10s %-10s %s" row role predicted limit margin slack direct condition]
     set direct [dict get [lindex $checks end] direct]
     dict for {name row} [dict get $plan rows] {
-        set values [dict get $result rows $name]
         set unit [dict get $row unit]
         set role [dict get $row role]
-        if {$role eq "objective"} {
-            set role [expr {[dict get $values held] ? "met" : "unmet"}]
-        }
         set simulated -
         if {[dict exists $direct rows $name]} {
             set simulated [figure [dict get $direct rows $name value] $unit]
+        }
+        if {![dict exists $result rows $name]} {
+            # Held by the direct check alone
+            if {$role eq "objective"} {
+                set role [expr {[dict get $direct rows $name held] ? "met" : "unmet"}]
+            }
+            lappend lines [format "# %-26s %-10s %-12s %-10s %-8s %-10s %-10s %s" $name $role - \
+                "[expr {[dict get $row bound] eq "min" ? ">=" : "<="}] [dict get $row limit]" \
+                [describe_margin [dict get $row margin] $unit] - \
+                "[format %.3g [dict get $direct rows $name value]] $unit" [dict get $direct rows $name condition]]
+            continue
+        }
+        set values [dict get $result rows $name]
+        if {$role eq "objective"} {
+            set role [expr {[dict get $values held] ? "met" : "unmet"}]
         }
         lappend lines [format "# %-26s %-10s %-12s %-10s %-8s %-10s %-10s %s" $name $role \
             "[figure [dict get $values value] $unit] $unit" \
@@ -1230,7 +1268,7 @@ proc ::rainlight::size::text {spec plan found chosen checks pfet quarter command
         lappend lines "#     $count $reason"
     }
 
-    lappend lines "#" "# Direct check (pixel deck at every condition of the dc rows)"
+    lappend lines "#" "# Direct check (pixel deck at every condition of the dc rows, and a pixel-level column of 256 at the isolation rows' conditions)"
     foreach check $checks {
         set candidate [dict get $evaluated [dict get $check key]]
         set sizes [record $spec [dict get $candidate point]]

@@ -8,9 +8,9 @@ rainlight-sizer sizes a continuous-time logarithmic pixel and its column bias on
     make test    # the Tcl test suites, the prediction check, the sizer, then signoff run signoff/logpixel.toml, then the open rows
     make size    # size the pixel from spec/pixel.spec and copy the record onto design/pixel.sizing
 
-`make tables` characterises the kit's transistors, the photodiode junction and the lvt load's own source junction at the 15 corners. Each run writes its own small SQLite file under build/tables, and the runs are merged into one store, build/tables/tables.db, which the predictor reads a node at a time. The wall time of every run goes to build/tables/profile.txt, summed by device and kind; the whole takes about five minutes on 8 cores (doc/characterisation.md, Runs). `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the store, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps (the shipped record and the records in tests/cases/records) and with the tool's own Monte Carlo of 200 pixels in one netlist. `make check-prediction-pixel` runs the shipped record's pixel rows alone, which is what the planted fault slope_factor runs. `make bench-predict` times the pixel predictor against the direct dc sweep of the same record at the same corners, one after the other on one core, and prints the ratio. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
+`make tables` characterises the kit's transistors, the photodiode junction and the lvt load's own source junction at the 15 corners. Each run writes its own small SQLite file under build/tables, and the runs are merged into one store, build/tables/tables.db, which the predictor reads a node at a time. The wall time of every run goes to build/tables/profile.txt, summed by device and kind; the whole took about five minutes on 8 cores when doc/characterisation.md (Runs) was written and about a minute and a half in the CI runs of 2026-12-24 evening. `bin/rainlight predict nfet_03v3_nvt 4 0.9 300e-9 tt 27 0.4 0.8` prints gm, gds, VGS and sigma(VGS) of one device from the store, and `bin/rainlight predict-pixel design/pixel.sizing sf 85 1.08` the pixel's operating point, slope_mid, slope_dev and offset sigma. `make check-prediction` compares the device predictions with direct ngspice runs of sizes that no table holds, and the pixel's slope, slope deviation and sigma with direct dc sweeps (the shipped record and the records in tests/cases/records) and with the tool's own Monte Carlo of 200 pixels in one netlist. `make check-prediction-pixel` runs the shipped record's pixel rows alone, which is what the planted fault slope_factor runs. `make bench-predict` times the pixel predictor against the direct dc sweep of the same record at the same corners, one after the other on one core, and prints the ratio. doc/characterisation.md describes the tables and the device check, doc/prediction.md the pixel predictor.
 
-`bin/rainlight size -j 8 spec/pixel.spec` sizes M1, D1, M2, M4 and the column current from the tables against every row of signoff/logpixel.toml with the margins of spec/pixel.spec, simulates the best candidates directly, and writes build/views/pixel.sizing with each row's predicted figure, margin and binding corner. It prints its count of candidates and its wall time on one line; it took about four minutes on 8 cores. `make size` copies the record onto design/pixel.sizing, and signoff holds the two equal. `make test` writes nothing outside build/, and .ci/run fails when the tree differs from the commit after it. doc/sizing.md compares the sized tile with the hand-set one.
+`bin/rainlight size -j 8 spec/pixel.spec` sizes M1, D1, M2, M4 and the column current from the tables against every row of signoff/logpixel.toml with the margins of spec/pixel.spec, simulates the best candidates directly, and writes build/views/pixel.sizing with each row's predicted figure, margin and binding corner. It prints its count of candidates and its wall time on one line; it took about a minute on 8 cores on 2026-12-24 (52 to 70 s in the runs of that evening). `make size` copies the record onto design/pixel.sizing, and signoff holds the two equal. `make test` writes nothing outside build/, and .ci/run fails when the tree differs from the commit after it. doc/sizing.md compares the sized tile with the hand-set one.
 
 The sizes live in design/pixel.sizing (W and L in um, D1's area in um2 and perimeter in um, the column current in nA and the column capacitance of the benches in pF). The placement of every device, strap and rail of the three cells is worked out from those sizes by lib/rainlight/geometry.tcl, with the kit's layout rules taken by name from lib/rainlight/rules.tcl, and layout/tile.tcl has Magic paint it into build/gds and build/mag. The pixel is as large as its devices need, up to the 15 um pitch, and a record that does not fit stops the layout with the device named. `bin/rainlight pitch design/pixel.sizing` prints the pixel's width and height, D1's drawn area and the fill factor without running Magic, and the same geometry gives the junction areas and perimeters that check-prediction's pixel deck uses. The schematics in xschem/ are written from the sizes by `bin/rainlight schematic`. doc/layout.md describes the drawing.
 
@@ -28,6 +28,7 @@ The testbenches in benches/ are written by `bin/rainlight benches design/pixel.s
 | step | 1 nA to 10 nA, 10 nA to 1 nA and 100 pA to 1 nA steps of every photocurrent, row 0, 40 us each | settle_us, settle_10n_1n_us, settle_100p_1n_us |
 | mc | op points of all 16 pixels, one row selected at a time, at 100 pA, 1 nA, 100 nA and a quarter decade either side of 1 nA | offset_dec_1n, dev_100p, dev_1n, dev_100n, slope_1n |
 | mc_low | the dc sweep of R0C0 under mismatch | slope_mid, slope_dev, keeps |
+| isolation | row 0 at 500 nA, and on each column the tile's other rows and 252 more unselected pixels of a 256-row column, all going from 500 nA to dark | col_shift_mv, col_lit_mv |
 | noise | a noise analysis of row 0 at 1 nA, then a transient with white noise of that density (plus the photocurrent's shot noise) into R0C0's photodiode | vout_rms, onoise_uv, density_fa, device_fa |
 | fill | `bin/rainlight fill`: D1's area in signoff's extraction of rl_pixel over the pixel's box in its GDS | fill_pct, d1_area_um2, width_um, height_um |
 

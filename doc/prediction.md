@@ -78,7 +78,7 @@ The direct dc sweeps are op points of one pixel with its own column source and r
 
 The largest errors are +0.19 points on slope_dev (small_m2 at sf_85, 1.08 V), -0.1 % on slope_mid and +11.2 % on sigma. On the tables before doc/characterisation.md (Runs) they were +0.10 points, -0.1 % and -0.8 %. The slope_dev rows moved with the native device's thinned VDS axis, by at most 0.09 points, a fifth of the bound. The sigma rows moved by 12 points, more than the third of the 25 % bound that the change was meant to keep: the table sizes were drawn again, and the predicted sigma alone spreads by 5.8 % (one standard deviation) over five seed bases of the same tables, from -3.3 % to +11.0 % against the Monte Carlo (study/mismatch_seeds.sh). No change of the draws can promise less than that. Halving that spread would take four times as many instances a size, since it falls with the square root of their count, about 3000 s more of runs, where the whole change saved about 7600 s. Before this version the stripe's leakage came from the diode table and k was left out, and the hand-set record read slope_dev 1.32 points low at sf_85, 1.08 V (10.30 % against 11.62 %). The stripe from the lvt card took that to -0.80 points and k to +0.07. wide_d1 breaks row 2 at every hot point (18 to 21 %), which both ways agree on; it is there to load PD with four times the dark current. With the dark current set to zero the predictor reads 9.73 % for the hand-set record at sf_85, 1.08 V (a one-off run), 1.89 points under the sweep, so the 0.5-point bound cannot pass a predictor that drops it.
 
-The sized record of doc/sizing.md (M1 W 10.5 L 0.25, M2 W 6, M4 W 2 L 4, 1400 nA), checked by `make check-prediction` on 2026-12-24 20:58 on fresh tables, gives:
+The first sized record of doc/sizing.md (M1 W 10.5 L 0.25, M2 W 6, M4 W 2 L 4, 1400 nA), checked by `make check-prediction` on 2026-12-24 20:58 on fresh tables, gives:
 
 | Point | Figure | Predicted | Simulated | Error |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Sizing
 
-`bin/rainlight size spec/pixel.spec` sizes the pixel and its column bias from the table store and writes build/views/pixel.sizing. `make size` copies that record onto design/pixel.sizing, from which the schematics, the benches, the layout and sign-off follow. The record's first line says which command wrote it. The rest of its comment lines give every row's predicted figure at its worst condition with the margin kept, the figures of the direct check, the neighbours of every chosen size, the search, the pfet load option and the quarter-area fault.
+`bin/rainlight size spec/pixel.spec` sizes the pixel and its column bias from the table store and writes build/views/pixel.sizing. The shipped record is the second sizing, made when the row isolation rows arrived (Row isolation, below); the sections before it describe the first. `make size` copies that record onto design/pixel.sizing, from which the schematics, the benches, the layout and sign-off follow. The record's first line says which command wrote it. The rest of its comment lines give every row's predicted figure at its worst condition with the margin kept, the figures of the direct check, the neighbours of every chosen size, the search, the pfet load option and the quarter-area fault.
 
 ## What the sizer reads
 
@@ -14,7 +14,7 @@ Limits, corners and supplies come from signoff/logpixel.toml, which includes the
 | pursue | the stretch rows the sizer pursues |
 | objective | the rows whose least margin is maximised, each with a weight |
 | rules | the follower's headroom, the column source's saturation and its share of the offset |
-| fixed, start | M3's size, and the start of the search (the hand-set tile) |
+| fixed, start | M3's size, and the start of the search (the first sized record; the hand-set tile for the first sizing) |
 | search | each axis as {low high step}, in um or in whole counts of fingers and nA |
 | candidates, direct | the cap on the count of candidates, and how many best ones are simulated directly |
 | pfet | the sizes tried for the pfet load option |
@@ -43,7 +43,7 @@ The objective is the least of slope_mid's margin in per cent of its limit and lo
 
 ## Search
 
-The search is a coordinate descent from the hand-set sizes. Each axis in turn is swept over all its values with the other sizes at the best point so far, and rounds repeat until a whole round moves nothing or the cap of 260 candidates is spent. It is deterministic. Candidates are spread over one worker a core, each in its own run folder under build/runs/size, and the figures are evaluated cheapest first, so a candidate that breaks a rule or misses a held row is dropped without the rest of its prediction. A candidate that leaves the tables or does not fit the pixel is infeasible with the reason.
+The search is a coordinate descent from the start sizes, which were the hand-set ones for the first sizing. Each axis in turn is swept over all its values with the other sizes at the best point so far, and rounds repeat until a whole round moves nothing or the cap of 260 candidates is spent. It is deterministic. Candidates are spread over one worker a core, each in its own run folder under build/runs/size, and the figures are evaluated cheapest first, so a candidate that breaks a rule or misses a held row is dropped without the rest of its prediction. A candidate that leaves the tables or does not fit the pixel is infeasible with the reason.
 
 | Axis | Values |
 |---|---|
@@ -57,13 +57,13 @@ The search is a coordinate descent from the hand-set sizes. Each axis in turn is
 | M4 L (um) | 4 to 10 in 2 |
 | column current (nA) | 600 to 1600 in 100 |
 
-D1 never shrinks below the first tile's 1.2 um square. A smaller D1 leaks less and would win on row 2, but the photocurrent of a real scene scales with its area, which rows given in amperes do not see. M3 stays at W 1, L 0.5.
+D1 never shrinks below the first tile's 1.2 um square. A smaller D1 leaks less and would win on row 2, but the photocurrent of a real scene scales with its area, which rows given in amperes do not see. M3 stays at W 1, L 0.5 in the first sizing and W 1, L 0.55 in the second.
 
 `make size` at 2026-12-24 21:07, on the tables of that day, took 230 candidates in 4 rounds and one direct check, in 195.8 s on 8 workers (the sizer's own line). The same search took 236.8 s in an earlier run of that evening, because the machine's speed varies. In CI on a clean clone of a77a27f it took 218.6 s, with the same record.
 
 The sizer's second line is its benchmark. It sets the wall time of the search over its candidates against the wall time of the direct check of one candidate, both on the same 8 workers in the same run. In that CI run a predicted candidate took 0.91 s and a direct check at the 18 dc conditions 1.25 s, a ratio of 1.4. The predicted candidate does more than the direct check (row 3's sigma, the settling at 15 corners and the three rules besides the 18 dc conditions), but the ratio is still small. Two things keep it small. Since every deck holds the kit's library section written out, one direct dc sweep takes about half a second, and the descent sweeps one axis at a time, so a line of 3 to 21 candidates often leaves workers idle. In the `make size` that took 236.8 s the processes used 15 min 28 s of CPU in 3 min 57 s of wall time on 8 cores, about half of what the cores could give. A search that simulated every candidate directly would still lack row 3, the settling and the rules, which need the Monte Carlo and the step deck, so the predictor stays the search's model and the direct check its guard. 85 candidates were infeasible: 66 broke the follower rule, 9 missed log_range, 1 missed the crossing row, 5 did not fit the pixel and 4 left the tables. The first candidate of the ranking held every row in the direct check, so none was rejected there.
 
-## The sized pixel
+## The first sized pixel
 
 | Device | Hand-set | Sized |
 |---|---|---|
@@ -104,3 +104,53 @@ Each of nine pfet loads (W 1, 4 and 16 um by L 0.35, 1 and 2 um, one finger) is 
 ## The quarter-area fault
 
 The planted fault cuts M1 to a quarter of its area, L' = max(L/2, 0.15 um) and W' for the area a finger at a time, which is W 4.38, L 0.15 for the sized record. Quartering M1's area at most quadruples its share f of the offset variance, so the fault can be caught only when 1 + 3f exceeds S^2/64 for a clean ratio S, which is f > (S^2/64 - 1)/3. By the predictor's parts at tt_27 and 1 nA, f is 0.316 (M1 2.32 mV of 4.12 mV) and S is 13.59, where f would have to exceed 0.629. With signoff's clean ratio of 15.3 it would have to exceed 0.89. The predicted ratio with the quarter-area load is 10.71, and signoff measured 0.0931 decade, a ratio of 10.74 (faults check of the run above). The fault survives and stays listed in signoff/pending. M1's W/L is held by the top of the log range and the follower's headroom, and its L by the slope, so M1 cannot be made to dominate, and the design is never made weaker to catch the fault.
+
+## Row isolation
+
+A real column carries 255 unselected pixels besides the selected one, and an unselected native row switch still leaks where its gate drive is only a few hundred millivolts below zero. The bench isolation (written by `rainlight benches`) selects row 0 at 500 nA and hangs the tile's other rows and 252 more unselected rl_pixel instances on each column, all fed from one photocurrent that goes from 500 nA to dark. col_shift_mv is the largest move of a selected output between the two. The own rows col_isolation (15 corners) and col_isolation_low_supply (1.08 V at ss and fs, -20 C and ff, sf and fs, 85 C) hold it at 1 mV, a quarter of the tile's offset sigma.
+
+The first sized record missed the second row. `signoff sim --schematic` of the bench gave at most 0.094 mV at 1.2 V (fs_85) and, at 1.08 V:
+
+| Corner at 1.08 V | ss_m20 | fs_m20 | ff_85 | sf_85 | fs_85 |
+|---|---|---|---|---|---|
+| col_shift_mv, M3 W 1 L 0.5 | 0.077 | 0.166 | 0.578 | 0.196 | 1.173 |
+
+The attempts to mend it, each on the schematic at fs_85 and 1.08 V or by the sizer with the rest of the plan held:
+
+| Attempt | Isolation at fs_85, 1.08 V | The rest |
+|---|---|---|
+| 2000 nA a column, to lift COL | 1.468 mV, worse: COL falls with more current | - |
+| M3 L 0.6 to 0.9 (W 1) | 2e-4 mV at L 0.6, 3e-5 mV at L 0.9 | the sizer found no record: log_range at best 15.64 % at sf_85 |
+| M3 W 2, L 0.6 | - | log_range at best 15.05 % at sf_85 |
+| M3 W 1.5, L 0.6 | - | the crossing row at best 15.40 % at sf_85, 1.08 V |
+| M3 L 0.55 (W 1), searched from the hand-set start | 0.169 mV (direct check) | every row held, but the stretch ratio lost (0.0915 decade, ratio 10.9) |
+| M3 L 0.55 (W 1), searched from the first sized record | 0.089 mV (direct check) | every row held, the stretch ratio kept: shipped |
+
+The native model leaks four orders of magnitude less at L 0.6 than at L 0.5, but its longer channel drops more voltage at 1.3 to 1.4 uA and the slope deviation at the hot corners runs out. L 0.55 sits between. A drain-side row switch, which would cut the unselected followers off entirely, was not tried, because it changes the pixel's topology and layout.
+
+The second sizing holds both rows as constraints. The predictor has no leakage of an unselected switch, so the sizer holds them in its direct check alone: for each candidate checked directly it runs one selected pixel and 255 unselected ones on one COL (lib/rainlight/check.tcl, isolation_deck) at the rows' 20 conditions, against the limit less a 0.2 mV margin for the tile's extraction. The search starts from the first sized record, which keeps the stretch ratio, and the spec fixes M3 at W 1, L 0.55.
+
+| Device | First sizing | Second sizing (shipped) |
+|---|---|---|
+| M1 | W 10.5, L 0.25, 2 fingers | W 9.5, L 0.25, 2 fingers |
+| M2 | W 6, L 0.9 | W 6, L 0.9 |
+| M3 | W 1, L 0.5 | W 1, L 0.55 |
+| M4 | W 2, L 4 | W 2, L 4 |
+| column current | 1400 nA | 1300 nA |
+| pixel | 6.285 by 10.53 um | 5.785 by 10.53 um |
+
+Signed-off figures of the second sizing come from the signoff run of 2026-12-24 at 23:54 on the RC-extracted tile, those of the first from the signoff run of 20:57 above.
+
+| Row | Limit | First, signed off | Second, predicted | Second, signed off |
+|---|---|---|---|---|
+| slope_mid (mV/dec) | at least 45 | 48.28 at ss_m20 | 48.25 at ss_m20 | 48.23 at ss_m20 |
+| log_range (%) | at most 15 | 10.38 at ss_m20 | 11.20 at sf_85 | 11.04 at sf_85 |
+| log_range_hot_low_supply (%) | at most 15 | 11.23 | 12.35 at sf_85, 1.08 V | 12.15 at sf_85, 1.08 V |
+| sor_1n (dec) | at most 0.125 | 0.0653 | 0.0748 | 0.0737 |
+| settle (us) | at most 20 | 0.297 at fs_85 | 0.282 at fs_85 | 0.293 at fs_85 |
+| col_isolation_low_supply (mV) | at most 1 | 1.17 at fs_85 (schematic) | 0.089 (direct check) | 0.106 at fs_85 |
+| pitch (um) | at most 15 | 6.285 by 10.53 | 5.785 by 10.53 | 5.785 by 10.53 |
+
+The least margins on rows 1 and 2 after extraction are now 7.2 % on slope_mid and 3.96 points on log_range, still above the hand-set tile's 5.1 % and 2.44 points, and the signal-to-offset ratio at 1 nA is 13.6 against the stretch of 12. The price of the isolation is about 0.7 point of log_range at sf_85 and a ratio of 13.6 instead of 15.3.
+
+The hand estimate: one unselected pixel with COL held at the selected output, its switch's current with the pixel at 500 nA and dark, times 255, over the conductance at COL of the selected follower through M3 and the column source. At fs_85 and 1.08 V it gives 0.0888 mV against 0.0886 mV from the direct check's column for the shipped record, and 1.345 mV against 1.296 mV for M3 at L 0.5 (tests/isolation.test holds the two within 25 %). The extracted tile's bench reads 0.106 mV there.
