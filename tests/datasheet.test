@@ -111,7 +111,13 @@ test datasheet-4.1 {a run log's figures are read by name} -body {
 
 test datasheet-4.2 {a figure missing from a run log is an error naming it} -body {
     rainlight::datasheet::figures [file join $work run.log] {settle_us vout_rms}
-} -returnCodes error -match glob -result {*run.log: no number for vout_rms}
+} -returnCodes error -match glob -result {*: ngspice printed no value for vout_rms}
+
+test datasheet-4.5 {a run log that holds an ngspice error is refused} -body {
+    file mkdir [file join $work broken]
+    spit [file join $work broken run.log] "Error: no such vector col0\nsettle_us = 2.9e-01\n"
+    rainlight::datasheet::figures [file join $work broken run.log] {settle_us}
+} -returnCodes error -match glob -result {*ngspice: Error: no such vector col0}
 
 test datasheet-4.3 {a report of a partial run is refused} -body {
     file mkdir [file join $work partial]

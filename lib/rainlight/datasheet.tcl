@@ -118,28 +118,13 @@ proc ::rainlight::datasheet::worst {entries sense} {
     return $best
 }
 
-# name = number lines of a run's log, as a dict
+# The named figures of one of signoff's runs, from the run.log at path, read as the tool reads
+# its own runs
 proc ::rainlight::datasheet::figures {path names} {
-    if {![file readable $path]} {
-        error "$path: run log not found"
+    if {[file tail $path] ne "run.log"} {
+        error "$path: not a run.log"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict set found $name $value
-        }
-    }
-    set result {}
-    foreach name $names {
-        if {![dict exists $found $name] || ![string is double -strict [dict get $found $name]]} {
-            error "$path: no number for $name"
-        }
-        dict set result $name [dict get $found $name]
-    }
-    return $result
+    rainlight::ngspice::check [file dirname $path] 0 $names
 }
 
 # The hand calculation of the output noise at 1 nA, tt 27 C: at PD the load's and the

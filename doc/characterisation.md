@@ -198,4 +198,4 @@ The largest sigma errors (+11 % to +21 %) are native sizes in moderate inversion
 
 ![gm/ID against current density of the four transistors at tt, 27 C](gmid_tt_27.png)
 
-The plot is drawn from the tables by `rainlight plot-gmid tt 27 doc/gmid_tt_27.png` (gnuplot), at VDS 0.6 V and VSB 0, each device at its width nearest 4 um. The committed picture was drawn from the tables of 2026-12-23, which held the lvt at W 8 and the pfet at W 2; gnuplot is not on this machine today, so it was not drawn again.
+The plot is drawn from the tables by `rainlight plot-gmid tt 27 doc/gmid_tt_27.png` (gnuplot), at VDS 0.6 V and VSB 0, each device at its width nearest 4 um. The committed picture was drawn again on 2026-12-24 at 23:58 from that evening's tables, once .ci/run installed gnuplot-nox for the datasheet.

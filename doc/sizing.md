@@ -126,9 +126,9 @@ The attempts to mend it, each on the schematic at fs_85 and 1.08 V or by the siz
 | M3 L 0.55 (W 1), searched from the hand-set start | 0.169 mV (direct check) | every row held, but the stretch ratio lost (0.0915 decade, ratio 10.9) |
 | M3 L 0.55 (W 1), searched from the first sized record | 0.089 mV (direct check) | every row held, the stretch ratio kept: shipped |
 
-The native model leaks four orders of magnitude less at L 0.6 than at L 0.5, but its longer channel drops more voltage at 1.3 to 1.4 uA and the slope deviation at the hot corners runs out. L 0.55 sits between. A drain-side row switch, which would cut the unselected followers off entirely, was not tried, because it changes the pixel's topology and layout.
+The native model leaks four orders of magnitude less at L 0.6 than at L 0.5. Its L 0.5 bin has a weak-inversion gm/ID of about 25 /V against about 34 /V from L 0.6 up (doc/characterisation.md, the gm/ID plot), so at a negative gate drive its current falls far more slowly. The longer channel drops more voltage at 1.3 to 1.4 uA, though, and the slope deviation at the hot corners runs out. L 0.55 sits between. A drain-side row switch, which would cut the unselected followers off entirely, was not tried, because it changes the pixel's topology and layout.
 
-The second sizing holds both rows as constraints. The predictor has no leakage of an unselected switch, so the sizer holds them in its direct check alone: for each candidate checked directly it runs one selected pixel and 255 unselected ones on one COL (lib/rainlight/check.tcl, isolation_deck) at the rows' 20 conditions, against the limit less a 0.2 mV margin for the tile's extraction. The search starts from the first sized record, which keeps the stretch ratio, and the spec fixes M3 at W 1, L 0.55.
+The second sizing holds both rows as constraints. The column decks make the direct check slower: in the CI run of the commit that brought them (467 s in all) the sizer took 111 candidates in 42.9 s, 0.29 s a predicted candidate against 7.18 s for one direct check of the dc rows and the isolation column, a ratio of 25. The predictor has no leakage of an unselected switch, so the sizer holds them in its direct check alone: for each candidate checked directly it runs one selected pixel and 255 unselected ones on one COL (lib/rainlight/check.tcl, isolation_deck) at the rows' 20 conditions, against the limit less a 0.2 mV margin for the tile's extraction. The search starts from the first sized record, which keeps the stretch ratio, and the spec fixes M3 at W 1, L 0.55.
 
 | Device | First sizing | Second sizing (shipped) |
 |---|---|---|
