@@ -27,8 +27,9 @@ proc ::rainlight::benches::number {value} {
 
 # Supplies, column loads, the photocurrent fan-out and the tile. Selected rows sit at the
 # supply, the others at 0 V; source is the master photocurrent's value or waveform. The
-# column capacitance is a parameter, so that a run can set it with the supply.
-proc ::rainlight::benches::circuit {record selected source} {
+# column capacitance is a parameter, so that a run can set it with the supply. With others,
+# the unselected rows' photodiodes copy the current through that sense source instead.
+proc ::rainlight::benches::circuit {record selected source {others vphoto}} {
     variable rows
     variable columns
 
@@ -49,7 +50,7 @@ proc ::rainlight::benches::circuit {record selected source} {
     set pins {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
-            append text "Fr${row}c$column pd_r${row}c$column 0 vphoto 1\n"
+            append text "Fr${row}c$column pd_r${row}c$column 0 [expr {$row in $selected ? "vphoto" : $others}] 1\n"
             lappend pins pd_r${row}c$column
         }
     }
@@ -386,17 +387,9 @@ proc ::rainlight::benches::isolation {record command {length 256}} {
     }
     set added [expr {$length - $rows}]
     set text [title isolation "row 0 at 500 nA against the $added more unselected pixels of a $length-row column" $command]
-    append text [circuit $record {0} "500n"]
+    append text [circuit $record {0} "500n" vother]
     append text "\n* The unselected pixels: the tile's other rows, and $added more on each column\n"
     append text "Iother 0 other 500n\nVother other 0 0\nVunselected unselected 0 0\n"
-    set rewired ""
-    foreach line [split $text \n] {
-        if {[regexp {^Fr([1-9][0-9]*)c([0-9]+) (\S+) 0 vphoto 1$} $line -> row column node]} {
-            set line "Fr${row}c$column $node 0 vother 1"
-        }
-        append rewired $line\n
-    }
-    set text [string trimright $rewired \n]\n
     for {set column 0} {$column < $columns} {incr column} {
         for {set row 0} {$row < $added} {incr row} {
             append text "xadded_c${column}_$row vdd 0 pd_added_c${column}_$row unselected col$column rl_pixel\n"

@@ -378,20 +378,8 @@ proc ::rainlight::check::isolation_deck {record process temperature vdd {length 
     append deck "iother 0 other [format %.6g $current]\nvother other 0 0\nvunselected unselected 0 0\n"
     set devices [pixel_devices $record]
     append deck $devices
-    set own [lsearch -all -inline -not -regexp [split [string trimright $devices \n] \n] {^(iref|xref|xm4) }]
     for {set index 1} {$index < $length} {incr index} {
-        foreach line $own {
-            set words [split $line " "]
-            set name [lindex $words 0]
-            set mapped [list ${name}_u$index]
-            foreach word [lrange $words 1 end] {
-                lappend mapped [expr {$word in {pd fs} ? "${word}_u$index" : $word}]
-            }
-            if {$name eq "xm3"} {
-                lset mapped 2 unselected
-            }
-            append deck [join $mapped " "]\n
-        }
+        append deck [unselected $devices _u$index]
         append deck "fother$index pd_u$index 0 vother 1\n"
     }
     append deck [rainlight::tables::control]
@@ -411,15 +399,7 @@ proc ::rainlight::check::isolation_hand {record process temperature vdd col fold
         $process $temperature]
     append deck "vdd vdd 0 $vdd\nvcol col 0 [format %.6g $col]\nvunselected unselected 0 0\n"
     append deck "iphoto pd 0 [format %.6g $current]\n"
-    foreach line [split [string trimright [pixel_devices $record] \n] \n] {
-        if {[regexp {^(iref|xref|xm4) } $line]} continue
-        if {[regexp {^xm3 } $line]} {
-            set words [split $line " "]
-            lset words 2 unselected
-            set line [join $words " "]
-        }
-        append deck $line\n
-    }
+    append deck [unselected [pixel_devices $record] ""]
     append deck [rainlight::tables::control]
     append deck "setplot new\nset figures = \$curplot\nop\nset lit = \$curplot\nalter iphoto dc = 0\nop\n"
     append deck "set dark = \$curplot\nsetplot \$figures\n"
@@ -428,12 +408,29 @@ proc ::rainlight::check::isolation_hand {record process temperature vdd col fold
     set leak [dict get [rainlight::ngspice::run $folder $deck {leak}] leak]
 
     set point [rainlight::predict::operating_point $record $current $process $temperature $vdd]
-    set m2 [dict get $point m2]
-    set source [expr {[dict get $m2 gm] + [dict get $m2 gmb] + [dict get $m2 gds]}]
-    set channel [dict get $point m3 gds]
-    set conductance [expr {$source * $channel / ($source + $channel) + [dict get $point m4 gds]}]
+    set conductance [expr {[rainlight::predict::follower_output $point] + [dict get $point m4 gds]}]
     dict create leak $leak conductance $conductance \
         col_shift_mv [expr {abs(($length - 1) * $leak / $conductance) * 1000}]
+}
+
+# The pixel's own lines of pixel_devices (no column source) with M3's gate on the node
+# unselected, and PD, FS and every instance name given the suffix
+proc ::rainlight::check::unselected {devices suffix} {
+    set lines ""
+    foreach line [split [string trimright $devices \n] \n] {
+        set words [split $line " "]
+        set name [lindex $words 0]
+        if {$name in {iref xref xm4}} continue
+        set mapped [list $name$suffix]
+        foreach word [lrange $words 1 end] {
+            lappend mapped [expr {$word in {pd fs} ? "$word$suffix" : $word}]
+        }
+        if {$name eq "xm3"} {
+            lset mapped 2 unselected
+        }
+        append lines [join $mapped " "]\n
+    }
+    return $lines
 }
 
 # The column source M4 on COL and its reference, fed by the column current

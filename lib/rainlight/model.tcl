@@ -160,16 +160,13 @@ proc ::rainlight::model::fit_one {record process temperature nominal low} {
 
     set point [rainlight::predict::operating_point $record 1e-9 $process $temperature $nominal]
     set lowered [rainlight::predict::operating_point $record 1e-9 $process $temperature $low]
-    set m2 [dict get $point m2]
-    set source [expr {[dict get $m2 gm] + [dict get $m2 gmb] + [dict get $m2 gds]}]
-    set channel [dict get $point m3 gds]
     set settling [rainlight::settle::estimate $record $process $temperature $nominal]
     set sigma [dict get [rainlight::predict::pixel_sigma $record 1e-9 $process $temperature $nominal] sigma]
 
     dict create coefficients $coefficients idark $idark vgs [expr {$nominal - [dict get $point pd]}] \
         supply [expr {([dict get $point col] - [dict get $lowered col]) / ($nominal - $low)}] \
         cpd [expr {[dict get $settling c_pd_ff] * 1e-15}] \
-        gout [expr {$source * $channel / ($source + $channel)}] sigma $sigma
+        gout [rainlight::predict::follower_output $point] sigma $sigma
 }
 
 # Every process and temperature of the configuration's corners: {nominal low sets}, sets being

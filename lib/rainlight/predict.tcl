@@ -865,6 +865,15 @@ proc ::rainlight::predict::follower_gain {gm gmb gds gload} {
     expr {$gm / ($gm + $gmb + $gds + $gload)}
 }
 
+# The conductance that the selected follower shows at COL: M2's source conductance in series
+# with M3's channel
+proc ::rainlight::predict::follower_output {point} {
+    set m2 [dict get $point m2]
+    set source [expr {[dict get $m2 gm] + [dict get $m2 gmb] + [dict get $m2 gds]}]
+    set channel [dict get $point m3 gds]
+    expr {$source * $channel / ($source + $channel)}
+}
+
 # The share of a step at FS that the selected row switch passes to COL. M3 carries a fixed
 # current with its gate at the supply, so where COL falls its gate drive and body effect rise
 # and its VDS shrinks: gds3 / (gms3 + gload). At 1.3 uA and 1.08 V the switch's gate drive is
