@@ -160,4 +160,23 @@ test datasheet-5.5 {a missing committed datasheet is an error} -body {
     rainlight::datasheet::compare [file join $work none.md] [file join $work fresh.md]
 } -returnCodes error -match glob -result {*none.md: datasheet not found}
 
+# Pictures
+
+test datasheet-6.1 {every one of the 15 corners gets its own colour and dash pair, one colour a temperature} -body {
+    set corners {}
+    foreach process {tt ss ff sf fs} {
+        foreach temperature {m20 27 85} {
+            lappend corners ${process}_$temperature
+        }
+    }
+    lassign [rainlight::datasheet::corner_styles $corners] colours dashes points
+    set pairs [lsort -unique [lmap colour $colours dash $dashes {list $colour $dash}]]
+    list [llength $pairs] [llength [lsort -unique $colours]] [llength [lsort -unique $dashes]] \
+        [lindex $colours 0] [lindex $colours 3] [lindex $dashes 0] [lindex $dashes 2] [lindex $points 14]
+} -result {15 3 5 #1f5fbf #1f5fbf 1 1 13}
+
+test datasheet-6.2 {a corner outside the kit's names stops the picture, naming it} -body {
+    rainlight::datasheet::corner_styles {tt_27 xx_27}
+} -returnCodes error -result {corner 'xx_27' has no line style: a datasheet corner is a process of tt, ss, ff, sf, fs and a temperature of m20, 27 or 85}
+
 cleanupTests

@@ -111,6 +111,21 @@ test pixel-1.7 {a root search without a sign change fails, naming what was sough
     rainlight::predict::root {apply {{x} {expr {$x + 1}}}} 0 1 "the made-up root"
 } -returnCodes error -result {no the made-up root between 0 and 1 V}
 
+test pixel-1.8 {a root search names its ends without float noise} -body {
+    rainlight::predict::root {apply {{x} {expr {$x + 1}}}} [expr {1.5 - 1.2}] 1.2 "the made-up root"
+} -returnCodes error -result {no the made-up root between 0.3 and 1.2 V}
+
+test pixel-1.9 {a supply just past the tables' 1.2 V is refused with the range, and 1.2 V is taken} -body {
+    list [catch {rainlight::predict::operating_point $record 1e-9 tt 27 1.2001} message] $message \
+        [catch {rainlight::predict::check_supply 1.2}]
+} -result [list 1 "supply '1.2001' V is outside the tables: their VDS, VSB and junction bias axes end at 1.2 V,\
+    so the predictor takes a supply above 0 and up to 1.2 V" 0]
+
+test pixel-1.10 {a supply that is zero or not a number is refused} -body {
+    list [catch {rainlight::predict::pixel_slope $record tt 27 0} one] [catch {rainlight::predict::check_supply 1.2V} two] $two
+} -result [list 1 1 "supply '1.2V' V is outside the tables: their VDS, VSB and junction bias axes end at 1.2 V,\
+    so the predictor takes a supply above 0 and up to 1.2 V"]
+
 # The slope, ln 10 x Iph / (gms1 + gj) x A with A = gm / (gm + gmb + gds + gload). Follower:
 # gm 27 uS, gmb 6 uS, gds 0.1 uS, load 0.02 uS gives A = 27 / 33.12 = 0.815217; without gmb
 # 27 / 27.12 = 0.995575.

@@ -155,6 +155,23 @@ test input-4 {a corner that is not in the store is refused, naming it} -body {
     rainlight::predict::device nfet_03v3_nvt 2 0.7 1e-9 ss 27
 } -returnCodes error -match glob -result "*tables.db: no table of nfet_03v3_nvt at ss_27 (make tables builds it)"
 
+test input-4.1 {a temperature that make tables never builds is refused, naming the tabulated ones} -body {
+    use_tables $work
+    rainlight::predict::device nfet_03v3_nvt 4 0.9 300e-9 tt 30
+} -returnCodes error -result "no table of nfet_03v3_nvt at tt 30 C: temperature '30' is not tabulated; the tables are at -20, 27, 85 C"
+
+test input-4.2 {a process that is no corner of the kit is refused, naming the kit's corners} -body {
+    use_tables $work
+    rainlight::predict::device nfet_03v3_nvt 4 0.9 300e-9 xx 27
+} -returnCodes error -result "no table of nfet_03v3_nvt at xx 27 C: unknown corner 'xx'; the kit's corners are tt, ss, ff, sf, fs"
+
+test input-4.3 {the mismatch and junction tables refuse the same corners} -body {
+    use_tables $work
+    list [catch {rainlight::predict::sigma nfet_03v3_nvt 4 0.9 1e-9 tt 30} one] $one \
+        [catch {rainlight::predict::junction diode_pw2nd_05v5 1 4 0.5 nn 27} two] $two
+} -result [list 1 "no table of nfet_03v3_nvt at tt 30 C: temperature '30' is not tabulated; the tables are at -20, 27, 85 C" \
+    1 "no table of diode_pw2nd_05v5 at nn 27 C: unknown corner 'nn'; the kit's corners are tt, ss, ff, sf, fs"]
+
 test input-5 {a missing store is refused} -body {
     use_tables [file join $work nothing]
     rainlight::predict::device nfet_03v3_nvt 2 0.7 1e-9 tt 27

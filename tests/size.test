@@ -72,6 +72,14 @@ test size-1.3 {an undocumented top key is named} -body {
     parse_error [spec_with colour blue]
 } -result {pixel.spec: unknown key colour}
 
+test size-1.3.1 {limits in a spec are refused with where they come from} -body {
+    parse_error [spec_with limits {slope_mid {min 40}}]
+} -result {pixel.spec: unknown key limits: the limits come from signoff/logpixel.toml, the signoff configuration that key configuration names}
+
+test size-1.3.2 {corners in a spec without a configuration key are refused the same way} -body {
+    parse_error "pending signoff/pending\ncorners {tt_27}"
+} -result {pixel.spec: unknown key corners: the corners come from the signoff configuration that key configuration names}
+
 test size-1.4 {a garbled count is named} -body {
     parse_error [spec_with candidates many]
 } -result {pixel.spec: key candidates must be a whole number of at least 1, not 'many'}

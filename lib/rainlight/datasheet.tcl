@@ -239,6 +239,25 @@ proc ::rainlight::datasheet::spit {path text} {
     return $path
 }
 
+# Line styles of the corner curves: one colour a temperature, one dash and point type a process,
+# so that the 15 curves are told apart without gnuplot's eight repeating colours
+proc ::rainlight::datasheet::corner_styles {corners} {
+    set colours {m20 #1f5fbf 27 #2a9d3a 85 #c8281e}
+    set processes {tt 1 ss 2 ff 3 sf 4 fs 5}
+    set points {tt 7 ss 5 ff 9 sf 11 fs 13}
+    set result {{} {} {}}
+    foreach corner $corners {
+        if {![regexp {^([a-z]+)_(m20|27|85)$} $corner -> process temperature] || ![dict exists $processes $process]} {
+            error "corner '$corner' has no line style: a datasheet corner is a process of\
+                [join [dict keys $processes] {, }] and a temperature of m20, 27 or 85"
+        }
+        lset result 0 end+1 [dict get $colours $temperature]
+        lset result 1 end+1 [dict get $processes $process]
+        lset result 2 end+1 [dict get $points $process]
+    }
+    lmap list $result {join $list " "}
+}
+
 proc ::rainlight::datasheet::gnuplot {folder name script} {
     set path [spit [file join $folder $name.gp] $script]
     if {[catch {exec gnuplot $path 2>@1} output]} {
@@ -273,15 +292,18 @@ proc ::rainlight::datasheet::plots {data record work images} {
     spit [file join $work slopes.dat] $slopes
     set count [llength $corners]
     set titles [join [lmap corner $corners {format "\"%s\"" $corner}] " "]
-    set common "set terminal pngcairo size 900,600 font 'sans,11'\nset logscale x\nset grid\nset key outside right noenhanced\n"
+    lassign [corner_styles $corners] colours dashes points
+    set common "set terminal pngcairo size 900,600 font 'sans,11' dashlength 1.5\nset logscale x\nset grid\nset key outside right noenhanced\n"
     append common "set xrange \[1e-11:2e-6\]\n"
     append common "set xlabel 'photocurrent (A)'\nset format x '10^{%L}'\ntitles = '$titles'\n"
+    append common "colours = '$colours'\ndashes = '$dashes'\npoints = '$points'\n"
+    set style "lw 1.5 lc rgb word(colours, i + 1) dt int(word(dashes, i + 1)) pt int(word(points, i + 1)) ps 0.7"
     gnuplot $work transfer "$common\nset output '[file join $images transfer.png]'\nset ylabel 'COL0 (mV)'
-plot for \[i=0:[expr {$count - 1}]\] '[file join $work curves.dat]' index i with linespoints pt 7 ps 0.5 title word(titles, i + 1) noenhanced\n"
+plot for \[i=0:[expr {$count - 1}]\] '[file join $work curves.dat]' index i with linespoints $style title word(titles, i + 1) noenhanced\n"
     gnuplot $work slope "$common\nset output '[file join $images slope.png]'\nset ylabel 'local slope (mV/dec)'
 set arrow from 50e-12, graph 0 to 50e-12, graph 1 nohead dt 2
 set arrow from 500e-9, graph 0 to 500e-9, graph 1 nohead dt 2
-plot for \[i=0:[expr {$count - 1}]\] '[file join $work slopes.dat]' index i with linespoints pt 7 ps 0.5 title word(titles, i + 1) noenhanced\n"
+plot for \[i=0:[expr {$count - 1}]\] '[file join $work slopes.dat]' index i with linespoints $style title word(titles, i + 1) noenhanced\n"
 
     # Offsets of R0C0 from its tile's mean over the Monte Carlo samples
     set offsets ""
@@ -418,6 +440,7 @@ proc ::rainlight::datasheet::text {record config values data predicted hand pitc
     lappend lines ""
     lappend lines "## Transfer curve" ""
     lappend lines "!\[COL0 against photocurrent at the 15 corners\]($images/transfer.png)" ""
+    lappend lines "In both pictures the colour gives the temperature (blue -20 C, green 27 C, red 85 C) and the line and point type the process." ""
     set rows {}
     dict for {corner figures} [dict get $data dc] {
         lappend rows [list $corner [format %.1f [dict get $figures vout_100p]] [format %.1f [dict get $figures vout_1n]] \

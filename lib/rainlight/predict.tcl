@@ -44,6 +44,7 @@ proc ::rainlight::predict::table {name process temperature} {
         return [dict get $cache $key]
     }
     set spec [rainlight::tables::device $name]
+    known_corner $name $process $temperature
     set path [store_path]
     set sweep [rainlight::store::sweep $path $name $process $temperature]
     set table [dict create name $name process $process temperature $temperature prefix $key \
@@ -56,6 +57,23 @@ proc ::rainlight::predict::table {name process temperature} {
     dict set table vsb [lmap microvolts [dict get $sweep vsb] {rainlight::store::volts $microvolts}]
     dict set cache $key $table
     return $table
+}
+
+# A corner outside the tables is named with the corners that make tables builds
+proc ::rainlight::predict::known_corner {name process temperature} {
+    if {[catch {rainlight::tables::check_corner $process $temperature} message]} {
+        error "no table of $name at $process $temperature C: $message"
+    }
+}
+
+# The supply must be a number that every tabulated axis of voltage reaches
+proc ::rainlight::predict::check_supply {vdd} {
+    set top [tcl::mathfunc::min [lindex $rainlight::tables::vds_axis end] \
+        [lindex $rainlight::tables::vsb_axis end] [lindex $rainlight::tables::reverse_biases end]]
+    if {![rainlight::ngspice::number? $vdd] || !($vdd > 0 && $vdd <= $top)} {
+        error "supply '$vdd' V is outside the tables: their VDS, VSB and junction bias axes end at $top V,\
+            so the predictor takes a supply above 0 and up to $top V"
+    }
 }
 
 # One node, ready for lookups along VGS. Only the top of the sweep where the density rises
@@ -384,6 +402,7 @@ proc ::rainlight::predict::mismatch_table {name process temperature} {
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
+    known_corner $name $process $temperature
     set values [dict get [rainlight::store::mismatch [store_path] $name $process $temperature] sigma_area]
     set table [dict create values $values w_keys {} l_keys {} densities {}]
     set widths {}
@@ -462,6 +481,7 @@ proc ::rainlight::predict::junction_table {name process temperature} {
     variable cache
     set key [list junction $name $process $temperature]
     if {![dict exists $cache $key]} {
+        known_corner $name $process $temperature
         dict set cache $key [rainlight::store::junction [store_path] $name $process $temperature]
     }
     return [dict get $cache $key]
@@ -606,7 +626,7 @@ proc ::rainlight::predict::root {function low high what {tolerance 1e-7}} {
     set fa [{*}$function $a]
     set fb [{*}$function $b]
     if {$fa > 0 || $fb < 0} {
-        error "no $what between $low and $high V"
+        error [format "no %s between %.4g and %.4g V" $what $low $high]
     }
     if {$fa == 0} {
         return $a
@@ -670,7 +690,7 @@ proc ::rainlight::predict::root {function low high what {tolerance 1e-7}} {
         set b [expr {abs($d) > $bound ? $b + $d : $b + ($half > 0 ? $bound : -$bound)}]
         set fb [{*}$function $b]
     }
-    error "no convergence for $what between $low and $high V"
+    error [format "no convergence for %s between %.4g and %.4g V" $what $low $high]
 }
 
 proc ::rainlight::predict::transistor {record key id process temperature vds vsb} {
@@ -825,6 +845,7 @@ proc ::rainlight::predict::switch_drop {record fs process temperature vdd} {
 # PD, FS and COL of a selected pixel at the photocurrent iph (A), with every small-signal
 # figure the slope and the offset need
 proc ::rainlight::predict::operating_point {record iph process temperature vdd} {
+    check_supply $vdd
     set current [expr {[dict get $record column current_na] * 1e-9}]
     set pd [pd_voltage $record $iph $process $temperature $vdd]
     lassign [dark $record $pd $process $temperature] leak gj

@@ -173,6 +173,13 @@ proc ::rainlight::size::parse {text {source spec}} {
         Fail $source "not a Tcl dict of keys and values"
     }
     foreach key [dict keys $body] {
+        if {$key in {limits corners supplies}} {
+            set named "the signoff configuration that key configuration names"
+            if {[dict exists $body configuration]} {
+                set named "[dict get $body configuration], the signoff configuration that key configuration names"
+            }
+            Fail $source "unknown key $key: the $key come from $named"
+        }
         if {![dict exists $keys $key]} {
             Fail $source "unknown key $key"
         }

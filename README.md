@@ -32,6 +32,12 @@ The testbenches in benches/ are written by `bin/rainlight benches design/pixel.s
 | noise | a noise analysis of row 0 at 1 nA, then a transient with white noise of that density (plus the photocurrent's shot noise) into R0C0's photodiode | vout_rms, onoise_uv, density_fa, device_fa |
 | fill | `bin/rainlight fill`: D1's area in signoff's extraction of rl_pixel over the pixel's box in its GDS | fill_pct, d1_area_um2, width_um, height_um |
 
+## Running on a cluster
+
+Every simulation that the tool starts itself goes through one command, `ngspice` by default, or the command in the environment variable NGSPICE when it is set. On a Slurm cluster, for example, `NGSPICE="srun -n1 ngspice" make tables JOBS=64` sends each table run to a node of its own, with up to 64 of them in flight. The same holds for `make check-prediction`, `make check-model`, the sizer's direct checks (`bin/rainlight size -j 64 ...`) and the datasheet's step deck. Each run reads and writes only its own folder under build/runs or build/tables, which must therefore lie on a file system that the nodes share, and it finds its .spiceinit through SPICE_USERINIT_DIR, which srun passes on with the rest of the environment.
+
+The rest stays on the local machine. The sizer's predicted candidates are evaluated by Tcl workers that the sizer starts beside itself, and `-j` sets their count as well, so on a login node a `-j` much larger than its cores only slows the search. signoff runs its own ngspice, Magic, netgen and KLayout and never reads NGSPICE. xschem, Magic, KLayout, OpenVAF and gnuplot are run locally by make.
+
 ## Tools
 
 The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite3-tcl and tdom), GNU Make, ngspice 45, gnuplot (Debian's gnuplot-nox) for the plots in doc/, xschem, Magic, netgen, KLayout, OpenVAF, the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges DRC, LVS, extraction and the specification's rows on the extracted tile, and only a last line of `SIGNOFF PASS` is signed off. Rows that are not met yet are listed in signoff/pending with their reasons, and `make test` prints them. CI runs `.ci/run`, which installs the Debian packages it uses and calls `make test` with an empty HOME.

@@ -3,7 +3,7 @@
 
 rl_tile is a 4 by 4 array of continuous-time logarithmic pixels with their column bias, for high-dynamic-range machine vision. Each pixel is Mead's receptor: the photodiode current is supplied by a subthreshold nfet, so the photodiode node sits a logarithmic function of the light below the supply, with no reset and no integration time. A native source follower and a row switch put that voltage on the pixel's column line, where a current source of the column bias loads it. The output falls by 48.2 mV per decade of photocurrent at mid-range at ss_m20 and by 66.0 mV at fs_85, over the range of 50 pA to 500 nA that the specification covers.
 
-The figures below come from the signoff run of 2026-12-24 23:54 (verdict OPEN) on the RC-extracted tile, drawn from design/pixel.sizing, at the 15 corners of the kit's five processes at -20 C, 27 C and 85 C. Predicted figures come from the sizing tool's tables of the kit's models.
+The figures below come from the signoff run of 2026-12-25 02:21 (verdict OPEN) on the RC-extracted tile, drawn from design/pixel.sizing, at the 15 corners of the kit's five processes at -20 C, 27 C and 85 C. Predicted figures come from the sizing tool's tables of the kit's models.
 
 ## Devices
 
@@ -35,6 +35,8 @@ Run the tile from 1.2 V, with the rows that must hold at 1.08 V proven there too
 ## Transfer curve
 
 ![COL0 against photocurrent at the 15 corners](datasheet/transfer.png)
+
+In both pictures the colour gives the temperature (blue -20 C, green 27 C, red 85 C) and the line and point type the process.
 
 | Corner | COL at 100 pA (mV) | at 1 nA (mV) | at 100 nA (mV) | slope_mid (mV/dec) | slope_dev (%) |
 |---|---|---|---|---|---|

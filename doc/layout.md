@@ -63,7 +63,7 @@ The records are in tests/cases/layout, and tests/geometry.test holds `rainlight 
 
 The stretch row fill_factor is measured by the bench fill, a command that `bin/rainlight fill build/gds/rl_pixel.gds rl_pixel` runs with signoff's extraction of rl_pixel in SIGNOFF_NETLIST. It adds up the area of the pw2nd photodiodes in that netlist and reads the pixel's box from the BOUNDARY records of its GDS. A cell that places paths or other cells, a GDS cut short and a diode whose area is not a plain number in um2 stop it. The bench has no_corners, but signoff still runs it at each of the 15 corners; it takes a fraction of a second.
 
-The hand check is tests/fill.test fill-1.1: 1.44 um2 of D1 in a 10 um square cell gives 1.44 %. On the hand-set pixel the bench gave 2.3447 % in the `make test` run of 2026-12-24, and `bin/rainlight pitch` gives 2.345 %, which is 1.44 um2 over 7.035 um by 8.73 um. On the first sized pixel it gave 2.17585 % (signoff run of 2026-12-24 20:57), and `bin/rainlight pitch` 2.176 %, 1.44 um2 over 6.285 um by 10.53 um. On the shipped pixel it gives 2.36391 % (the signoff run of 2026-12-24 23:54), and `bin/rainlight pitch` 2.364 %, 1.44 um2 over 5.785 um by 10.53 um. The 30 % of the stretch row is out of reach with row 2, because D1's dark current sets the dark end of the range at the hot corners (wide_d1 in tests/cases/records, a 3 um square, reads 19.1 % at sf_85 in check-prediction's direct sweep). It is listed under brief:fill_bench, the locked key of the fill row, with the measured figure.
+The hand check is tests/fill.test fill-1.1: 1.44 um2 of D1 in a 10 um square cell gives 1.44 %. On the hand-set pixel the bench gave 2.3447 % in the `make test` run of 2026-12-24, and `bin/rainlight pitch` gives 2.345 %, which is 1.44 um2 over 7.035 um by 8.73 um. On the first sized pixel it gave 2.17585 % (signoff run of 2026-12-24 20:57), and `bin/rainlight pitch` 2.176 %, 1.44 um2 over 6.285 um by 10.53 um. On the shipped pixel it gives 2.36391 % (the signoff run of 2026-12-24 23:54), and `bin/rainlight pitch` 2.364 %, 1.44 um2 over 5.785 um by 10.53 um. The 30 % of the stretch row is out of reach with row 2, because D1's dark current sets the dark end of the range at the hot corners (wide_d1 in tests/cases/records, a 3 um square, reads 19.1 % at sf_85 in check-prediction's direct sweep). It is listed under brief:fill_factor, the locked key of the missed stretch row, with the measured figure.
 
 ## The tile's figures after the redraw
 

@@ -154,3 +154,16 @@ Signed-off figures of the second sizing come from the signoff run of 2026-12-24 
 The least margins on rows 1 and 2 after extraction are now 7.2 % on slope_mid and 3.96 points on log_range, still above the hand-set tile's 5.1 % and 2.44 points, and the signal-to-offset ratio at 1 nA is 13.6 against the stretch of 12. The price of the isolation is about 0.7 point of log_range at sf_85 and a ratio of 13.6 instead of 15.3.
 
 The hand estimate: one unselected pixel with COL held at the selected output, its switch's current with the pixel at 500 nA and dark, times 255, over the conductance at COL of the selected follower through M3 and the column source. At fs_85 and 1.08 V it gives 0.0888 mV against 0.0886 mV from the direct check's column for the shipped record, and 1.345 mV against 1.296 mV for M3 at L 0.5 (tests/isolation.test holds the two within 25 %). The extracted tile's bench reads 0.106 mV there.
+
+On the extracted tile col_isolation reads about 0.015 mV at every corner at 1.2 V, cold ones included, where the switches leak far too little for it. That floor is the tile's own VDD wiring. When the other rows go dark, the twelve lit tile pixels outside row 0 stop drawing their 500 nA through M1 from the tile's VDD rails, so the selected pixel's local supply, and PD with it, rises by the drop that current made. `study/isolation_floor.sh CORNER` reruns signoff's isolation deck of the last `make test` run (2026-12-25, 02:28) with the resistors on VDD nets scaled, and with a tenfold tighter reltol:
+
+| Variant of the deck | tt_27 | ss_m20 | ff_85 | fs_85 at 1.08 V |
+|---|---|---|---|---|
+| as signed off | 0.0157 | 0.0153 | 0.0163 | 0.1064 |
+| reltol 1e-4 | 0.0157 | no operating point | 0.0163 | 0.1064 |
+| VDD wire resistance doubled | 0.0309 | 0.0304 | 0.0316 | 0.1214 |
+| VDD wire resistance times 1e-3 | 0.00048 | 0.00013 | 0.00097 | 0.0913 |
+| VSS wire resistance times 1e-3 | 0.0157 | 0.0153 | 0.0163 | 0.1064 |
+
+The floor doubles with the VDD wiring and all but vanishes without it, and the tolerance does not move it, so it is neither leakage nor the simulator's error. It is a real part of the row's figure: a column whose other pixels go dark moves the selected output by their current's drop in the supply wiring as well as by the switches' leakage. A full array has more pixels on its VDD grid than the tile, so the sensor's own grid, which the tile does not draw, sets that part there. At fs_85 and 1.08 V the leakage part is the 0.091 mV that remains without the VDD wiring, against the hand estimate's 0.089 mV.
+
