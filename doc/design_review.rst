@@ -535,3 +535,52 @@ parts they concern are built.
        and the hand estimate from one switch's leakage against the column
        within 25 %). doc/sizing.md, Row isolation, has the figures and the
        attempts.
+   * - 28
+     - Linear-log pixel with M1 an lvt nfet and its drain on VDD: the soft
+       reset carries the light and earlier frames (the 1 pA signal 94 to
+       180 mV after 2 to 20 frames at tt 27 C). A hard reset to a 1.0 V line
+       sampled 0.5 us after the reset moves above about 1 nA, and a fixed VM
+       cannot serve both the hot and the cold corners.
+     - serious
+     - The study compares seven schemes at the 15 corners and five 1.08 V
+       crossings. It reproduces the three probes (soft_cds, soft_dark and
+       hard_native_after in study/linlog) and chooses a native M1 reset to a
+       1.0 V line, VM from a replica of M1 at 20 pA with its source at 0.5 V,
+       and the end sample against a dark reference (design/linlog.sizing).
+     - ``make linlog`` (the frame and lag benches of every record, the Monte
+       Carlo of the chosen one); doc/linlog.md has the tables.
+   * - 32
+     - A yield row that says it "keeps the log slope and knee rows" can be
+       read as either knee row, and at ss -20 C, 1.08 V one passes while the
+       other fails.
+     - serious
+     - The study's yield names the figures a sample must keep, each with its
+       proposed limit (knee_pa, swing_mv, decade_mv and quarter_mv, the
+       variable ``kept`` in lib/rainlight/linlog.tcl), and counts the samples
+       that keep all four.
+     - The yield Monte Carlo of ``make linlog`` (40 samples at ss -20 C,
+       1.08 V); tests/linlog.test linlog-8.1 and 8.2 (one sample keeps, one
+       misses, in both orders).
+   * - 33
+     - With a soft reset the lag was +4.06 mV at tt 27 C and +5.43 mV at
+       ff 85 C against 5 mV, and it moved by 0.8 mV with the simulator's
+       tolerance.
+     - moderate
+     - The hard reset removes the history: the lag bench (three frames at
+       1 uA, then 10 pA, against 10 pA throughout) reads at most 0.001 mV for
+       every hard-reset record. The benches run with a 20 ns largest step,
+       and study/linlog_tolerance.tcl gives each figure's move against no
+       largest step, a 5 ns one and reltol 1e-4.
+     - The lag bench of ``make linlog`` at tt 27 C and ff 85 C;
+       study/linlog_tolerance.tcl; tests/linlog.test linlog-5.x.
+   * - 36
+     - knee_pa on a quarter-decade grid read 10 pA (last grid point) or
+       about 16 pA (interpolated crossing) for one run.
+     - moderate
+     - The knee is defined as the photocurrent where the dark-subtracted
+       signal first departs 5 % from the line through the origin fitted at 1
+       and 2 pA, the departure interpolated linearly in log photocurrent
+       between grid points, and the swing is the signal interpolated there
+       the same way.
+     - tests/linlog.test linlog-2.1 to 2.9 (the interpolation by hand, 4.9
+       then 5.1 % of departure, and the failing inputs).

@@ -32,6 +32,10 @@ The testbenches in benches/ are written by `bin/rainlight benches design/pixel.s
 | noise | a noise analysis of row 0 at 1 nA, then a transient with white noise of that density (plus the photocurrent's shot noise) into R0C0's photodiode | vout_rms, onoise_uv, density_fa, device_fa |
 | fill | `bin/rainlight fill`: D1's area in signoff's extraction of rl_pixel over the pixel's box in its GDS | fill_pct, d1_area_um2, width_um, height_um |
 
+## Linear-log pixel study
+
+The linear-log pixel (rl_ll_pixel) is the next block. Its reset and readout scheme was chosen by a study, and its specification is not locked yet, so it has no signoff configuration. design/linlog.sizing holds the chosen scheme, and study/linlog the others it was compared with. `make linlog` runs the study's frame and lag benches of every record at the 15 corners and the 1.08 V crossings, and the Monte Carlo of the chosen record, into build/linlog (about five minutes on 8 cores). It is not a test. `make linlog-views` writes xschem/rl_ll_pixel.sch and .sym from design/linlog.sizing, and `make test` holds them equal to a fresh write. doc/linlog.md has the schemes, the figures' definitions and the proposed rows.
+
 ## Running on a cluster
 
 Every simulation that the tool starts itself goes through one command, `ngspice` by default, or the command in the environment variable NGSPICE when it is set. On a Slurm cluster, for example, `NGSPICE="srun -n1 ngspice" make tables JOBS=64` sends each table run to a node of its own, with up to 64 of them in flight. The same holds for `make check-prediction`, `make check-model`, the sizer's direct checks (`bin/rainlight size -j 64 ...`) and the datasheet's step deck. Each run reads and writes only its own folder under build/runs or build/tables, which must therefore lie on a file system that the nodes share, and it finds its .spiceinit through SPICE_USERINIT_DIR, which srun passes on with the rest of the environment.
@@ -47,6 +51,7 @@ The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite
 | Path | Contents |
 |---|---|
 | design/pixel.sizing | the sizes of every device, written by the sizer |
+| design/linlog.sizing | the linear-log pixel's scheme and sizes, chosen by the study |
 | spec/pixel.spec | the sizer's margins, objective, rules and search ranges |
 | lib/rainlight/ | the Tcl package: sizing reader, the layout rules and the geometry of the three cells, the fill bench, the guard ring rule's runner, the Verilog-A model writer and its check, reader of signoff's corners and rows, schematic and bench writers, ngspice driver, the 5 nm grid and the reader of the kit's model bins, characterisation tables and their SQLite store, device and pixel predictor, the 200-pixel Monte Carlo, the prediction check, plots |
 | bin/rainlight | the command-line front end |
@@ -58,5 +63,5 @@ The project needs Tcl 8.6 with its sqlite3 and tdom packages (Debian's libsqlite
 | rules/ | the guard ring rule, a KLayout DRC script |
 | signoff/ | the sign-off configuration, the locked limits and the open rows |
 | tests/ | tcltest suites, own cases in tests/cases (the untabulated devices, the extra sizing records of the prediction check and the layout records in tests/cases/layout among them), planted faults in tests/faults |
-| doc/ | the datasheet, the design review, the layout report, the first tile's report, the characterisation report, the pixel prediction report, the sizing report, the model report and the noise report |
-| study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out, and `make layout-records`, which draws the tile of each record in tests/cases/layout in a scratch copy and has signoff judge its DRC, LVS and pitch |
+| doc/ | the datasheet, the design review, the layout report, the first tile's report, the characterisation report, the pixel prediction report, the sizing report, the model report, the noise report and the linear-log study |
+| study/ | scripts run once outside CI, such as the benches at the crossings that the corners leave out, the linear-log study's other records (study/linlog), and `make layout-records`, which draws the tile of each record in tests/cases/layout in a scratch copy and has signoff judge its DRC, LVS and pitch |
