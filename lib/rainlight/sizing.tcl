@@ -22,9 +22,8 @@ proc ::rainlight::sizing::schema {} {
 
 # Comment lines start with '#'. Everything else must form a Tcl dict of the
 # schema's shape, with a positive number for every value (finger counts whole).
-proc ::rainlight::sizing::parse {text {source sizing}} {
-    variable schema
-
+# The text of a record without its comment lines, which must form a Tcl dict
+proc ::rainlight::sizing::body {text source} {
     set body {}
     foreach line [split $text \n] {
         if {[regexp {^\s*#} $line]} continue
@@ -33,6 +32,13 @@ proc ::rainlight::sizing::parse {text {source sizing}} {
     if {[catch {dict size $body}]} {
         error "$source: not a Tcl dict of keys and values"
     }
+    return $body
+}
+
+proc ::rainlight::sizing::parse {text {source sizing}} {
+    variable schema
+
+    set body [body $text $source]
 
     foreach key [dict keys $body] {
         if {![dict exists $schema $key]} {
