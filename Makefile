@@ -156,14 +156,17 @@ datasheet: tables build/gds/rl_tile.gds
 	bin/rainlight views $(SIZING) . $(DATASHEET_RUN)
 
 # The linear-log pixel study. Its views are written from design/linlog.sizing, and only
-# `make linlog-views` writes the committed ones; make test holds them equal to a fresh write.
+# `make linlog-views` writes the committed ones; the fresh copies go to build/views/xschem, where
+# signoff's rebuilt check holds them equal to the committed ones with the other schematics.
 # `make linlog` runs the study's benches of every record (not a test, about 5 minutes on 8 cores).
 LINLOG_SIZING := design/linlog.sizing
 LINLOG_RECORDS := $(LINLOG_SIZING) $(sort $(wildcard study/linlog/*.sizing))
-LINLOG_SOURCES := $(LINLOG_SIZING) bin/rainlight lib/rainlight/linlog.tcl lib/rainlight/schematic.tcl
+LINLOG_SOURCES := $(LINLOG_SIZING) bin/rainlight lib/rainlight/linlog.tcl lib/rainlight/schematic.tcl \
+    lib/rainlight/sizing.tcl
 LINLOG_VIEWS := xschem/rl_ll_pixel.sch xschem/rl_ll_pixel.sym
+LINLOG_FRESH := $(LINLOG_VIEWS:%=build/views/%)
 
-.PHONY: linlog linlog-views check-linlog-views
+.PHONY: linlog linlog-views
 linlog: tables
 	bin/rainlight linlog-study -j $(JOBS) --mc $(basename $(notdir $(LINLOG_SIZING))) build/linlog $(LINLOG_RECORDS)
 
@@ -172,13 +175,8 @@ linlog-views: $(LINLOG_VIEWS)
 $(LINLOG_VIEWS) &: $(LINLOG_SOURCES)
 	bin/rainlight linlog-views $(LINLOG_SIZING) xschem
 
-check-linlog-views:
-	@mkdir -p build/views/linlog
-	bin/rainlight linlog-views $(LINLOG_SIZING) build/views/linlog > /dev/null
-	@for view in $(LINLOG_VIEWS); do \
-	    cmp -s $$view build/views/linlog/$$(basename $$view) || \
-	        { echo "$$view differs from a fresh write (make linlog-views refreshes it)" >&2; exit 1; }; \
-	done
+$(LINLOG_FRESH) &: $(LINLOG_SOURCES)
+	bin/rainlight linlog-views $(LINLOG_SIZING) build/views/xschem > /dev/null
 
 # Schematic netlists for LVS and the benches
 netlists: $(NETLISTS)
@@ -236,7 +234,7 @@ pending:
 # because make -n runs such a line, and signoff with it.
 # After sign-off the datasheet is written again from that run, and its figures must agree with
 # the committed one's to their printed precision.
-test: unit check-prediction build/views/pixel.sizing netlists layout guard-ring $(VIEWS) check-model check-linlog-views
+test: unit check-prediction build/views/pixel.sizing netlists layout guard-ring $(VIEWS) $(LINLOG_FRESH) check-model
 	@status=0; signoff run signoff/logpixel.toml || status=$$?; \
 	$(print_pending); \
 	if [ $$status = 0 ]; then \

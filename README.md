@@ -34,7 +34,7 @@ The testbenches in benches/ are written by `bin/rainlight benches design/pixel.s
 
 ## Linear-log pixel study
 
-The linear-log pixel (rl_ll_pixel) is the next block. Its reset and readout scheme was chosen by a study, and its specification is not locked yet, so it has no signoff configuration. design/linlog.sizing holds the chosen scheme, and study/linlog the others it was compared with. `make linlog` runs the study's frame and lag benches of every record at the 15 corners and the 1.08 V crossings, and the Monte Carlo of the chosen record, into build/linlog (about five minutes on 8 cores). It is not a test. `make linlog-views` writes xschem/rl_ll_pixel.sch and .sym from design/linlog.sizing, and `make test` holds them equal to a fresh write. doc/linlog.md has the schemes, the figures' definitions and the proposed rows.
+The linear-log pixel (rl_ll_pixel) is the next block. Its reset and readout scheme was chosen by a study, and its specification is not locked yet, so it has no signoff configuration. design/linlog.sizing holds the chosen scheme, and study/linlog the others it was compared with. `make linlog` runs the study's frame and lag benches of every record at the 15 corners and the 1.08 V crossings, and the Monte Carlo of the chosen record, into build/linlog (about five minutes on 8 cores). It is not a test. `make linlog-views` writes xschem/rl_ll_pixel.sch and .sym from design/linlog.sizing, and `make test` writes fresh copies into build/views/xschem, which signoff holds equal to the committed ones. doc/linlog.md has the schemes, the figures' definitions and the proposed rows.
 
 ## Running on a cluster
 
