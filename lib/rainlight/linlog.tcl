@@ -774,13 +774,14 @@ proc ::rainlight::linlog::yield {record values samples} {
     variable kept
     set currents [currents]
     set lit [lrange $currents 1 end]
+    set steps {}
+    for {set step 0} {$step < [llength $currents]} {incr step} {
+        lappend steps [signals_raw $record $values $samples _p$step]
+    }
     set rows {}
     set count 0
     for {set index 0} {$index < $samples} {incr index} {
-        set curve {}
-        for {set step 0} {$step < [llength $currents]} {incr step} {
-            lappend curve [lindex [signals_raw $record $values $samples _p$step] $index]
-        }
+        set curve [lmap step $steps {lindex $step $index}]
         set curve [lmap value $curve {expr {$value - [lindex $curve 0]}}]
         set figures [sample_figures $lit [lrange $curve 1 end]]
         set good 1

@@ -68,8 +68,12 @@ proc ::rainlight::predict::known_corner {name process temperature} {
 
 # The supply must be a number that every tabulated axis of voltage reaches
 proc ::rainlight::predict::check_supply {vdd} {
-    set top [tcl::mathfunc::min [lindex $rainlight::tables::vds_axis end] \
-        [lindex $rainlight::tables::vsb_axis end] [lindex $rainlight::tables::reverse_biases end]]
+    variable supply_top
+    if {![info exists supply_top]} {
+        set supply_top [tcl::mathfunc::min [lindex $rainlight::tables::vds_axis end] \
+            [lindex $rainlight::tables::vsb_axis end] [lindex $rainlight::tables::reverse_biases end]]
+    }
+    set top $supply_top
     if {![rainlight::ngspice::number? $vdd] || !($vdd > 0 && $vdd <= $top)} {
         error "supply '$vdd' V is outside the tables: their VDS, VSB and junction bias axes end at $top V,\
             so the predictor takes a supply above 0 and up to $top V"

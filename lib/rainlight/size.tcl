@@ -164,13 +164,8 @@ proc ::rainlight::size::parse {text {source spec}} {
     variable axes
     variable rule_keys
 
-    set body {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*#} $line]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} {
-        Fail $source "not a Tcl dict of keys and values"
+    if {[catch {rainlight::sizing::body $text $source} body]} {
+        error $body {} [list RAINLIGHT SIZE]
     }
     foreach key [dict keys $body] {
         if {$key in {limits corners supplies}} {
