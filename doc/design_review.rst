@@ -584,3 +584,20 @@ parts they concern are built.
        the same way.
      - tests/linlog.test linlog-2.1 to 2.9 (the interpolation by hand, 4.9
        then 5.1 % of departure, and the failing inputs).
+
+Datasheet wording
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Finding
+     - Severity
+     - Answer
+     - Covered by
+   * - Row 2's quarter-decade secants were given as the local slope, and the
+       light steps' settling read as the row time.
+     - minor
+     - The datasheet names both; no figure changed.
+     - compare-datasheet in ``make test``.

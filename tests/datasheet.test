@@ -77,6 +77,15 @@ test datasheet-2.4 {a row's margin and status follow its limit just inside and j
         [lrange [rainlight::datasheet::judged {name log_range max 15} $values x] 2 3]
 } -result {{{+0.0 %} met} {{-0.1 %} missed}}
 
+test datasheet-2.4.1 {the slope deviation rows name their secants in the place, other rows only the corner} -body {
+    set values [list [dict create row slope_mid where ss_m20 value 48.3 unit mV/dec netlist layout] \
+        [dict create row log_range where sf_85 value 11.04 unit % netlist layout] \
+        [dict create row log_range_hot_low_supply where "sf_85 vdd=1.08" value 12.15 unit % netlist layout]]
+    list [lindex [rainlight::datasheet::judged {name slope_mid min 45} $values x] 1] \
+        [lindex [rainlight::datasheet::judged {name log_range max 15} $values x] 1] \
+        [lindex [rainlight::datasheet::judged {name log_range_hot_low_supply max 15} $values x] 1]
+} -result {ss_m20 {sf_85, quarter-decade secants} {sf_85 vdd=1.08, quarter-decade secants}}
+
 test datasheet-2.5 {a row with no values reads not measured, a stretch row as such} -body {
     list [lindex [rainlight::datasheet::judged {name temporal_noise stretch true} {} x] 3] \
         [lindex [rainlight::datasheet::judged {name settle max 20} {} x] 3]

@@ -20,6 +20,12 @@ namespace eval ::rainlight::datasheet {
     variable charge 1.602176634e-19
     variable noise_current 1e-9
 
+    # Rows whose figure is not what their description names, with what the bench reads instead
+    variable measured_as {
+        log_range {quarter-decade secants}
+        log_range_hot_low_supply {quarter-decade secants}
+    }
+
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
@@ -392,7 +398,11 @@ proc ::rainlight::datasheet::judged {row values path} {
     if {$stretch} {
         append status " (stretch)"
     }
-    list $worst [dict get $worst where] $margin $status
+    set where [dict get $worst where]
+    if {[dict exists $::rainlight::datasheet::measured_as $name]} {
+        append where ", [dict get $::rainlight::datasheet::measured_as $name]"
+    }
+    list $worst $where $margin $status
 }
 
 proc ::rainlight::datasheet::table {heading rows} {
@@ -436,7 +446,7 @@ proc ::rainlight::datasheet::text {record config values data predicted hand pitc
         [list "PD_R0C0 to PD_R3C3" "test access" "photodiode node of each pixel, for injecting photocurrent in benches; leave open in use"]]]
     lappend lines "rl_pixel has the ports VDD, VSS, PD, SEL and COL, and veriloga/rl_pixel.va is a behavioural model with the same ports (doc/model.md)." ""
     lappend lines "## Supply and bias" ""
-    lappend lines "Run the tile from $nominal V, with the rows that must hold at $low V proven there too. Feed $current nA into IBIAS: the reference M4 mirrors it 1:1 into every column, and the benches load each column with [dict get $record column cap_pf] pF. Select one row at a time by taking its SEL to VDD, with the other SEL lines at 0 V. The output then follows the light continuously, and a new row is ready to read once its column has settled (below)."
+    lappend lines "Run the tile from $nominal V, with the rows that must hold at $low V proven there too. Feed $current nA into IBIAS: the reference M4 mirrors it 1:1 into every column, and the benches load each column with [dict get $record column cap_pf] pF. Select one row at a time by taking its SEL to VDD, with the other SEL lines at 0 V. The output then follows the light continuously, and a new row is ready to read once its column has settled. After a row change the dark end of the range settles far more slowly than the light steps below, because the select edges move PD through the follower's gate charge and only the photocurrent restores it, so the row time must allow for that."
     lappend lines ""
     lappend lines "## Transfer curve" ""
     lappend lines "!\[COL0 against photocurrent at the 15 corners\]($images/transfer.png)" ""
@@ -447,7 +457,7 @@ proc ::rainlight::datasheet::text {record config values data predicted hand pitc
             [format %.1f [dict get $figures vout_100n]] [format %.2f [dict get $figures slope_mid]] [format %.2f [dict get $figures slope_dev]]]
     }
     lappend lines [table {Corner {COL at 100 pA (mV)} {at 1 nA (mV)} {at 100 nA (mV)} {slope_mid (mV/dec)} {slope_dev (%)}} $rows]
-    lappend lines "slope_mid is the secant over the decade from 1.6 nA to 16 nA, and slope_dev the largest deviation of a quarter-decade secant from it between 50 pA and 500 nA. The local slope follows the thermal voltage, so it rises with temperature, and it climbs toward the top of the range, where the load leaves weak inversion." ""
+    lappend lines "slope_mid is the secant over the decade from 1.6 nA to 16 nA, and slope_dev the largest deviation of a quarter-decade secant from it between 50 pA and 500 nA. The local slope follows the thermal voltage, so it rises with temperature, and it climbs toward the top of the range, where the load leaves weak inversion. The derivative of the curve deviates further than these secants at the ends of the range, so the margins of log_range and log_range_hot_low_supply on the local slope itself are smaller than the specification table gives." ""
     lappend lines "!\[Quarter-decade secants against photocurrent at the 15 corners\]($images/slope.png)" ""
 
     lappend lines "## Step response" ""
@@ -470,7 +480,7 @@ proc ::rainlight::datasheet::text {record config values data predicted hand pitc
     lappend lines "## Low supply" ""
     set yield [dict get [worst [entries $values yield_low_supply $path] min] value]
     set crossing [worst [entries $values log_range_hot_low_supply $path] max]
-    lappend lines "At $low V, ss, -20 C, [format %.0f [expr {100 * $yield}]] % of the Monte Carlo samples keep both the slope and the slope deviation rows. At the hot corners and $low V the slope deviation reaches [format %.2f [dict get $crossing value]] % ([dict get $crossing where])." ""
+    lappend lines "At $low V, ss, -20 C, [format %.0f [expr {100 * $yield}]] % of the Monte Carlo samples keep both the slope and the slope deviation rows. At the hot corners and $low V the quarter-decade slope deviation reaches [format %.2f [dict get $crossing value]] % ([dict get $crossing where])." ""
 
     lappend lines "## Temporal noise" ""
     set noise [dict get $data noise]

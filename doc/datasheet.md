@@ -3,7 +3,7 @@
 
 rl_tile is a 4 by 4 array of continuous-time logarithmic pixels with their column bias, for high-dynamic-range machine vision. Each pixel is Mead's receptor: the photodiode current is supplied by a subthreshold nfet, so the photodiode node sits a logarithmic function of the light below the supply, with no reset and no integration time. A native source follower and a row switch put that voltage on the pixel's column line, where a current source of the column bias loads it. The output falls by 48.2 mV per decade of photocurrent at mid-range at ss_m20 and by 66.0 mV at fs_85, over the range of 50 pA to 500 nA that the specification covers.
 
-The figures below come from the signoff run of 2026-12-25 02:21 (verdict OPEN) on the RC-extracted tile, drawn from design/pixel.sizing, at the 15 corners of the kit's five processes at -20 C, 27 C and 85 C. Predicted figures come from the sizing tool's tables of the kit's models.
+The figures below come from the signoff run of 2026-12-25 11:21 (verdict OPEN) on the RC-extracted tile, drawn from design/pixel.sizing, at the 15 corners of the kit's five processes at -20 C, 27 C and 85 C. Predicted figures come from the sizing tool's tables of the kit's models.
 
 ## Devices
 
@@ -30,7 +30,7 @@ rl_pixel has the ports VDD, VSS, PD, SEL and COL, and veriloga/rl_pixel.va is a 
 
 ## Supply and bias
 
-Run the tile from 1.2 V, with the rows that must hold at 1.08 V proven there too. Feed 1300 nA into IBIAS: the reference M4 mirrors it 1:1 into every column, and the benches load each column with 1 pF. Select one row at a time by taking its SEL to VDD, with the other SEL lines at 0 V. The output then follows the light continuously, and a new row is ready to read once its column has settled (below).
+Run the tile from 1.2 V, with the rows that must hold at 1.08 V proven there too. Feed 1300 nA into IBIAS: the reference M4 mirrors it 1:1 into every column, and the benches load each column with 1 pF. Select one row at a time by taking its SEL to VDD, with the other SEL lines at 0 V. The output then follows the light continuously, and a new row is ready to read once its column has settled. After a row change the dark end of the range settles far more slowly than the light steps below, because the select edges move PD through the follower's gate charge and only the photocurrent restores it, so the row time must allow for that.
 
 ## Transfer curve
 
@@ -56,7 +56,7 @@ In both pictures the colour gives the temperature (blue -20 C, green 27 C, red 8
 | fs_m20 | 625.4 | 577.8 | 480.1 | 48.37 | 10.42 |
 | fs_85 | 839.1 | 775.5 | 642.3 | 65.97 | 8.95 |
 
-slope_mid is the secant over the decade from 1.6 nA to 16 nA, and slope_dev the largest deviation of a quarter-decade secant from it between 50 pA and 500 nA. The local slope follows the thermal voltage, so it rises with temperature, and it climbs toward the top of the range, where the load leaves weak inversion.
+slope_mid is the secant over the decade from 1.6 nA to 16 nA, and slope_dev the largest deviation of a quarter-decade secant from it between 50 pA and 500 nA. The local slope follows the thermal voltage, so it rises with temperature, and it climbs toward the top of the range, where the load leaves weak inversion. The derivative of the curve deviates further than these secants at the ends of the range, so the margins of log_range and log_range_hot_low_supply on the local slope itself are smaller than the specification table gives.
 
 ![Quarter-decade secants against photocurrent at the 15 corners](datasheet/slope.png)
 
@@ -94,7 +94,7 @@ Each pixel's output differs from its neighbours' by a fixed offset, which the ki
 
 ## Low supply
 
-At 1.08 V, ss, -20 C, 100 % of the Monte Carlo samples keep both the slope and the slope deviation rows. At the hot corners and 1.08 V the slope deviation reaches 12.15 % (sf_85 vdd=1.08).
+At 1.08 V, ss, -20 C, 100 % of the Monte Carlo samples keep both the slope and the slope deviation rows. At the hot corners and 1.08 V the quarter-decade slope deviation reaches 12.15 % (sf_85 vdd=1.08).
 
 ## Temporal noise
 
@@ -121,7 +121,7 @@ The pixel is 5.785 um wide and 10.53 um tall, the tile with its ring 28.45 by 50
 | Row | Description | Limit | Worst | Unit | Where | Margin | Status |
 |---|---|---|---|---|---|---|---|
 | slope_mid | Output slope at mid-range (secant over the decade centred on 5 nA) | at least 45 | 48.23 | mV/dec | ss_m20 | +7.2 % | met |
-| log_range | Largest deviation of the local slope from its mid-range value, 50 pA to 500 nA | at most 15 | 11.04 | % | sf_85 | +26.4 % | met |
+| log_range | Largest deviation of the local slope from its mid-range value, 50 pA to 500 nA | at most 15 | 11.04 | % | sf_85, quarter-decade secants | +26.4 % | met |
 | sor_1n | Offset at 1 nA in decades, one over the signal-to-offset ratio | at most 0.125 | 0.07374 | dec | tt_27, sigma of 40 samples | +41.0 % | met |
 | dev_100p | Spread of the pixel's deviation from its tile's mean output at 100 pA | no limit | 4.1 | mV | tt_27, sigma of 40 samples |  | measured (stretch) |
 | dev_1n | Spread of the pixel's deviation from its tile's mean output at 1 nA | no limit | 4.112 | mV | tt_27, sigma of 40 samples |  | measured (stretch) |
@@ -133,7 +133,7 @@ The pixel is 5.785 um wide and 10.53 um tall, the tile with its ring 28.45 by 50
 | fill_factor | Photodiode area over pixel area | at least 30 | 2.364 | % | tt_27 | -92.1 % | missed (stretch) |
 | temporal_noise | Output temporal noise, transient with trnoise sources sized by .noise, at 1 nA | no limit | 0.6 | mV | tt_27 |  | measured (stretch) |
 | sor_1n_stretch | Offset at 1 nA in decades, against a signal-to-offset ratio of 12 | at most 0.08333 | 0.07374 | dec | tt_27, sigma of 40 samples | +11.5 % | met (stretch) |
-| log_range_hot_low_supply | Largest deviation of the local slope from its mid-range value, 50 pA to 500 nA, hot corners at 1.08 V | at most 15 | 12.15 | % | sf_85 vdd=1.08 | +19.0 % | met |
+| log_range_hot_low_supply | Largest deviation of the local slope from its mid-range value, 50 pA to 500 nA, hot corners at 1.08 V | at most 15 | 12.15 | % | sf_85 vdd=1.08, quarter-decade secants | +19.0 % | met |
 | col_isolation | Move of the selected output at 500 nA when the 255 other pixels of its 256-row column go from 500 nA to dark | at most 1 | 0.02039 | mV | fs_85 | +98.0 % | met |
 | col_isolation_low_supply | Move of the selected output at 500 nA when the 255 other pixels of its 256-row column go from 500 nA to dark, at 1.08 V | at most 1 | 0.1058 | mV | fs_85 vdd=1.08 | +89.4 % | met |
 
